@@ -1,0 +1,112 @@
+"""Convert bench: one fast conversion with the counter in d_cosim, trimmed at 0 and 100 C."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.loop import ROOT, Run, analog_top, environment, loop_frequencies, ngspice
+from model.design import ALPHA, BETA
+from model.trim import Trim
+
+VVP = ROOT / "build" / "rtl" / "therm_ctrl_cosim.vvp"
+FAST_WINDOW = 128e-6
+RESET_RELEASE = 20e-6
+START = 30.2e-6
+STOP = 175e-6
+BITS = 13
+
+
+def conversion_deck(header, netlist, temp, vdd):
+    count_bits = " ".join(f"d_c{bit}" for bit in reversed(range(BITS)))
+    count_nodes = " ".join(f"c{bit}" for bit in reversed(range(BITS)))
+    weights = "\n".join(f"let count = count + {2 ** bit} * (v(c{bit})[last] gt 0.5)" for bit in range(BITS))
+    return f"""Fast conversion with the counter in d_cosim
+.include {header}
+.include {netlist}
+{analog_top()}
+vsup vdd 0 pwl(0 0 1u {vdd})
+
+* Reference, 0.5 V through 10 kOhm
+vrefsource vrefs 0 0.5
+rref vrefs vref 10k
+xdut vdd 0 vref osc therm_analog
+
+* Clock and controls, 1 ns edges behind 1 kOhm
+vclock clksource 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
+rclock clksource clk 1k
+cclock clk 0 10f
+vreset rstsource 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-9} {vdd})
+rreset rstsource rst_n 1k
+vstart startsource 0 pwl(0 0 {START} 0 {START + 1e-9} {vdd} {START + 2e-6} {vdd} {START + 2.001e-6} 0)
+rstart startsource start 1k
+vfine fine 0 0
+
+* Counter, din = {{fine, start, osc, rst_n, clk_ref}}
+abridge [fine start osc rst_n clk] [d_fine d_start d_osc d_rst_n d_clk] tocounter
+.model tocounter adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2} rise_delay = 1p fall_delay = 1p)
+acounter [d_fine d_start d_osc d_rst_n d_clk] [d_error d_busy d_done {count_bits}] counter
+.model counter d_cosim simulation = "ivlng" sim_args = ["{VVP}"]
+aout [d_error d_busy d_done {count_bits}] [error busy done {count_nodes}] fromcounter
+.model fromcounter dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 t_rise = 1n t_fall = 1n)
+.options method=gear
+.save v(osc) v(done) v(error) {" ".join(f"v(c{bit})" for bit in range(BITS))}
+
+.control
+set num_threads=1
+option temp={temp}
+tran 0.1n {STOP} 0 1n uic
+let last = length(time) - 1
+let count = 0
+{weights}
+let done_seen = vecmax(v(done)) gt 0.5
+let error_bit = v(error)[last] gt 0.5
+echo "conversion_count = $&count"
+echo "conversion_done = $&done_seen"
+echo "conversion_error = $&error_bit"
+.endc
+.end
+"""
+
+
+def parse(log, names):
+    values = {}
+    for line in log.splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() in names:
+            values[key.strip()] = float(value)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RuntimeError(f"conversion run printed no {', '.join(missing)}")
+    return values
+
+
+def main():
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if not VVP.is_file():
+        raise RuntimeError(f"{VVP} is missing; run make first")
+
+    # Calibrate at 0 and 100 C
+    frequencies = loop_frequencies([Run("f_0", 0.0, vdd), Run("f_100", 100.0, vdd)], title="Convert calibration")
+    trim = Trim.from_frequencies(frequencies["f_0"], frequencies["f_100"], ALPHA, BETA)
+
+    # Convert once at the corner's temperature
+    header, netlist, folder = environment()
+    log = ngspice(conversion_deck(header, netlist, temp, vdd), folder, "conversion")
+    values = parse(log, ["conversion_count", "conversion_done", "conversion_error"])
+    if values["conversion_done"] != 1 or values["conversion_error"] != 0:
+        raise RuntimeError(f"conversion ended with done = {values['conversion_done']:g}, "
+                           f"error = {values['conversion_error']:g}")
+
+    count = int(values["conversion_count"])
+    reading = trim.reading(frequency=count / FAST_WINDOW)
+    print(f"count = {count}")
+    print(f"reading_c = {reading:.4f}")
+    print(f"error_c = {abs(reading - temp):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Temperature models of the sensor."""

@@ -1,0 +1,137 @@
+"""Conversion control tests."""
+
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+RTL = ROOT / "rtl" / "therm_ctrl.sv"
+VVP = ROOT / "build" / "rtl" / "therm_ctrl_cosim.vvp"
+DECK = CASES / "cosim_counter.sp"
+BENCH = ROOT / "benches" / "logic_tb.sv"
+
+TIMEOUT_S = 600
+
+
+def progress(capsys, msg):
+    """Print a progress line even while pytest captures output."""
+    with capsys.disabled():
+        print(f"[therm_ctrl] {msg}", flush=True)
+
+
+def run(cmd, cwd, timeout=TIMEOUT_S):
+    """Run a command, return (returncode, stdout + stderr)."""
+    exe = shutil.which(cmd[0])
+    assert exe is not None, f"{cmd[0]} not found on PATH"
+    proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True,
+                          timeout=timeout)
+    return proc.returncode, proc.stdout + proc.stderr
+
+
+@pytest.fixture(scope="module")
+def cosim_vvp():
+    """Build the d_cosim model with the project's Makefile."""
+    rc, out = run(["make", "-C", str(ROOT), "rtl"], cwd=ROOT)
+    assert rc == 0, f"make rtl failed:\n{out}"
+    assert VVP.is_file(), f"make rtl did not produce {VVP.relative_to(ROOT)}"
+    return VVP
+
+
+def run_deck(tmp_path, vvp, tosc):
+    """Run the cosim deck with oscillator period tosc; return its figures."""
+    assert vvp.is_file(), f"missing {vvp}"
+    text = DECK.read_text()
+    assert "@VVP@" in text
+    text = text.replace("@VVP@", str(vvp))
+    text, n = re.subn(r"^\.param tosc = .*$", f".param tosc = {tosc}", text,
+                      flags=re.M)
+    assert n == 1, "deck has no '.param tosc' line"
+    deck = tmp_path / "cosim_counter.sp"
+    deck.write_text(text)
+    t0 = time.monotonic()
+    rc, out = run(["ngspice", "-b", str(deck)], cwd=tmp_path)
+    elapsed = time.monotonic() - t0
+    assert rc == 0, f"ngspice failed (rc {rc}):\n{out}"
+    # ngspice carries on with an unconnected device when the co-simulator
+    # does not load; its figures are then meaningless.
+    for bad in ("mismatched XSPICE/co-simulator", "Unable to open input file",
+                "Icarus shim failed", "Error:"):
+        assert bad not in out, f"co-simulation failed ({bad!r}):\n{out}"
+    figures = {}
+    for name in ("count", "done_seen", "error"):
+        m = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", out, re.M)
+        assert m, f"ngspice printed no '{name} = N':\n{out}"
+        figures[name] = float(m.group(1))
+    return figures, elapsed
+
+
+@pytest.mark.parametrize("mhz, lo, hi", [
+    (2.0, 255, 257),    # 128 us * 2.0 MHz = 256
+    (1.3, 166, 167),    # 128 us * 1.3 MHz = 166.4
+])
+def test_cosim_count(cosim_vvp, tmp_path, capsys, mhz, lo, hi):
+    tosc = f"{1e3 / mhz:.4f}n"
+    progress(capsys, f"cosim deck, osc {mhz} MHz (period {tosc})")
+    fig, elapsed = run_deck(tmp_path, cosim_vvp, tosc)
+    progress(capsys, f"  count = {fig['count']:.0f}, done_seen = "
+                     f"{fig['done_seen']:.0f}, error = {fig['error']:.0f}, "
+                     f"{elapsed:.2f} s")
+    assert fig["done_seen"] == 1
+    assert fig["error"] == 0
+    assert lo <= fig["count"] <= hi
+
+
+def test_cosim_stuck_osc(cosim_vvp, tmp_path, capsys):
+    # a 1 s period: the oscillator input rises once and stays high
+    progress(capsys, "cosim deck, oscillator stuck high")
+    fig, elapsed = run_deck(tmp_path, cosim_vvp, "1")
+    progress(capsys, f"  count = {fig['count']:.0f}, done_seen = "
+                     f"{fig['done_seen']:.0f}, error = {fig['error']:.0f}, "
+                     f"{elapsed:.2f} s")
+    assert fig["done_seen"] == 1
+    assert fig["error"] == 1
+    assert fig["count"] == 0
+
+
+def test_icarus_bench(tmp_path, capsys):
+    progress(capsys, "Icarus bench: compiling")
+    vvp = tmp_path / "therm_ctrl_tb.vvp"
+    rc, out = run(["iverilog", "-g2012", "-o", str(vvp), str(BENCH),
+                   str(RTL)], cwd=ROOT)
+    assert rc == 0, f"iverilog failed:\n{out}"
+    assert vvp.is_file()
+    progress(capsys, "Icarus bench: running")
+    rc, out = run(["vvp", "-n", str(vvp)], cwd=tmp_path)
+    for line in out.splitlines():
+        if line.startswith(("case ", "FAIL", "failures", "unknown_outputs")) or "passed" in line:
+            progress(capsys, "  " + line)
+    assert rc == 0, f"vvp failed (rc {rc}):\n{out}"
+    m = re.search(r"^(\d+) passed, (\d+) failed\s*$", out, re.M)
+    assert m, f"bench printed no summary:\n{out}"
+    passed, failed = int(m.group(1)), int(m.group(2))
+    assert failed == 0, "\n".join(l for l in out.splitlines()
+                                  if l.startswith("FAIL"))
+    assert passed > 0
+    m = re.search(r"^unknown_outputs = (\d+)\s*$", out, re.M)
+    assert m and int(m.group(1)) == 0, "unknown outputs after reset"
+
+
+def test_yosys_no_latch(tmp_path, capsys):
+    progress(capsys, "yosys: synthesis, no latch")
+    script = (f"read_slang {RTL}; synth -top therm_ctrl; "
+              "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr "
+              "t:$_DLATCH* t:$_SR_*; "
+              "select -assert-min 1 t:$_DFF*; "
+              f"tee -o {tmp_path / 'stat.txt'} stat")
+    rc, out = run(["yosys", "-q", "-p", script], cwd=ROOT)
+    assert rc == 0, f"yosys failed:\n{out}"
+    stat = (tmp_path / "stat.txt").read_text()
+    m = re.search(r"^\s+(\d+) cells\s*$", stat, re.M)
+    assert m, stat
+    progress(capsys, f"  {m.group(1)} cells, no latch")
