@@ -49,6 +49,7 @@ Every figure below comes from one `signoff run signoff/therm.toml` on the schema
 | trim_error (C) | at most 2 | 5.64 | 2.12 | 17.6 | open |
 | supply_shift (C) | at most 1.5 | 5.67 | 6.13 | 6.02 | open |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
+| mismatch_untrimmed (C, stretch) | 3 sigma within ±10 | -45.4 to 41.7 | | | open |
 
 The resolution rows belong to the model, which is not built yet. The trim bench prints the slope at 27 C and the LSB that it implies: 0.20 C fine and 1.61 C fast at tt, 0.24 C and 1.94 C at ss_cold.
 
