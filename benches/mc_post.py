@@ -47,7 +47,7 @@ def start(folder, temp, vdd):
 
 
 def untrimmed(folder, temp, vdd):
-    value = sample_frequency(folder / "typical.txt", vdd, LOOP_SETTLE)
+    value = sample_frequency(folder / "loop.txt", vdd, LOOP_SETTLE)
     if value is None:
         print("mc_post: the sample does not oscillate", file=sys.stderr)
         return 1

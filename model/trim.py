@@ -14,7 +14,7 @@ PHYSICAL_MIN_C = -60.0
 PHYSICAL_MAX_C = 160.0
 
 
-def _positive(value, name):
+def _finite(value, name):
     if value is None:
         raise ValueError(f"{name} is missing")
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
@@ -24,19 +24,13 @@ def _positive(value, name):
         raise ValueError(f"{name} is NaN")
     if math.isinf(value):
         raise ValueError(f"{name} is infinite")
-    if value <= 0.0:
-        raise ValueError(f"{name} must be positive, got {value!r}")
     return value
 
 
-def _finite(value, name):
-    if value is None:
-        raise ValueError(f"{name} is missing")
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a number, got {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise ValueError(f"{name} must be finite, got {value!r}")
+def _positive(value, name):
+    value = _finite(value, name)
+    if value <= 0.0:
+        raise ValueError(f"{name} must be positive, got {value!r}")
     return value
 
 
