@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.loop import ROOT, Run, analog_top, environment, loop_frequencies, ngspice
+from benches.loop import ROOT, Run, analog_top, environment, loop_frequencies, ngspice, printed_values
 from model.design import ALPHA, BETA
 from model.trim import Trim
 
@@ -70,18 +70,6 @@ echo "conversion_error = $&error_bit"
 """
 
 
-def parse(log, names):
-    values = {}
-    for line in log.splitlines():
-        key, _, value = line.partition("=")
-        if key.strip() in names:
-            values[key.strip()] = float(value)
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise RuntimeError(f"conversion run printed no {', '.join(missing)}")
-    return values
-
-
 def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -95,7 +83,7 @@ def main():
     # Convert once at the corner's temperature
     header, netlist, folder = environment()
     log = ngspice(conversion_deck(header, netlist, temp, vdd), folder, "conversion")
-    values = parse(log, ["conversion_count", "conversion_done", "conversion_error"])
+    values = printed_values(log, ["conversion_count", "conversion_done", "conversion_error"])
     if values["conversion_done"] != 1 or values["conversion_error"] != 0:
         raise RuntimeError(f"conversion ended with done = {values['conversion_done']:g}, "
                            f"error = {values['conversion_error']:g}")

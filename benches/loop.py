@@ -120,6 +120,19 @@ def ngspice(deck, folder, name):
     return log
 
 
+def printed_values(log, names):
+    """Read "name = value" lines of a run's log; every name must be there."""
+    values = {}
+    for line in log.splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() in names:
+            values[key.strip()] = float(value)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RuntimeError(f"the run printed no {', '.join(missing)}")
+    return values
+
+
 def loop_frequencies(runs, folder=None, title="Whole loop"):
     """Run the loop at each (temp, vdd) and return {name: frequency in Hz}."""
     header, netlist, signoff_dir = environment()

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.loop import Run, environment, loop_frequencies, ngspice
+from benches.loop import Run, environment, loop_frequencies, ngspice, printed_values
 
 LOW, HIGH = 1.7, 1.95
 TEMP = 27.0
@@ -41,14 +41,7 @@ def core_currents(folder):
         ".end",
         "",
     ])
-    log = ngspice(deck, folder, "core")
-    values = {}
-    for line in log.splitlines():
-        key, _, value = line.partition("=")
-        if key.strip() in ("core_low", "core_high"):
-            values[key.strip()] = float(value)
-    if len(values) != 2:
-        raise RuntimeError("core current run printed no values")
+    values = printed_values(ngspice(deck, folder, "core"), ["core_low", "core_high"])
     return values["core_low"], values["core_high"]
 
 

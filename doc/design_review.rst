@@ -33,7 +33,7 @@ Findings of the first review
      - high
      - MN3/MN4 cascodes with gates on ng.
      - supply_shift, and the supply bench's therm_core current at both supplies.
-     - Open. The shift is 5.67 C at tt, and the therm_core supply current moves 2.7% from 1.7 V to 1.95 V.
+     - Open. The shift is 5.67 C at tt, and the therm_core supply current moves 2.3% from 1.7 V to 1.95 V.
    * - DR4
      - The comparator delay is a large share of the period and moves with the supply.
      - high

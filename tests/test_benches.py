@@ -157,3 +157,12 @@ def test_ngspice_failure_words():
         assert FAILURE.search(line), line
     for line in ("conversion_error = 0", "error_c = 1.25", "Warning: 1 vector not saved"):
         assert not FAILURE.search(line), line
+
+
+def test_printed_values():
+    print("case: figures read from a run's log, and a missing one")
+    from benches.loop import printed_values
+    log = "Circuit: x\ncore_low = 12.5\nnoise\ncore_high = 12.75\n"
+    assert printed_values(log, ["core_low", "core_high"]) == {"core_low": 12.5, "core_high": 12.75}
+    with pytest.raises(RuntimeError, match="printed no core_high"):
+        printed_values("core_low = 1\n", ["core_low", "core_high"])
