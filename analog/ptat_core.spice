@@ -1,30 +1,34 @@
 * PTAT core
 
-* Core with the gates of MN2 and MN4 on their own port (ngb), so that the
-* loop can be broken there. ptat_core below ties ngb to ng.
-.subckt ptat_core_open vdd vss pg pc ng ngb
+* The gates of MN2 and MN4 are their own port (ngb), joined to ng one level up,
+* so that the loop can be broken there.
+.subckt ptat_core vdd vss pg pc ng ngb
 
 * Mirror input, MN2 branch
-* weak inversion at 2.8 uA at ss cold keeps VSG near 0.63 V
-XMP1 x1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-* same size as MP1, so VSD(MP1) = I*Rb
-XMP3 pg pc x1 vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-* I*Rb about 85 mV at ss cold, vdsat(MP1) + 40 mV
-XRB pg pc vss sky130_fd_pr__res_high_po w=0.35 l=30
+* 350 um2 for matching, since a PMOS offset reaches dVBE nearly doubled. W/L 14 lifts
+* VSG1 at ff and 125 C enough to keep MP3 saturated above MP1.
+XMP1 x1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=5 ad=20.3 as=20.3 pd=140.58 ps=140.58
+* 16 times MP1's W/L, so VSD(MP1) = VT ln 16 + I Rb / n, about 5 VT. L = 4 keeps DIBL
+* low, because MP4's drain (ng) does not follow vdd while MP3's (pg) does.
+XMP3 pg pc x1 vdd sky130_fd_pr__pfet_01v8_lvt w=896 l=4 ad=259.84 as=259.84 pd=1792.58 ps=1792.58
+* two units of R's segment, so I Rb tracks VT ln 8 at every corner
+XRB1 pg rb1 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
+XRB2 rb1 pc vss sky130_fd_pr__res_high_po w=0.35 l=0.5
 
 * Mirror output, MN1 branch
-XMP2 x2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-XMP4 ng pc x2 vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XMP2 x2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=5 ad=20.3 as=20.3 pd=140.58 ps=140.58
+XMP4 ng pc x2 vdd sky130_fd_pr__pfet_01v8_lvt w=896 l=4 ad=259.84 as=259.84 pd=1792.58 ps=1792.58
 
 * Cascodes, bodies on MN3's source
-* W/L 32 times MN1's, so VDS(MN1) = VGS(MN1) - VGS(MN3) is about 70 mV at ss cold
-XMN3 ng ng d1 d1 sky130_fd_pr__nfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.6 ps=800.6
-XMN4 pc ngb d2 d1 sky130_fd_pr__nfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.6 ps=800.6
+* W/L 32 times MN1's. L = 2 for a lower threshold than at 1 um, which gives MN1 and MN2
+* about 4.5 VT, and for less DIBL from pc, which follows vdd.
+XMN3 ng ng d1 d1 sky130_fd_pr__nfet_01v8_lvt w=800 l=2 ad=232 as=232 pd=1600.58 ps=1600.58
+XMN4 pc ngb d2 d1 sky130_fd_pr__nfet_01v8_lvt w=800 l=2 ad=232 as=232 pd=1600.58 ps=1600.58
 
 * Emitter-forcing pair, bodies on Q1's emitter
 * 800 um2 each for a 3-sigma offset under 1 mV
-XMN1 d1 ng e1 e1 sky130_fd_pr__nfet_01v8_lvt w=100 l=8 ad=29 as=29 pd=200.6 ps=200.6
-XMN2 d2 ngb s2 e1 sky130_fd_pr__nfet_01v8_lvt w=100 l=8 ad=29 as=29 pd=200.6 ps=200.6
+XMN1 d1 ng e1 e1 sky130_fd_pr__nfet_01v8_lvt w=100 l=8 ad=29 as=29 pd=200.58 ps=200.58
+XMN2 d2 ngb s2 e1 sky130_fd_pr__nfet_01v8_lvt w=100 l=8 ad=29 as=29 pd=200.58 ps=200.58
 
 * Degeneration, 13.4 kOhm
 * Short res_high_po segments put 46% of R in the heads, which have no TC.
@@ -52,15 +56,4 @@ XQ8F vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ8G vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ8H vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* Estimated wiring
-cw_pg pg vss 20f
-cw_pc pc vss 20f
-cw_ng ng vss 15f
-cw_e1 e1 vss 10f
-cw_e8 e8 vss 15f
-cw_s2 s2 vss 5f
-.ends ptat_core_open
-
-.subckt ptat_core vdd vss pg pc ng
-xcore vdd vss pg pc ng ng ptat_core_open
 .ends ptat_core

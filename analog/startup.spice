@@ -22,7 +22,4 @@ XMS1D sx vss up3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=
 * es still leaves the mirror a full VSG at every corner.
 XMS3 pg sx es vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Estimated wiring
-cw_sx sx vss 3f
-cw_es es vss 3f
 .ends startup

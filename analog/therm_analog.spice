@@ -4,7 +4,8 @@
 .include reset_switch.spice
 
 .subckt therm_analog vdd vss vref osc
-xcore vdd vss pg pc ramp therm_core
+* ng and ngb are one net here, and the core loop bench breaks it
+xcore vdd vss pg pc ng ng ramp therm_core
 
 * Ramp capacitor
 * 43 x 43 um MIM, 3.72 pF. The comparator input adds about 0.6 pF, and the

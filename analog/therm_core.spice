@@ -3,11 +3,8 @@
 .include ptat_core.spice
 .include out_leg.spice
 
-.subckt therm_core vdd vss pg pc iramp
+.subckt therm_core vdd vss pg pc ng ngb iramp
 xstart vdd vss pg ng startup
-xcore vdd vss pg pc ng ptat_core
+xcore vdd vss pg pc ng ngb ptat_core
 xleg vdd pg pc iramp out_leg
-
-* Estimated wiring
-cw_iramp iramp vss 10f
 .ends therm_core

@@ -1,16 +1,8 @@
 Return ratio of the PTAT core loop
-.include analog/startup.spice
-.include analog/ptat_core.spice
-.include analog/out_leg.spice
-.include analog/comparator.spice
-.include analog/reset_switch.spice
-
 vsup vdd 0 {vdd}
-xstart vdd 0 pg ng startup
-xcore vdd 0 pg pc ng ngb ptat_core_open
+xcore vdd 0 pg pc ng ngb ramp therm_core
 
-* Loads on pg and pc
-xleg vdd pg pc ramp out_leg
+* Loads on pg, pc and the ramp
 XCRAMP ramp 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 XRLOAD ramp 0 0 sky130_fd_pr__res_high_po w=0.35 l=64
 xcmp vdd 0 pg pc ramp vref trip comparator
