@@ -12,8 +12,8 @@ XMP1 x1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=5 ad=20.3 as=20.3 pd=140.5
 * low, because MP4's drain (ng) does not follow vdd while MP3's (pg) does.
 XMP3 pg pc x1 vdd sky130_fd_pr__pfet_01v8_lvt w=896 l=4 ad=259.84 as=259.84 pd=1792.58 ps=1792.58
 * two units of R's segment, so I Rb tracks VT ln 8 at every corner
-XRB1 pg rb1 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
-XRB2 rb1 pc vss sky130_fd_pr__res_high_po w=0.35 l=0.5
+XRB1 pg rb1 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRB2 rb1 pc vss sky130_fd_pr__res_high_po w=0.35 l=0.51
 
 * Mirror output, MN1 branch
 XMP2 x2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=5 ad=20.3 as=20.3 pd=140.58 ps=140.58
@@ -32,15 +32,15 @@ XMN2 d2 ngb s2 e1 sky130_fd_pr__nfet_01v8_lvt w=100 l=8 ad=29 as=29 pd=200.58 ps
 
 * Degeneration, 13.4 kOhm
 * Short res_high_po segments put 46% of R in the heads, which have no TC.
-XR1 s2 r1 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
-XR2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
-XR3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
-XR4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
-XR5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
-XR6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
-XR7 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
-XR8 r7 r8 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
-XR9 r8 r9 vss sky130_fd_pr__res_high_po w=0.35 l=0.5
+XR1 s2 r1 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
+XR2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
+XR3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
+XR4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
+XR5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
+XR6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
+XR7 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
+XR8 r7 r8 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
+XR9 r8 r9 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
 * about 1 kOhm
 XRG r9 e8 sky130_fd_pr__res_generic_po w=0.4 l=7
 

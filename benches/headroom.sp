@@ -12,15 +12,15 @@ vramp iramp 0 0.25
 vq1 eq 0 0.8
 XQREP 0 0 eq sky130_fd_pr__pnp_05v5_W3p40L3p40
 vr rtop 0 0.05
-XRREP1 rtop rr1 0 sky130_fd_pr__res_high_po w=0.35 l=0.5
-XRREP2 rr1 rr2 0 sky130_fd_pr__res_high_po w=0.35 l=0.5
-XRREP3 rr2 rr3 0 sky130_fd_pr__res_high_po w=0.35 l=0.5
-XRREP4 rr3 rr4 0 sky130_fd_pr__res_high_po w=0.35 l=0.5
-XRREP5 rr4 rr5 0 sky130_fd_pr__res_high_po w=0.35 l=0.5
-XRREP6 rr5 rr6 0 sky130_fd_pr__res_high_po w=0.35 l=0.5
-XRREP7 rr6 rr7 0 sky130_fd_pr__res_high_po w=0.35 l=0.5
-XRREP8 rr7 rr8 0 sky130_fd_pr__res_high_po w=0.35 l=0.5
-XRREP9 rr8 rr9 0 sky130_fd_pr__res_high_po w=0.35 l=0.5
+XRREP1 rtop rr1 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREP2 rr1 rr2 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREP3 rr2 rr3 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREP4 rr3 rr4 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREP5 rr4 rr5 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREP6 rr5 rr6 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREP7 rr6 rr7 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREP8 rr7 rr8 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREP9 rr8 rr9 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
 XRREPG rr9 0 sky130_fd_pr__res_generic_po w=0.4 l=7
 
 .nodeset v(ng)=1.1 v(pg)=1.3

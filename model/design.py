@@ -24,7 +24,7 @@ class Segment:
 
 
 # Degeneration resistor R, as drawn in the core netlist
-DEGENERATION = tuple([Segment("high_po", 0.35, 0.5)] * 9 + [Segment("generic_po", 0.4, 7.0)])
+DEGENERATION = tuple([Segment("high_po", 0.35, 0.51)] * 9 + [Segment("generic_po", 0.4, 7.0)])
 
 
 def segment_parts(segment):
