@@ -3,6 +3,7 @@
 IVERILOG  ?= iverilog
 IVFLAGS   := -g2012
 PYTHON    ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 BUILD     := build
 RTL_SRC   := rtl/therm_ctrl.sv
@@ -10,7 +11,7 @@ COSIM_TOP := rtl/therm_ctrl_cosim.sv
 COSIM_VVP := $(BUILD)/rtl/therm_ctrl_cosim.vvp
 CONFIG    := signoff/therm.toml
 
-.PHONY: all rtl setup convert test pytest signoff clean
+.PHONY: all rtl setup convert test pytest signoff clean crossings
 
 all: rtl
 
@@ -33,11 +34,33 @@ pytest: setup rtl
 	$(PYTHON) -m pytest -v tests
 
 # Whole sign-off, then the list of open items
-signoff: setup rtl
+signoff: setup rtl layout
 	signoff run $(CONFIG); status=$$?; \
+	signoff run signoff/therm_core.toml || status=1; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 test: pytest signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# Each block's shortest bench at the crossing corners, outside CI
+crossings: setup rtl
+	$(PYTHON) crossings/run.py
+
+# therm_core drawn with klayout.db, and its picture for the documents
+.PHONY: layout layout-png
+layout:
+	$(PYTHON_EXE) layout/therm_core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py
+
+# Trim temperatures at tt at the bench's time step and at half of it, outside CI.
+# The trim run's own verdict is not the check here, so an open trim_error row
+# does not stop it; the script fails on a missing run or a moved frequency.
+.PHONY: step-check
+step-check: setup
+	rm -rf $(BUILD)/step_check
+	-signoff sim $(CONFIG) trim --corner tt --out $(BUILD)/step_check
+	$(PYTHON) benches/step_check.py $(BUILD)/step_check/spec/trim/tt

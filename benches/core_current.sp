@@ -1,4 +1,4 @@
-Supply current of the drawn core with iramp at mid-ramp
+Supply current and mirror ratio of the drawn core with iramp at mid-ramp
 
 * Supply, 10 us ramp from 0 V
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -9,6 +9,25 @@ xdut vcore 0 pg pc ng ng iramp therm_core
 vmid iramp 0 0.25
 XCRAMP iramp 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 
+* Read the branch currents through kit replicas
+* A lone pnp unit held at Q1's emitter voltage carries I1, and a copy of R
+* held at R's drop carries I2. Neither replica touches the core.
+vq1 eq 0 0.8
+XQREP 0 0 eq sky130_fd_pr__pnp_05v5_W3p40L3p40
+vr rtop 0 0.05
+XRREP1 rtop rr1 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREP2 rr1 rr2 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREP3 rr2 rr3 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREP4 rr3 rr4 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREP5 rr4 rr5 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREP6 rr5 rr6 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREP7 rr6 rr7 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREP8 rr7 rr8 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREP9 rr8 rr9 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
+XRREPG rr9 0 sky130_fd_pr__res_generic_po w=0.4 l=7
+
+.nodeset v(ng)=1.1 v(pg)=1.3
+
 .control
 set num_threads=1
 tran 20n 100u uic
@@ -17,5 +36,15 @@ tran 20n 100u uic
 meas tran supply_a avg i(vmeas) from=80u to=100u
 let supply_ua = 1e6 * supply_a
 echo "supply_ua = $&supply_ua"
+
+* Solve the running core, then hold the replicas at its voltages
+* A start-up that still draws on pg once the core runs shows here, because
+* the mirror then copies more current into the MN1 branch than R carries.
+op
+alter vq1 dc = v(xdut.xcore.e1)
+alter vr dc = v(xdut.xcore.s2) - v(xdut.xcore.e8)
+op
+let mirror_error_pct = 100 * (i(vq1) / i(vr) - 1)
+echo "mirror_error_pct = $&mirror_error_pct"
 .endc
 .end
