@@ -6,5 +6,5 @@
 .subckt therm_core vdd vss pg pc ng ngb iramp
 xstart vdd vss pg ng startup
 xcore vdd vss pg pc ng ngb ptat_core
-xleg vdd pg pc iramp out_leg
+xleg vdd vss pg pc iramp out_leg
 .ends therm_core

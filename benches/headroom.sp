@@ -61,7 +61,8 @@ foreach temp_c 27 -40 125
     let vsd_mp3 = v(xdut.xcore.x1) - v(pg)
     let vsd_mp4 = v(xdut.xcore.x2) - v(ng)
     let vsd_mp5 = v(vdd) - v(xdut.xleg.x5)
-    let vsd_mp6 = v(xdut.xleg.x5) - v(iramp)
+    let vsd_mp6 = v(xdut.xleg.x5) - v(xdut.xleg.x6)
+    let vsd_mp7 = v(xdut.xleg.x6) - v(iramp)
     let vds_mn1 = v(xdut.xcore.d1) - v(xdut.xcore.e1)
     let vds_mn2 = v(xdut.xcore.d2) - v(xdut.xcore.s2)
     let vds_mn3 = v(ng) - v(xdut.xcore.d1)
@@ -82,6 +83,7 @@ foreach temp_c 27 -40 125
     let p_mp4 = vsd_mp4 / vt
     let p_mp5 = vsd_mp5 / vt
     let p_mp6 = vsd_mp6 / vt
+    let p_mp7 = vsd_mp7 / vt
     let p_mn1 = vds_mn1 / vt
     let p_mn2 = vds_mn2 / vt
     let p_mn3 = vds_mn3 / vt
@@ -100,6 +102,7 @@ foreach temp_c 27 -40 125
     echo "mp4_vt_$tag = $&p_mp4"
     echo "mp5_vt_$tag = $&p_mp5"
     echo "mp6_vt_$tag = $&p_mp6"
+    echo "mp7_vt_$tag = $&p_mp7"
     echo "mn1_vt_$tag = $&p_mn1"
     echo "mn2_vt_$tag = $&p_mn2"
     echo "mn3_vt_$tag = $&p_mn3"

@@ -12,6 +12,7 @@ NPAIR_W, NPAIR_L, NPAIR_FINGERS = 100, 8, 8  # MN1, MN2
 SENSE_W, SENSE_L, SENSE_FINGERS = 12.5, 8, 2  # MS2
 PULLDOWN_W, PULLDOWN_L = 0.42, 1  # MS3
 PULLUP_W, PULLUP_L, PULLUPS = 0.42, 20, 4  # MS1A to MS1D, in series
+LEG_W, LEG_L = 4, 0.5  # MP7
 UNIT_W, UNIT_L, R_UNITS = 0.35, 0.51, 9  # res_high_po units of R
 RB_UNITS = 2  # Rb, in the same units
 RG_W, RG_L = 0.4, 7  # res_generic_po of R
@@ -42,10 +43,10 @@ ROW_SPAN = 150  # widest transistor row
 RES_PITCH = 1.0
 
 # Nets that leave their block, each on its own trunk
-TRUNKS = ["vdd", "vss", "pg", "pc", "ng", "ngb", "iramp", "x1", "x2", "x5",
+TRUNKS = ["vdd", "vss", "pg", "pc", "ng", "ngb", "iramp", "x1", "x2", "x5", "x6",
           "d1", "d2", "e1", "s2", "e8", "sx", "es"]
 PORTS = ["vdd", "vss", "pg", "pc", "ng", "ngb", "iramp"]
-PROBES = ["e1", "e8", "d1", "d2", "x1", "x2", "s2"]
+PROBES = ["e1", "e8", "d1", "d2", "x1", "x2", "s2", "x5", "x6"]
 TRUNK_X = {net: 0.5 + i * TRUNK_PITCH for i, net in enumerate(TRUNKS)}
 X0 = TRUNK_X[TRUNKS[-1]] + 2.0
 
@@ -421,10 +422,11 @@ def dnw_block(x, y):
 def pmos_block(x, y):
     # Put the mirror's and the out leg's cascodes and primaries in one n-well at vdd
     dummy = (["vdd", "vdd"], ["vdd"])
-    rows = array_rows(CASCODE_W, CASCODE_L, {"A": ("x1", "pg", "pc"), "B": ("x2", "ng", "pc"), "C": ("x5", "iramp", "pc")},
-                      CASCODE_FINGERS, dummy, "plvt", ["x1", "x2", "x5", "pg", "ng", "iramp", "vdd"], ["pc", "vdd"], "vdd", "n")
+    rows = array_rows(CASCODE_W, CASCODE_L, {"A": ("x1", "pg", "pc"), "B": ("x2", "ng", "pc"), "C": ("x5", "x6", "pc")},
+                      CASCODE_FINGERS, dummy, "plvt", ["x1", "x2", "x5", "pg", "ng", "x6", "vdd"], ["pc", "vdd"], "vdd", "n")
     rows += array_rows(PRIMARY_W, PRIMARY_L, {"A": ("vdd", "x1", "pg"), "B": ("vdd", "x2", "pg"), "C": ("vdd", "x5", "pg")},
                        PRIMARY_FINGERS, dummy, "plvt", ["vdd", "x1", "x2", "x5"], ["pg", "vdd"], "vdd", "n")
+    rows.append((LEG_W, LEG_L, [(["x6", "iramp"], ["vss"])], "p", ["x6", "iramp"], ["vss"], "vdd", "n"))
     x_right, y_top = stacked(x + 0.3, y + 0.3, rows)
     box("nwell", x, y, x_right + 0.3, y_top + 0.3)
     return x_right + 0.3, y_top + 0.3
