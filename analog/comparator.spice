@@ -2,33 +2,44 @@
 
 .subckt comparator vdd vss pg pc inp inn out
 
-* Mirror four core units into the tail
-xtail1 tail_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ core unit, one of four for 4I
-xtail2 tail_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ core unit
-xtail3 tail_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ core unit
-xtail4 tail_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ core unit
-xcascode1 tail pc tail_mid vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ core cascode unit, one of four
-xcascode2 tail pc tail_mid vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ core cascode unit
-xcascode3 tail pc tail_mid vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ core cascode unit
-xcascode4 tail pc tail_mid vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ core cascode unit
+* Mirror 4I into the tail
+* The primary has four times MP1's W/L at L = 2 um, which puts only 224 um2 of gate on pg.
+* Its VT differs from MP1's at 5 um, so the copy runs from 3.5I to 4.3I over the corners and
+* temperatures. The delay moves with the square root of it.
+xtail tail_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=2 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ W/L 56, 4x MP1
+xtail_cascode tail pc tail_mid vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=0.5 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ MP3's W/L, holds the primary near MP1's VSD with 56 um2 on pc
 
 * Compare the ramp with the reference
-* The pair's n-well is tied to vdd, not to the tail. The body effect lifts the resting stage
-* output to about 1 V at fast and hot, well clear of the output threshold near 0.7 V.
-xinp stage inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 100 um2 for offset, W/L 25 for gm per drain capacitance
-xinn mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matches xinp
-xdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for offset, balances near 0.7 V
-xload stage mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xdiode
+* The pair's n-well is on the tail. The tail follows the ramp, so the gate-to-body charge
+* does not load the ramp and nothing on the ramp refers to vdd. With the well on vdd the
+* ramp's charge moved f by 0.36% from 1.7 V to 1.95 V.
+* The stage output is on the reference side. It rests low while the ramp is below the
+* reference, so the output threshold need not sit under the tail, which is below 1 V at the
+* bottom of the ramp.
+* Near the bottom of the ramp xinp leaves saturation when hot, and its gate then loads the
+* ramp. At W/L 4 that load grows almost linearly with temperature, which the two-point trim
+* takes out. A 50/2 pair was 1 to 4 ns faster, but its load grew along a curve from 90 to
+* 460 fF and left 2 C at -40 C after the trim.
+xinp diode inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 um2 for offset, W/L 4 for a ramp load linear in temperature
+xinn stage inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xinp
+xdiode diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the diode low enough for xinp to stay saturated at balance
+xload stage diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xdiode, small drain on the stage output
 
-* Square up the stage output
-* The pull-up is a current from pg, not a gate on the stage output. A CMOS inverter here moved
-* its threshold by about 50 mV from 1.7 V to 1.95 V, which is over 1 ns of delay at the stage's
-* slew. With a fixed current the threshold is set by xsink alone and moves by a few millivolts.
-xpull out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 to 0.65 I, short L for a light output node
-xsink out stage vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same L as the mirror so the threshold tracks the balance level, 4 to 7 fF gate
+* Detect the stage rising
+* The threshold is the gate voltage at which xsink takes the pull-up current, so it does
+* not move with vdd. The pull-up is weak to keep that threshold low, so outb takes some
+* tens of ns to recover after a reset. The reset switch waits for trip to fall before it
+* can be set again.
+xsink outb stage vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 4 for a low threshold, 9 fF of gate on the stage output
+xpull outb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.05 to 0.08 I, conducts only after a trip
+
+* Buffer the output
+xout_p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives trip and its wire
+xout_n out outb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS
 
 * Add estimated wiring
-cw_stage stage vss 2f $ with the xsink gate, 6 to 9 fF on the stage output
+cw_stage stage vss 2f
+cw_outb outb vss 1f
 cw_out out vss 2f
 
 .ends comparator

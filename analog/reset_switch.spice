@@ -5,7 +5,7 @@
 * Set the latch on trip
 xset_p1 set_mid trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, twice the NMOS width
 xset_p2 qb q set_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xset_p1
-xset_n1 qb trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the trip load near 2 fF
+xset_n1 qb trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light on trip
 xset_n2 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Clear the latch when the timer expires
@@ -16,24 +16,48 @@ xclear_n2 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 
 * Invert q for the switch, the timer and osc
 * Everything downstream follows q, not qb. If trip is still high when the timer expires, q
-* falls anyway, so the switch opens and the latch sets again once the timer has been cleared.
+* falls anyway and the switch opens, and the timer is then held until trip falls.
 xidle_p idle q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the driver, osc buffer and timer gates
 xidle_n idle q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS
 
 * Drive the switch
-xdrive_p gate idle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges the 15 fF switch gate in about 0.1 ns
-xdrive_n gate idle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS
-xswitch ramp gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 116 ohm at ff hot, no wider to limit charge injection
+xdrive_p gate idle vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sized for the 30 fF switch gate
+xdrive_n gate idle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the PMOS
+xswitch ramp gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 63 ohm at ff, 125 C and 1.7 V, so 9 Ron C is 2.3 ns there
+
+* Take back the switch's channel charge
+* The dummy has its drain and source on the ramp and turns on just after the switch turns
+* off. Without it the ramp started about 2 mV below ground, 0.36 mV lower at 1.95 V than at
+* 1.7 V, which alone moved f by 0.07%. Its width was set for the least supply shift of that
+* start level, which comes out a little under half the switch's.
+xdummy_p gate_b gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follows the switch gate
+xdummy_n gate_b gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS
+xdummy ramp gate_b ramp vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ start level within 0.3 mV of ground at both supplies
 
 * Buffer osc, high during the reset pulse
 xosc_p osc idle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, osc drives one logic input
 xosc_n osc idle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS
 
 * Charge the timer with a PTAT current while q is high
-xtimer_on timer_supply idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ cuts the timer current between pulses
-xtimer_source timer pg timer_supply vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.3 I at every corner
-xtimer_reset timer idle_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the timer when q falls
-xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, about 13 ns at typical
+xtimer_on timer_supply idle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the timer current between pulses, wide so the sources reach vdd quickly
+xtimer_source1 timer pg timer_supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near 0.48 I each, within 6% over the corners and temperatures
+xtimer_source2 timer pg timer_supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtimer_source1
+xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ with the node's own capacitance, 2.8 ns at ff, 125 C and 1.7 V
+
+* Hold the timer empty between pulses
+* The reset lets go as soon as q rises. It closes again only when the late copy of q has
+* fallen too and trip is low, so the latch stays cleared until the comparator has
+* recovered. Without the trip term a second pulse followed 5 ns after each one, because
+* trip fell about 1 ns after the timer was emptied. Releasing the reset from the late
+* copy alone put two slow inverters, and their supply dependence, into every pulse.
+* trip falls slowly, over a few ns, so trip_b switches well below the set input's threshold
+* (0.59 to 0.72 V against 0.79 to 1.0 V). With equal thresholds the latch set again on a
+* falling trip at ff and 125 C.
+xtrip_p trip_b trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, pulls the threshold down
+xtrip_n trip_b trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong against xtrip_p
+xtimer_reset timer idle timer_late vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, three in series are still quick against the period
+xtimer_late timer_late idle_late timer_idle vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xtimer_idle timer_idle trip_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Delay the timer reset behind q
 * The clear input must stay high until the latch has settled. Resetting the
@@ -45,16 +69,17 @@ xlate2_p idle_late idle_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218
 xlate2_n idle_late idle_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xlate1_p
 
 * Detect the end of the pulse
-* The detector is a plain inverter on purpose. Its threshold rises with the supply at about the
-* rate that the timer current does through channel-length modulation, so the two cancel and the
-* pulse width holds within 0.05 ns from 1.7 V to 1.95 V at typical.
-xdetect_p running timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, threshold near 0.7 V
+* The detector is a plain inverter on purpose. Its threshold rises with the supply at about
+* the rate that the timer current does through channel-length modulation, so the two nearly
+* cancel.
+xdetect_p running timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ threshold near 0.7 V, rising about 0.35 V per volt of supply
 xdetect_n running timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ratio sets the supply slope of the threshold
 xexpire_p expired running vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
 xexpire_n expired running vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Add estimated wiring
 cw_gate gate vss 3f
+cw_gate_b gate_b vss 1f
 cw_timer timer vss 1f
 
 .ends reset_switch
