@@ -19,7 +19,9 @@ XMS1D sx vss up3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=
 
 * Pull pg down
 * Its source is on es, so it is off once MS2 pulls sx down to es. Pulling pg to
-* es still leaves the mirror a full VSG at every corner.
-XMS3 pg sx es vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* es still leaves the mirror a full VSG at every corner. Its body is on es too,
+* in MS2's p-well, because es sits near 0.8 V at -40 C and the body effect of a
+* substrate body left it only 0.3 uA to pull the mirror's gates down with.
+XMS3 pg sx es es sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends startup

@@ -10,7 +10,7 @@ CASCODE_W, CASCODE_L, CASCODE_FINGERS = 896, 4, 56  # MP3, MP4, MP6
 NCASCODE_W, NCASCODE_L, NCASCODE_FINGERS = 800, 2, 40  # MN3, MN4
 NPAIR_W, NPAIR_L, NPAIR_FINGERS = 100, 8, 8  # MN1, MN2
 SENSE_W, SENSE_L, SENSE_FINGERS = 12.5, 8, 2  # MS2
-PULLDOWN_W, PULLDOWN_L = 0.42, 1  # MS3
+PULLDOWN_W, PULLDOWN_L = 2, 0.5  # MS3
 PULLUP_W, PULLUP_L, PULLUPS = 0.42, 20, 4  # MS1A to MS1D, in series
 LEG_W, LEG_L = 4, 0.5  # MP7
 UNIT_W, UNIT_L, R_UNITS = 0.35, 0.51, 9  # res_high_po units of R
@@ -293,7 +293,7 @@ def stacked(x, y, rows):
 
 def res_block(x, y):
     # Interleave R's and Rb's units in one row with a dummy at each end, then add R's
-    # generic segment and MS3, which shares the substrate ring
+    # generic segment
     order = ["D"] + centroid({"R": R_UNITS, "B": RB_UNITS}) + ["D"]
     chain = {"R": ["s2"] + [f"r{i}" for i in range(1, R_UNITS + 1)],
              "B": ["pg"] + [f"b{i}" for i in range(1, RB_UNITS)] + ["pc"]}
@@ -303,8 +303,8 @@ def res_block(x, y):
     pc_above = RB_UNITS % 2 == 1
     links_below = [tuple(chain["R"][2:-1:2]), tuple(chain["B"][2:-1:2])]
     links_above = [tuple(chain["R"][1::2]), tuple(chain["B"][1:-1:2])]
-    below = ["vss", "pg", "s2", "e8", "es"] + ["pc"] * (not pc_above) + [slot for slot in links_below if slot]
-    above = ["vss", "sx"] + ["pc"] * pc_above + [slot for slot in links_above if slot]
+    below = ["vss", "pg", "s2", "e8"] + ["pc"] * (not pc_above) + [slot for slot in links_below if slot]
+    above = ["vss"] + ["pc"] * pc_above + [slot for slot in links_above if slot]
     y_body = y + RT + PAD + BAND + len(below) * PITCH + 2.3
     x_unit = x + RT + 1.5
     pins, seen = [], {"R": 0, "B": 0}
@@ -322,8 +322,7 @@ def res_block(x, y):
     box("psdm", x_unit - 0.285, y_body - 2.19, x_last + 0.285, y_body + UNIT_L + 2.19)
     xg = x_last + 2.5
     pins += generic_po(xg, y_body, RG_L, "e8", chain["R"][-1])
-    found, x2 = fet_row(xg + 2.0, y_body, PULLDOWN_W, PULLDOWN_L, [(["pg", "es"], ["sx"])], "n")
-    pins += found
+    x2 = xg + RG_W / 2
     y_high = y_body + max(UNIT_L + 2.28, RG_L + 2.15)
     y_low, y_high = wire(pins, x, y_body - 2.28, y_high, below, above)
     x_end, y_end = x2 + 1.0 + RT, y_high + PAD + RT
@@ -405,7 +404,8 @@ def dnw_block(x, y):
                       (["e1", "e1"], ["e1"]), "nlvt", ["e1", "s2", "d1", "d2"], ["ng", "ngb", "e1"], "e1", "p")
     cascode = array_rows(NCASCODE_W, NCASCODE_L, {"A": ("d1", "ng", "ng"), "B": ("d2", "pc", "ngb")}, NCASCODE_FINGERS,
                          (["d1", "d1"], ["d1"]), "nlvt", ["d1", "d2", "ng", "pc", "vdd"], ["ng", "ngb", "d1"], "d1", "p")
-    for rows in ([sense], pair, cascode):
+    pulldown = (PULLDOWN_W, PULLDOWN_L, [(["pg", "es"], ["sx"])], "n", ["pg", "es"], ["sx"], "es", "p")
+    for rows in ([sense, pulldown], pair, cascode):
         x_right, y_top = stacked(xh + margin, yh + margin, rows)
         holes.append((xh, yh, x_right + margin, y_top + margin))
         yh = y_top + margin + 1.5
