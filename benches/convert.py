@@ -6,19 +6,33 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.loop import ROOT, Run, analog_top, environment, loop_frequencies, ngspice, printed_values
+from benches.loop import (
+    MAX_STEP,
+    MID_RAMP,
+    OPTIONS,
+    ROOT,
+    VREF,
+    Run,
+    analog_top,
+    core_points,
+    cpu_seconds,
+    environment,
+    loop_runs,
+    ngspice,
+    printed_values,
+)
 from model.design import ALPHA, BETA
 from model.trim import Trim
 
 VVP = ROOT / "build" / "rtl" / "therm_ctrl_cosim.vvp"
 FAST_WINDOW = 128e-6
-RESET_RELEASE = 20e-6
-START = 30.2e-6
-STOP = 175e-6
+RESET_RELEASE = 3e-6
+START = 5.2e-6
+STOP = START + 145e-6
 BITS = 13
 
 
-def conversion_deck(header, netlist, temp, vdd):
+def conversion_deck(header, netlist, temp, vdd, point):
     count_bits = " ".join(f"d_c{bit}" for bit in reversed(range(BITS)))
     count_nodes = " ".join(f"c{bit}" for bit in reversed(range(BITS)))
     weights = "\n".join(f"let count = count + {2 ** bit} * (v(c{bit})[last] gt 0.5)" for bit in range(BITS))
@@ -26,12 +40,16 @@ def conversion_deck(header, netlist, temp, vdd):
 .include {header}
 .include {netlist}
 {analog_top()}
-vsup vdd 0 pwl(0 0 1u {vdd})
+vsup vdd 0 {vdd}
 
-* Reference, 0.5 V through 10 kOhm
-vrefsource vrefs 0 0.5
+* Reference, {VREF} V through 10 kOhm
+vrefsource vrefs 0 {VREF}
 rref vrefs vref 10k
 xdut vdd 0 vref osc therm_analog
+
+* Start at the core-only point, mid-ramp
+.ic v(xdut.pg)={point.pg:.10g} v(xdut.pc)={point.pc:.10g} v(xdut.ng)={point.ng:.10g}
+.ic v(xdut.ramp)={MID_RAMP}
 
 * Clock and controls, 1 ns edges behind 1 kOhm
 vclock clksource 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
@@ -50,13 +68,25 @@ acounter [d_fine d_start d_osc d_rst_n d_clk] [d_error d_busy d_done {count_bits
 .model counter d_cosim simulation = "ivlng" sim_args = ["{VVP}"]
 aout [d_error d_busy d_done {count_bits}] [error busy done {count_nodes}] fromcounter
 .model fromcounter dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 t_rise = 1n t_fall = 1n)
-.options method=gear
+.options {OPTIONS}
+
+* Print no initial solution, whose node "error" would read as a failure
+.options noinit
 .save v(osc) v(done) v(error) {" ".join(f"v(c{bit})" for bit in range(BITS))}
 
 .control
 set num_threads=1
 option temp={temp}
-tran 0.1n {STOP} 0 1n uic
+
+* Stop once done has fallen, when the count no longer moves
+stop when v(done) > 0.5
+tran {MAX_STEP / 10:.6g} {STOP:.9g} 0 {MAX_STEP:.6g}
+delete all
+if time[length(time) - 1] < {STOP * (1 - 1e-6):.9g}
+  stop when v(done) < 0.5
+  resume
+  delete all
+end
 let last = length(time) - 1
 let count = 0
 {weights}
@@ -77,12 +107,16 @@ def main():
         raise RuntimeError(f"{VVP} is missing; run make first")
 
     # Calibrate at 0 and 100 C
-    frequencies = loop_frequencies([Run("f_0", 0.0, vdd), Run("f_100", 100.0, vdd)], title="Convert calibration")
-    trim = Trim.from_frequencies(frequencies["f_0"], frequencies["f_100"], ALPHA, BETA)
+    runs = [Run("f_0", 0.0, vdd), Run("f_100", 100.0, vdd)]
+    points = core_points(runs + [Run("conversion", temp, vdd)])
+    results = loop_runs(runs, title="Convert calibration", points=points)
+    trim = Trim.from_frequencies(results["f_0"].frequency, results["f_100"].frequency, ALPHA, BETA)
+    print(f"f_0_mhz = {results['f_0'].frequency / 1e6:.6f}")
+    print(f"f_100_mhz = {results['f_100'].frequency / 1e6:.6f}")
 
     # Convert once at the corner's temperature
     header, netlist, folder = environment()
-    log = ngspice(conversion_deck(header, netlist, temp, vdd), folder, "conversion")
+    log = ngspice(conversion_deck(header, netlist, temp, vdd, points["conversion"]), folder, "conversion")
     values = printed_values(log, ["conversion_count", "conversion_done", "conversion_error"])
     if values["conversion_done"] != 1 or values["conversion_error"] != 0:
         raise RuntimeError(f"conversion ended with done = {values['conversion_done']:g}, "
@@ -93,6 +127,7 @@ def main():
     print(f"count = {count}")
     print(f"reading_c = {reading:.4f}")
     print(f"error_c = {abs(reading - temp):.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -10,7 +11,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.measure import frequency, period_spread, read_wrdata, rising_edges  # noqa: E402
+from benches.measure import (  # noqa: E402
+    frequency,
+    period_parts,
+    period_spread,
+    pulse_widths,
+    read_wrdata,
+    rising_edges,
+    whole_periods,
+    window_drift,
+    window_frequency,
+)
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -19,12 +30,37 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# Settling after the 1 us supply ramp, then at least 8 periods. A time step
-# of 1 ns reads 0.3% above one of 0.25 ns at every temperature, so the trim
-# takes it out as a gain.
+# Settling of the osc.sp deck, which ramps the supply in 1 us
 SETTLE = 16e-6
-STOP = 28e-6
 MIN_EDGES = 9
+
+# Integration of every run below. The tolerances, not the step, set the
+# frequency: at ngspice's defaults (reltol 1e-3, trtol 7) the period moves by
+# tenths of a percent from one step to the next, and at these settings 2 ns,
+# 1 ns and 0.5 ns agree within 0.01% (Frequency accuracy, Tolerances and time
+# step). The step is held at 1 ns for the reset pulse, which is under 4 ns at
+# tt. A 5 ns step cut a 7.5 ns pulse short and gave a second one, so a run
+# whose pulse spans fewer than MIN_PULSE_STEPS steps is refused.
+MAX_STEP = 1e-9
+MIN_PULSE_STEPS = 2
+
+# KLU saves 15 to 20% of the time against the default solver
+OPTIONS = "method=gear reltol=1e-4 trtol=1 klu"
+
+# Reference, and the ramp voltage at which the core-only point is taken
+VREF = 0.5
+MID_RAMP = 0.25
+
+# Window of whole periods after a run that starts from its operating point.
+# The initial solution can leave the reset latch half set, and the core then
+# settles over about ten periods (450 ppm short in the first period at tt and
+# 100 C on the extracted core, 60 ppm in the seventh). A window whose second
+# half still differs from its first by MAX_DRIFT is refused, which bounds its
+# error near 0.02%.
+SETTLE_PERIODS = 4
+PERIODS = 8
+SLOWEST = 0.5e6
+MAX_DRIFT = 2e-4
 
 # A double pulse or a missed reset shows as a period far from the others
 MAX_SPREAD = 0.1
@@ -32,13 +68,70 @@ MAX_SPREAD = 0.1
 # ngspice's own words for a failed run; figures such as "error_bit = 0" pass
 FAILURE = re.compile(r"^\s*error\b|\berror:|fatal|timestep too small|aborted|no such vector", re.IGNORECASE)
 
+VECTORS = ("osc", "ramp", "reference", "supply")
+SAVED = "v(osc) v(xdut.ramp) v(vref) i(vsup)"
+
+
+class NoOscillation(RuntimeError):
+    """A run with too few edges or an irregular pulse train."""
+
 
 @dataclass(frozen=True)
 class Run:
+    """One whole-loop run.
+
+    A run with no supply ramp starts with the supply up and its ramp held at
+    mid-ramp for the operating point. A ramped run starts discharged and
+    counts edges only after `count_from`.
+    """
+
     name: str
     temp: float
     vdd: float
-    stop: float = STOP
+    ramp: float = 0.0
+    count_from: float = 0.0
+    limit: float = 0.0
+
+    @property
+    def stop(self):
+        if self.limit:
+            return self.limit
+        return self.count_from + (SETTLE_PERIODS + PERIODS + 2) / SLOWEST
+
+
+@dataclass(frozen=True)
+class CorePoint:
+    """Operating point of therm_core alone with iramp held at mid-ramp."""
+
+    pg: float
+    pc: float
+    ng: float
+    supply: float
+    leg: float
+
+    @property
+    def drop(self):
+        """Drop across Rb, which carries the mirror-input branch that R sets and the out leg copies."""
+        return self.pg - self.pc
+
+
+@dataclass(frozen=True)
+class LoopResult:
+    """A run's window of whole periods and its waveforms."""
+
+    name: str
+    vdd: float
+    window: object
+    wave: dict
+
+    @property
+    def frequency(self):
+        return window_frequency(self.window)
+
+    def parts(self):
+        """Mean reset pulse, charge time and delay over the window."""
+        return period_parts(self.wave["time"], self.wave["osc"], self.wave["ramp"],
+                            self.wave["reference"], self.vdd / 2, self.window)
 
 
 def environment():
@@ -61,30 +154,25 @@ def analog_top():
     return "\n".join(body)
 
 
-def loop_deck(header, netlist, runs, title="Whole loop"):
-    """Deck that runs the whole analog loop once for each run."""
-    if not runs:
-        raise ValueError("no runs")
+def cpu_seconds():
+    """CPU time of this process and of the simulators it has run."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def core_deck(header, netlist, runs):
+    """Deck of therm_core alone that prints its operating point for each run."""
     lines = [
-        title,
+        "Core-only operating points",
         f".include {header}",
         f".include {netlist}",
-        analog_top(),
         f".param vsupply={runs[0].vdd}",
-        "vsup vdd 0 pwl(0 0 1u {vsupply})",
-        "",
-        "* Reference, 0.5 V through 10 kOhm",
-        "vrefsource vrefs 0 0.5",
-        "rref vrefs vref 10k",
-        "xdut vdd 0 vref osc therm_analog",
-        "",
-        "* Counter input",
-        "cosc osc 0 5f",
-        "",
-        "* Gear integration, because the trapezoidal rule rang on the latch nodes",
-        "* at 1 ns steps and flipped the latch without a trip",
-        ".options method=gear",
-        ".save v(osc) v(xdut.ramp) i(vsup)",
+        "vsup vdd 0 {vsupply}",
+        "xcore vdd 0 pg pc ng ng iramp therm_core",
+        f"vramp iramp 0 {MID_RAMP}",
         "",
         ".control",
         "set num_threads=1",
@@ -94,9 +182,136 @@ def loop_deck(header, netlist, runs, title="Whole loop"):
             f"alterparam vsupply={run.vdd}",
             "reset",
             f"option temp={run.temp}",
-            f"tran 0.1n {run.stop} 0 1n uic",
-            f"wrdata {run.name}.txt v(osc) v(xdut.ramp) i(vsup)",
+            "op",
+            f"let {run.name}_pg = v(pg)",
+            f"let {run.name}_pc = v(pc)",
+            f"let {run.name}_ng = v(ng)",
+            f"let {run.name}_supply = -i(vsup)",
+            f"let {run.name}_leg = i(vramp)",
+            *(f"print {run.name}_{net}" for net in ("pg", "pc", "ng", "supply", "leg")),
         ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def core_points(runs, folder=None):
+    """Operating point of therm_core at each run's temperature and supply."""
+    header, netlist, signoff_dir = environment()
+    folder = Path(folder or signoff_dir)
+    return parse_points(ngspice(core_deck(header, netlist, runs), folder, "core"), runs)
+
+
+def parse_points(log, runs):
+    """CorePoint of each run from the core deck's log; refuse a core that is not running."""
+    nets = ("pg", "pc", "ng", "supply", "leg")
+    values = printed_values(log, [f"{run.name}_{net}" for run in runs for net in nets])
+    points = {}
+    for run in runs:
+        point = CorePoint(*(values[f"{run.name}_{net}"] for net in nets))
+        gates = (point.pg, point.pc, point.ng)
+        if not (0 < point.leg < point.supply and point.drop > 0 and all(0 < gate < run.vdd for gate in gates)):
+            raise RuntimeError(f"{run.name}: core-only point is not a running core: {point}")
+        points[run.name] = point
+    return points
+
+
+def edge_count(threshold, needed, stop, count_from=0.0, step=MAX_STEP, uic=False):
+    """Control lines that halt the run after `needed` rising osc edges.
+
+    The run first waits for osc to be low, because the latch may start with
+    osc high, then halts on every rising edge and counts it once it falls
+    after count_from. A run that reaches its stop time ends with fewer.
+    """
+    guard = f"{stop * (1 - 1e-6):.9g}"
+    return [
+        "let counted = 0",
+        f"stop when v(osc) < {threshold:.6g}",
+        f"tran {step / 10:.6g} {stop:.9g} 0 {step:.6g}{' uic' if uic else ''}",
+        "while 1",
+        f"  if vecmax(time) >= {guard}",
+        "    break",
+        "  end",
+        "  delete all",
+        f"  stop when v(osc) > {threshold:.6g}",
+        "  resume",
+        "  let now = vecmax(time)",
+        f"  if now >= {guard}",
+        "    break",
+        "  end",
+        f"  if now > {count_from:.9g}",
+        "    let counted = counted + 1",
+        "  end",
+        f"  if counted >= {needed}",
+        "    break",
+        "  end",
+        "  delete all",
+        f"  stop when v(osc) < {threshold:.6g}",
+        "  resume",
+        "end",
+        "delete all",
+    ]
+
+
+def loop_deck(header, netlist, runs, points=None, title="Whole loop", step=MAX_STEP, options=OPTIONS):
+    """Deck that runs the whole analog loop once for each run.
+
+    A run with no supply ramp starts from a DC solution with the ramp held at
+    mid-ramp and, where points are given, pg, pc and ng held at the core-only
+    point. With the ramp held, the comparator and the reset switch load the
+    core by their gates only, so that solution is the core-only point of the
+    very circuit that runs, mismatch included.
+    """
+    if not runs:
+        raise ValueError("no runs")
+    points = points or {}
+    ramped = any(run.ramp for run in runs)
+    supply = "vsup vdd 0 pwl(0 {vsupply*(1-ramped)} {ramp_time} {vsupply})" if ramped else "vsup vdd 0 {vsupply}"
+    lines = [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        analog_top(),
+        f".param vsupply={runs[0].vdd} ramped=0 ramp_time=1u ramp_start={MID_RAMP}",
+        ".param pg_start=0 pc_start=0 ng_start=0",
+        supply,
+        "",
+        f"* Reference, {VREF} V through 10 kOhm",
+        f"vrefsource vrefs 0 {VREF}",
+        "rref vrefs vref 10k",
+        "xdut vdd 0 vref osc therm_analog",
+        "",
+        "* Counter input",
+        "cosc osc 0 5f",
+        "",
+        "* Hold the ramp for the initial solution",
+        ".ic v(xdut.ramp)={ramp_start}",
+    ]
+    if points:
+        lines.append(".ic v(xdut.pg)={pg_start} v(xdut.pc)={pc_start} v(xdut.ng)={ng_start}")
+    lines += [
+        "",
+        "* Gear integration, because the trapezoidal rule rang on the latch nodes",
+        "* at 1 ns steps and flipped the latch without a trip",
+        f".options {options}",
+        ".options noinit",
+        f".save {SAVED}",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    for run in runs:
+        values = {"vsupply": run.vdd, "ramped": 0, "ramp_start": MID_RAMP, "pg_start": 0, "pc_start": 0, "ng_start": 0}
+        if run.ramp:
+            values.update(ramped=1, ramp_time=run.ramp, ramp_start=0)
+        elif points:
+            if run.name not in points:
+                raise ValueError(f"{run.name}: no core-only point")
+            point = points[run.name]
+            values.update(pg_start=point.pg, pc_start=point.pc, ng_start=point.ng)
+        lines += [f"alterparam {key}={value:.10g}" for key, value in values.items()]
+        lines += ["reset", f"option temp={run.temp}"]
+        lines += edge_count(run.vdd / 2, SETTLE_PERIODS + PERIODS + 1, run.stop, run.count_from, step, bool(run.ramp))
+        lines.append(f"wrdata {run.name}.txt {SAVED}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -110,7 +325,7 @@ def ngspice(deck, folder, name):
     path.write_text(deck)
     print(f"running {path.name} in {folder}", file=sys.stderr, flush=True)
     result = subprocess.run(
-        ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800
+        ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600
     )
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
@@ -133,20 +348,55 @@ def printed_values(log, names):
     return values
 
 
-def loop_frequencies(runs, folder=None, title="Whole loop"):
-    """Run the loop at each (temp, vdd) and return {name: frequency in Hz}."""
+def run_window(run, wave, step=MAX_STEP):
+    """Window of whole periods of a run's waveforms.
+
+    Refuse too few edges, an irregular train, a period still drifting after a
+    start from the operating point, and a reset pulse too short for the step.
+    """
+    edges = rising_edges(wave["time"], wave["osc"], run.vdd / 2)
+    edges = edges[edges > run.count_from]
+    try:
+        window = whole_periods(edges, SETTLE_PERIODS, PERIODS)
+    except ValueError as failure:
+        raise NoOscillation(f"{run.name}: {failure} (run stopped at {wave['time'][-1] * 1e6:.3g} us)") from None
+    spread = period_spread(window)
+    if spread > MAX_SPREAD:
+        raise NoOscillation(f"{run.name}: irregular oscillation, period spread {spread:.3f}")
+    drift = window_drift(window)
+    if not run.ramp and abs(drift) > MAX_DRIFT:
+        raise RuntimeError(f"{run.name}: period still drifting by {drift * 1e6:.0f} ppm across the window")
+    inside = (wave["time"] >= window[0]) & (wave["time"] <= window[-1])
+    shortest = pulse_widths(wave["time"][inside], wave["osc"][inside], run.vdd / 2).min()
+    if shortest < MIN_PULSE_STEPS * step:
+        raise RuntimeError(f"{run.name}: reset pulse of {shortest * 1e9:.3g} ns spans fewer than "
+                           f"{MIN_PULSE_STEPS} steps of {step * 1e9:g} ns")
+    return window
+
+
+def read_run(run, folder, step=MAX_STEP):
+    """LoopResult of a run from the waveforms that its deck wrote in folder."""
+    wave = read_wrdata(Path(folder) / f"{run.name}.txt", VECTORS)
+    return LoopResult(run.name, run.vdd, run_window(run, wave, step), wave)
+
+
+def loop_runs(runs, folder=None, title="Whole loop", points=None, step=MAX_STEP, options=OPTIONS):
+    """Run the loop for each run and return {name: LoopResult}."""
     header, netlist, signoff_dir = environment()
     folder = Path(folder or signoff_dir)
-    ngspice(loop_deck(header, netlist, runs, title), folder, "loop")
-    result = {}
-    for run in runs:
-        wave = read_wrdata(folder / f"{run.name}.txt", ["osc", "ramp", "supply"])
-        result[run.name] = settled_frequency(wave["time"], wave["osc"], run.vdd, run.name)
-    return result
+    ngspice(loop_deck(header, netlist, runs, points, title, step, options), folder, "loop")
+    return {run.name: read_run(run, folder, step) for run in runs}
+
+
+def loop_frequencies(runs, folder=None, title="Whole loop", step=MAX_STEP, options=OPTIONS):
+    """Run the loop from each run's core-only point and return {name: frequency in Hz}."""
+    points = core_points(runs, folder)
+    results = loop_runs(runs, folder, title, points, step, options)
+    return {name: result.frequency for name, result in results.items()}
 
 
 def settled_frequency(time, osc, vdd, label, settle=SETTLE):
-    """Frequency after settling; refuse too few edges or an irregular train."""
+    """Frequency of the osc.sp deck after settling; refuse too few edges or an irregular train."""
     keep = time >= settle
     edges = rising_edges(time[keep], osc[keep], vdd / 2)
     if len(edges) < MIN_EDGES:

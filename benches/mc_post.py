@@ -1,4 +1,4 @@
-"""Figures of a mismatch sample: start, frequency and readings."""
+"""Figures of a mismatch sample: untrimmed reading."""
 
 import argparse
 import os
@@ -10,10 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.loop import SETTLE as LOOP_SETTLE, settled_frequency
 from benches.measure import read_wrdata
 from model.design import ALPHA, BETA, TYPICAL_A, TYPICAL_B
-from model.trim import Trim, period_from_frequency, temperature
+from model.trim import period_from_frequency, temperature
 
-# Edges are counted after the 10 us supply ramp and start-up
-START_SETTLE = 28e-6
 FREQUENCY_RANGE = (0.7e6, 4e6)
 
 
@@ -26,24 +24,6 @@ def sample_frequency(path, vdd, settle):
         print(f"mc_post: {failure}", file=sys.stderr)
         return None
     return value if FREQUENCY_RANGE[0] <= value <= FREQUENCY_RANGE[1] else None
-
-
-def start(folder, temp, vdd):
-    cold = sample_frequency(folder / "cold.txt", vdd, START_SETTLE)
-    print(f"oscillates = {0 if cold is None else 1}")
-    if cold is None:
-        return 0
-    print(f"freq_mhz = {cold / 1e6:.6f}")
-
-    # Trim this sample at 0 and 100 C, then read it at the corner
-    zero = sample_frequency(folder / "zero.txt", vdd, START_SETTLE)
-    hot = sample_frequency(folder / "hot.txt", vdd, START_SETTLE)
-    if zero is None or hot is None:
-        print("mc_post: no oscillation at a calibration temperature", file=sys.stderr)
-        return 1
-    trim = Trim.from_frequencies(zero, hot, ALPHA, BETA)
-    print(f"trimmed_error_c = {abs(trim.reading(frequency=cold) - temp):.4f}")
-    return 0
 
 
 def untrimmed(folder, temp, vdd):
@@ -59,12 +39,12 @@ def untrimmed(folder, temp, vdd):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("figures", choices=["start", "untrimmed"])
+    parser.add_argument("figures", choices=["untrimmed"])
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    return {"start": start, "untrimmed": untrimmed}[args.figures](folder, temp, vdd)
+    return {"untrimmed": untrimmed}[args.figures](folder, temp, vdd)
 
 
 if __name__ == "__main__":

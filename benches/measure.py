@@ -187,3 +187,80 @@ def period_spread(edges):
     if np.any(periods <= 0) or not np.all(np.isfinite(periods)):
         raise ValueError("edges must be finite and increasing")
     return float((periods.max() - periods.min()) / np.median(periods))
+
+
+def whole_periods(edges, settle, count):
+    """The count + 1 edges that bound `count` whole periods after `settle` periods."""
+    edges = np.asarray(edges, dtype=float)
+    if settle < 0 or count < 1:
+        raise ValueError(f"settle must be at least 0 and count at least 1, got {settle} and {count}")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges must be a finite 1-D array")
+    if np.any(np.diff(edges) <= 0.0):
+        raise ValueError("edges must be increasing")
+    needed = settle + count + 1
+    if edges.size < needed:
+        raise ValueError(f"{edges.size} edges, need {needed} for {count} periods after {settle}")
+    return edges[settle:needed]
+
+
+def window_frequency(window):
+    """Mean frequency over the whole periods between the first and last edge."""
+    window = np.asarray(window, dtype=float)
+    if window.size < 2:
+        raise ValueError(f"a window needs at least 2 edges, got {window.size}")
+    span = window[-1] - window[0]
+    if not span > 0.0:
+        raise ValueError("the window's edges must be increasing")
+    return (window.size - 1) / span
+
+
+def window_drift(window):
+    """Mean period of the window's second half over that of its first half, less 1."""
+    periods = np.diff(np.asarray(window, dtype=float))
+    if periods.size < 2 or np.any(periods <= 0.0) or not np.all(np.isfinite(periods)):
+        raise ValueError(f"a drift needs at least 3 finite, increasing edges, got {len(window)}")
+    half = periods.size // 2
+    return float(periods[-half:].mean() / periods[:half].mean() - 1.0)
+
+
+def period_parts(time, osc, ramp, reference, threshold, window):
+    """Mean reset pulse, charge time and delay of the periods in `window`.
+
+    Each period runs from one rising osc edge to the next. The reset pulse
+    ends at the falling osc edge, the charge time runs from there to the
+    ramp's rising crossing of the reference, and the delay from that
+    crossing to the next rising osc edge, so the three add up to the period.
+    """
+    time, osc = _waveform(time, osc)
+    _, ramp = _waveform(time, ramp)
+    _, reference = _waveform(time, reference)
+    window = np.asarray(window, dtype=float)
+    if window.size < 2:
+        raise ValueError(f"a window needs at least 2 edges, got {window.size}")
+    falls = falling_edges(time, osc, threshold)
+    crossings = rising_edges(time, ramp - reference, 0.0)
+
+    # Split each period at its fall and its last crossing
+    parts = []
+    for start, end in zip(window[:-1], window[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} falling osc edges in the period from {start:.6e} s")
+        fall = inside[0]
+        crossed = crossings[(crossings > fall) & (crossings < end)]
+        if crossed.size == 0:
+            raise ValueError(f"the ramp does not cross the reference in the period from {start:.6e} s")
+        cross = crossed[-1]
+        parts.append((fall - start, cross - fall, end - cross))
+    pulse, charge, delay = np.mean(parts, axis=0)
+    return {"pulse": float(pulse), "charge": float(charge), "delay": float(delay)}
+
+
+def charge_capacitance(current, charge_time, voltage):
+    """Capacitance that a current fills to `voltage` in `charge_time`, Q / V."""
+    values = [current, charge_time, voltage]
+    if not all(isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value > 0.0
+               for value in values):
+        raise ValueError(f"current, charge time and voltage must be positive numbers, got {values}")
+    return current * charge_time / voltage

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.loop import Run, loop_frequencies
+from benches.loop import Run, cpu_seconds, loop_frequencies
 from benches.measure import worst_magnitude
 from model.design import ALPHA, BETA
 from model.trim import Trim
@@ -52,6 +52,7 @@ def main():
     print(f"slope_khz_per_c = {slope / 1e3:.4f}")
     print(f"lsb_fine_c = {1 / (slope * FINE_WINDOW):.4f}")
     print(f"lsb_fast_c = {1 / (slope * FAST_WINDOW):.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

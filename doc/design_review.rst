@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan, and a second reading added five cases. Each finding below names its failing case, its severity, the fix taken, the test or run that covers it and its result so far. Every result is from the schematic with estimated wire loads, in the sign-off run recorded in the README unless a ``signoff sim`` run is named.
+The plan was reviewed before design work by readers who had only the specification and the plan, and a second reading added five cases. The first cut was then reviewed against its sign-off run, which added DR10 to DR16. Each finding below names its failing case, its severity, the fix taken, the test or run that covers it and its result so far. The results of the first two tables are those of the first cut, on the schematic with estimated wire loads. The results of the third table come from the sign-off run recorded in the README, on the extracted therm_core, unless a ``signoff sim`` run is named.
 
 Findings of the first review
 ----------------------------
@@ -108,3 +108,59 @@ Cases of the second reading
      - high
      - The startup bench takes its final current from a DC solution of the running core and fails when that lies outside 6 to 30 uA. mc_start ramps vdd from 0 V with every node discharged.
      - startup_settle is met with a worst 1.39 us, and every mismatch sample starts.
+
+Findings of the review after the first cut
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - DR10
+     - At ff and 125 C the 100/1 primaries leave MP3 in triode (VSD1 + VSD3 = VSG1), and the mirror output runs 5.5% above its input.
+     - high
+     - MP1/MP2/MP5 70/5 (W/L 14), cascodes MP3/MP4/MP6 896/4 (16 times that W/L), Rb two units of R's segment, MN3/MN4 800/2.
+     - ``signoff sim signoff/therm.toml headroom`` at each corner (extracted core); trim_error and fast_conversion.
+     - MP3 has 4.8 VT at ff, 1.95 V and 125 C. The mirror ratio moves -0.17% to +0.49% from its 27 C value over -40 to 125 C, against 0.3% planned, and VSD(MP1) - VSD(MP2) spans -3.6 to +1.9 mV, against 0.3 mV. The cold window is 48 mV short: MN4 has 2.2 VT at ss, -40 C and 1.7 V. Both are recorded in doc/failures.md as the best reached.
+   * - DR11
+     - The supply moves f by 1.6% through cascode DIBL and primaries near their knee.
+     - high
+     - L = 4 um cascodes, primaries at 5 to 6 VT, MN3/MN4 at L = 2 um, and a second cascode (MP7) at the ramp.
+     - supply_shift; the supply bench prints each cause's share of the frequency change.
+     - Met: 1.25, 1.31 and 1.03 C at tt, ss_cold and ff_hot. At tt the shares are 0.22% core current (0.15% planned), 0.09% out-leg ratio, 0.03% ramp capacitance and 0.02% delay and reset.
+   * - DR12
+     - The out-leg cascode's drain junction and the comparator pair's body term move the ramp capacitance with the supply.
+     - medium
+     - MP7 (4/0.5, gate on vss) keeps MP6's drain off the ramp. The comparator pair's n-well is on its tail.
+     - The supply bench's charge capacitance at 1.7 V and 1.95 V.
+     - Met its budget: -0.036%, -0.029% and +0.008% at tt, ss_cold and ff_hot, against 0.05%.
+   * - DR13
+     - A 1 ns step reads 0.3% off, and the trim error against temperature is not smooth.
+     - high
+     - reltol 1e-4 and trtol 1, runs that start from the core-only point with the supply up, and a window of 8 whole periods after 4 settling periods.
+     - ``make step-check`` (doc/frequency_accuracy.md).
+     - The trim error at tt is now a smooth curve (+0.72, +0.32, 0, -0.42, -0.67, -0.64, 0 and +2.09 C from -40 to 125 C). CI time is recorded in the README.
+   * - DR14
+     - The loop delay is 8% of the period and drifts with temperature.
+     - medium
+     - Faster comparator stage with a 4I tail, output on the vref side, shorter reset pulse with a dummy switch.
+     - ``signoff sim signoff/therm.toml comparator_delay`` at each corner; trim_error.
+     - About 3.0%, 2.7% and 2.6% of the period at tt, ss_cold and ff_hot. The delay and pulse move f by at most 0.045% from 1.7 V to 1.95 V.
+   * - DR15
+     - Mirror mismatch reaches ΔVBE as about 1.8 times the PMOS pair's ΔVT.
+     - high
+     - MP1/MP2 350 um² each.
+     - mismatch_accuracy (40 samples at ss_cold).
+     - MISMATCH_RESULT
+   * - DR16
+     - Benches that include a child block keep simulating the schematic after the core is drawn, and the flat extraction merges ng with the MN2/MN4 gates.
+     - high
+     - therm_core has the port ngb, core_loop and headroom instantiate therm_core alone, and therm_core has its layout key in signoff/therm.toml.
+     - tests/test_bench_structure.py fails when a bench includes or instantiates a child of a drawn cell; every locked row runs on the extracted core.
+     - Met. core_loop_gain reads CORE_LOOP_RESULT on the extracted core.

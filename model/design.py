@@ -62,7 +62,7 @@ def composite(segments=DEGENERATION):
 RESISTANCE_30C, ALPHA, BETA = composite()
 
 # Typical trim constants, for readings before a part's own trim
-# From the trim bench at tt on the schematic (signoff run, C_ramp 43 x 43 um):
-# f = 1.656214 MHz at 0 C and 2.139137 MHz at 100 C, fitted with ALPHA and BETA.
-TYPICAL_A = 1.542092e-4         # s K
-TYPICAL_B = 44.082e-9           # s
+# From the trim bench at tt on the extracted core (signoff run of the resized core):
+# f = 1.701357 MHz at 0 C and 2.238300 MHz at 100 C, fitted with ALPHA and BETA.
+TYPICAL_A = 1.595919e-4         # s K
+TYPICAL_B = 8.546e-9            # s

@@ -8,6 +8,7 @@ import pytest
 
 from benches import loop_post, startup_post, trim
 from benches.loop import MAX_SPREAD, settled_frequency
+from benches.measure import read_wrdata, rising_edges
 from model.design import ALPHA, BETA, TYPICAL_A, TYPICAL_B
 from model.trim import period_at
 
@@ -166,3 +167,278 @@ def test_printed_values():
     assert printed_values(log, ["core_low", "core_high"]) == {"core_low": 12.5, "core_high": 12.75}
     with pytest.raises(RuntimeError, match="printed no core_high"):
         printed_values("core_low = 1\n", ["core_low", "core_high"])
+
+
+# Whole-loop decks of the command benches
+
+def pulse_deck(control, period="550n", width="15n", source=None):
+    """Deck with a pulse source on osc that runs the given control lines."""
+    return "\n".join([
+        "Edge count check",
+        source or f"vosc osc 0 pulse(0 {VDD} 100n 1n 1n {width} {period})",
+        "rosc osc 0 1k",
+        ".control",
+        *control,
+        "wrdata edges.txt v(osc)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_pulse_deck(tmp_path, control, **pulse):
+    (tmp_path / "edges.sp").write_text(pulse_deck(control, **pulse))
+    result = subprocess.run(["ngspice", "-b", "edges.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    from benches.loop import FAILURE
+    assert result.returncode == 0 and not any(FAILURE.search(line) for line in result.stdout.splitlines())
+    wave = read_wrdata(tmp_path / "edges.txt", ["osc"])
+    return wave["time"], rising_edges(wave["time"], wave["osc"], VDD / 2)
+
+
+def test_edge_count_halts_after_enough_edges(tmp_path):
+    print("case: the run halts right after the 11th rising edge")
+    from benches.loop import edge_count
+    time, edges = run_pulse_deck(tmp_path, edge_count(VDD / 2, 11, 40e-6))
+    print(f"  {edges.size} edges, stopped at {time[-1] * 1e6:.4f} us")
+    assert edges.size == 11
+    assert edges[-1] == pytest.approx(100e-9 + 0.5e-9 + 10 * 550e-9, abs=1e-12)
+    assert 0 <= time[-1] - edges[-1] < 2e-9
+
+
+def test_edge_count_ignores_osc_high_at_the_start(tmp_path):
+    print("case: osc high at the start is not an edge; the run halts after the 11th true rising edge")
+    from benches.loop import edge_count
+    source = f"vosc osc 0 pulse({VDD} 0 50n 1n 1n 520n 550n)"
+    time, edges = run_pulse_deck(tmp_path, edge_count(VDD / 2, 11, 40e-6), source=source)
+    print(f"  {edges.size} edges, first at {edges[0] * 1e9:.2f} ns, stopped at {time[-1] * 1e6:.4f} us")
+    assert edges.size == 11
+    assert edges[0] == pytest.approx(50e-9 + 1e-9 + 520e-9 + 0.5e-9, abs=1e-12)
+    assert 0 <= time[-1] - edges[-1] < 2e-9
+
+
+def test_edge_count_from_a_later_time(tmp_path):
+    print("case: edges before 3 us are not counted")
+    from benches.loop import edge_count
+    time, edges = run_pulse_deck(tmp_path, edge_count(VDD / 2, 4, 40e-6, count_from=3e-6, uic=True))
+    counted = edges[edges > 3e-6]
+    print(f"  {edges.size} edges, {counted.size} after 3 us, stopped at {time[-1] * 1e6:.4f} us")
+    assert counted.size == 4
+    assert edges.size == 4 + np.count_nonzero(100e-9 + 0.5e-9 + np.arange(20) * 550e-9 <= 3e-6)
+    assert 0 <= time[-1] - edges[-1] < 2e-9
+
+
+def test_edge_count_ends_at_its_stop_time(tmp_path):
+    print("case: a slow oscillator ends at the stop time with fewer edges, and no error")
+    from benches.loop import edge_count
+    time, edges = run_pulse_deck(tmp_path, edge_count(VDD / 2, 11, 5e-6), period="2u", width="15n")
+    assert edges.size == 3
+    assert time[-1] == pytest.approx(5e-6)
+
+
+def loop_runs_for_deck():
+    from benches.loop import CorePoint, Run
+    runs = [Run("cold", -40.0, 1.7, ramp=10e-6, count_from=28e-6, limit=40e-6), Run("zero", 0.0, 1.7)]
+    points = {"zero": CorePoint(1.31, 1.29, 1.15, 11.7e-6, 3.87e-6)}
+    return runs, points
+
+
+def test_loop_deck_starts_each_run_as_asked():
+    print("case: a ramped run starts discharged with uic, a run from its point holds pg, pc, ng and the ramp")
+    from benches.loop import MAX_STEP, MID_RAMP, loop_deck
+    runs, points = loop_runs_for_deck()
+    deck = loop_deck("header.spice", "cells.spice", runs, points)
+    control = deck[deck.index(".control"):]
+    cold, zero = control.split("alterparam vsupply=")[1:]
+    assert "ramped=1" in cold and "ramp_time=1e-05" in cold and "ramp_start=0\n" in cold
+    assert "pg_start=0\n" in cold and " uic" in cold and "option temp=-40" in cold
+    assert "if now > 2.8e-05" in cold and f"tran {MAX_STEP / 10:g} 4e-05 0 {MAX_STEP:g} uic" in cold
+    assert f"tran {MAX_STEP / 10:g} {runs[1].stop:.9g} 0 {MAX_STEP:g}\n" in zero
+    assert "ramped=0" in zero and f"ramp_start={MID_RAMP}" in zero and " uic" not in zero
+    assert "pg_start=1.31" in zero and "pc_start=1.29" in zero and "ng_start=1.15" in zero
+    assert ".ic v(xdut.pg)={pg_start} v(xdut.pc)={pc_start} v(xdut.ng)={ng_start}" in deck
+    assert ".ic v(xdut.ramp)={ramp_start}" in deck
+    assert "pwl(0 {vsupply*(1-ramped)} {ramp_time} {vsupply})" in deck
+    assert ".options method=gear reltol=1e-4 trtol=1 klu" in deck
+
+
+def test_loop_deck_half_step_and_refusals():
+    print("case: the half step reaches every tran line; a run with no point and no runs are refused")
+    from benches.loop import MAX_STEP, Run, loop_deck
+    runs, points = loop_runs_for_deck()
+    deck = loop_deck("header.spice", "cells.spice", runs, points, step=MAX_STEP / 2)
+    trans = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert len(trans) == 2
+    assert trans[0] == f"tran {MAX_STEP / 20:g} 4e-05 0 {MAX_STEP / 2:g} uic"
+    assert trans[1] == f"tran {MAX_STEP / 20:g} {runs[1].stop:.9g} 0 {MAX_STEP / 2:g}"
+    assert "vsup vdd 0 {vsupply}" in loop_deck("header.spice", "cells.spice", runs[1:], points)
+    with pytest.raises(ValueError, match="no core-only point"):
+        loop_deck("header.spice", "cells.spice", [runs[1], Run("hot", 100.0, 1.7)], points)
+    with pytest.raises(ValueError, match="no runs"):
+        loop_deck("header.spice", "cells.spice", [], points)
+
+
+def test_core_points_from_log():
+    print("case: core-only points read from the op log, an off core and a missing line refused")
+    from benches.loop import Run, parse_points
+    runs = [Run("low", 27.0, 1.7), Run("high", 27.0, 1.95)]
+    log = "\n".join(f"{name}_{net} = {value}" for name, values in
+                    (("low", (1.1436, 1.1323, 1.1500, 11.699e-6, 3.8735e-6)),
+                     ("high", (1.3934, 1.3820, 1.1503, 11.810e-6, 3.8856e-6)))
+                    for net, value in zip(("pg", "pc", "ng", "supply", "leg"), values))
+    points = parse_points(log, runs)
+    assert points["low"].drop == pytest.approx(1.1436 - 1.1323)
+    assert points["high"].leg == pytest.approx(3.8856e-6)
+    assert points["high"].drop > points["low"].drop
+
+    # Refuse a core with no current, a gate above its supply, a missing figure
+    with pytest.raises(RuntimeError, match="not a running core"):
+        parse_points(log.replace("3.8735e-06", "0.0"), runs)
+    with pytest.raises(RuntimeError, match="not a running core"):
+        parse_points(log.replace("low_pg = 1.1436", "low_pg = 1.75"), runs)
+    with pytest.raises(RuntimeError, match="printed no high_ng"):
+        parse_points(log.replace("high_ng", "high_nx"), runs)
+    with pytest.raises(ValueError):
+        parse_points(log.replace("= 1.382", "= 1.38.2"), runs)
+
+
+def test_run_window_counts_after_start_and_refuses_few_edges():
+    print("case: a ramped run's window starts after count_from; too few edges fail")
+    from benches.loop import PERIODS, SETTLE_PERIODS, Run, run_window
+    wave = oscillator_wave(period=900e-9, width=15e-9, stop=40e-6, step=0.5e-9)
+    window = run_window(Run("cold", -40.0, VDD, ramp=10e-6, count_from=28e-6), wave)
+    assert window.size == PERIODS + 1
+    assert 28e-6 + SETTLE_PERIODS * 900e-9 <= window[0] < 28e-6 + (SETTLE_PERIODS + 1) * 900e-9
+    with pytest.raises(RuntimeError, match=f"need {SETTLE_PERIODS + PERIODS + 1}"):
+        run_window(Run("cold", -40.0, VDD, ramp=10e-6, count_from=33e-6), wave)
+
+
+def test_run_window_refuses_a_drifting_period():
+    print("case: a run from its operating point whose period still drifts is refused, a settled one passes")
+    from benches.loop import MAX_DRIFT, PERIODS, SETTLE_PERIODS, Run, run_window
+    time = np.arange(0.0, 12e-6, 0.2e-9)
+
+    # Stretch time so that the period grows by 3 MAX_DRIFT per period
+    for growth, drifting in ((3 * MAX_DRIFT, True), (0.1 * MAX_DRIFT / PERIODS, False)):
+        cycles = np.log1p(growth * time / 550e-9) / np.log1p(growth) if growth else time / 550e-9
+        osc = np.where(cycles % 1.0 < 0.03, VDD, 0.0)
+        wave = {"time": time, "osc": osc}
+        run = Run("zero", 0.0, VDD)
+        if drifting:
+            with pytest.raises(RuntimeError, match="drifting"):
+                run_window(run, wave)
+        else:
+            assert run_window(run, wave).size == PERIODS + 1
+    assert SETTLE_PERIODS >= 1
+
+
+# Half-step comparison and the mismatch sample
+
+def test_step_check_compare_known_difference():
+    print("case: a finer run 0.01% higher at 100 C reads 0.01% and its C through the local slope")
+    from benches import step_check
+    reference = {trim.name(t): 1.45e6 + 4.6e3 * t for t in trim.TEMPERATURES}
+    finer = dict(reference, f_100=reference["f_100"] * 1.0001)
+    rows = {row[0]: row for row in step_check.compare(reference, finer)}
+    assert rows[100][3] == pytest.approx(0.01, rel=1e-9)
+    assert rows[100][4] == pytest.approx(reference["f_100"] * 1e-4 / 4.6e3, rel=1e-6)
+    assert rows[27][3] == 0.0 and rows[27][4] == 0.0
+
+    # Pick the worst in both orders
+    from benches.measure import worst_abs
+    lower = dict(reference, f_m40=reference["f_m40"] * 0.9998)
+    for first, second in ((finer, lower), (lower, finer)):
+        merged = dict(first, **{key: value for key, value in second.items() if value != reference[key]})
+        worst = worst_abs([row[3] for row in step_check.compare(reference, merged)])
+        assert worst == pytest.approx(0.02, rel=1e-9)
+
+
+def test_step_check_supply_from_header(tmp_path):
+    print("case: the corner's supply from a header, and a header without one")
+    from benches import step_check
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1\n.temp 27\n.param vdd=1.8\n")
+    assert step_check.supply_of(header) == 1.8
+    header.write_text("* tt\n.temp 27\n")
+    with pytest.raises(RuntimeError, match="one .param vdd"):
+        step_check.supply_of(header)
+
+
+def test_step_check_refuses_a_missing_run(tmp_path):
+    print("case: a folder with no trim run fails")
+    from benches import step_check
+    with pytest.raises(RuntimeError, match="missing"):
+        step_check.main([str(tmp_path)])
+
+
+def test_mc_start_supply_current(tmp_path):
+    print("case: mean supply current over the last 2 us, a run cut short and a missing file")
+    from benches import mc_start
+    time = np.arange(0.0, 10e-6, 1e-9)
+    supply = np.where(time < 8e-6, -5e-6, -30e-6)
+    columns = []
+    for values in (np.zeros_like(time), np.zeros_like(time), np.zeros_like(time), supply):
+        columns += [time, values]
+    np.savetxt(tmp_path / "cold.txt", np.column_stack(columns))
+    assert mc_start.supply_current(tmp_path / "cold.txt") == pytest.approx(30e-6, rel=2e-3)
+    np.savetxt(tmp_path / "short.txt", np.column_stack(columns)[:500])
+    with pytest.raises(RuntimeError, match="ended after"):
+        mc_start.supply_current(tmp_path / "short.txt")
+    with pytest.raises(FileNotFoundError):
+        mc_start.supply_current(tmp_path / "absent.txt")
+
+
+def test_run_window_refuses_a_pulse_too_short_for_the_step():
+    print("case: a 5 ns reset pulse passes at a 2 ns step and is refused at 3 ns")
+    from benches.loop import MIN_PULSE_STEPS, Run, run_window
+    wave = oscillator_wave(period=550e-9, width=5e-9, stop=10e-6, step=0.1e-9)
+    run = Run("zero", 0.0, VDD)
+    assert MIN_PULSE_STEPS == 2
+    assert run_window(run, wave, step=2e-9).size > 2
+    with pytest.raises(RuntimeError, match="spans fewer than 2 steps of 3 ns"):
+        run_window(run, wave, step=3e-9)
+
+
+def test_mc_start_judges_the_start_and_trims(monkeypatch, tmp_path, capsys):
+    print("case: mc_start prints a trimmed error when the cold run oscillates, 0 when it does not")
+    from benches import loop, mc_start
+    from model.trim import period_at
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.7")
+    monkeypatch.setattr(mc_start, "environment", lambda: (tmp_path, tmp_path, tmp_path))
+    monkeypatch.setattr(mc_start, "ngspice", lambda deck, folder, name: "")
+    monkeypatch.setattr(mc_start, "supply_current", lambda path: 30e-6)
+
+    # Give each run the model's own frequency, read back 1 C warm at -40 C
+    frequencies = {"cold": 1 / period_at(-39.0, TYPICAL_A, TYPICAL_B, ALPHA, BETA),
+                   "zero": 1 / period_at(0.0, TYPICAL_A, TYPICAL_B, ALPHA, BETA),
+                   "hot": 1 / period_at(100.0, TYPICAL_A, TYPICAL_B, ALPHA, BETA)}
+
+    class Result:
+        def __init__(self, name):
+            self.frequency = frequencies[name]
+
+    monkeypatch.setattr(mc_start, "read_run", lambda run, folder: Result(run.name))
+    assert mc_start.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert figures["oscillates"] == "1"
+    assert float(figures["trimmed_error_c"]) == pytest.approx(1.0, abs=1e-3)
+    assert float(figures["supply_ua"]) == pytest.approx(30.0)
+
+    # A cold run with too few edges reads 0 and no trimmed error
+    def silent(run, folder):
+        if run.name == "cold":
+            raise loop.NoOscillation("cold: 2 edges")
+        return Result(run.name)
+
+    monkeypatch.setattr(mc_start, "read_run", silent)
+    assert mc_start.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert figures["oscillates"] == "0" and "trimmed_error_c" not in figures
+
+    # Any other failure of the cold run is the bench's, not the sample's
+    def coarse(run, folder):
+        raise RuntimeError("cold: reset pulse spans fewer than 2 steps")
+
+    monkeypatch.setattr(mc_start, "read_run", coarse)
+    with pytest.raises(RuntimeError, match="fewer than 2 steps"):
+        mc_start.main()

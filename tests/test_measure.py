@@ -9,13 +9,18 @@ import numpy as np
 import pytest
 
 from benches.measure import (
+    charge_capacitance,
     falling_edges,
     frequency,
+    period_parts,
     period_spread,
     pulse_widths,
     read_wrdata,
     rising_edges,
     settle_time,
+    whole_periods,
+    window_drift,
+    window_frequency,
     worst_abs,
     worst_magnitude,
 )
@@ -259,3 +264,128 @@ def test_period_spread():
         period_spread([0.0, 1e-6])
     with pytest.raises(ValueError, match="increasing"):
         period_spread([0.0, 2e-6, 1e-6])
+
+
+# Edge interpolation on the simulator's own time points
+
+def test_edge_interpolated_between_uneven_points():
+    print("case: a linear edge sampled at uneven points crosses at its known time")
+    time = np.array([0.0, 0.7e-9, 1.1e-9, 3.9e-9, 4.0e-9, 9.0e-9])
+    v = np.interp(time, [0.0, 1.0e-9, 3.0e-9, 9.0e-9], [0.0, 0.0, 1.8, 1.8])
+
+    # The samples at 1.1 ns and 3.9 ns straddle 0.9 V, which the edge passes at 2 ns
+    crossing = 1.1e-9 + (0.9 - v[2]) * (3.9e-9 - 1.1e-9) / (v[3] - v[2])
+    assert rising_edges(time, v, 0.9) == pytest.approx([crossing], abs=1e-18)
+    assert falling_edges(time, v, 0.9).size == 0
+    assert rising_edges(time, -v, -0.9).size == 0
+
+
+# Window of whole periods
+
+def test_whole_periods_skip_settling_and_stop_at_count():
+    print("case: 2 settling periods, 8 measured, then a slower tail")
+    periods = np.array([500e-9, 540e-9] + [550e-9] * 8 + [700e-9] * 5)
+    edges = np.concatenate([[1e-6], 1e-6 + np.cumsum(periods)])
+    window = whole_periods(edges, 2, 8)
+    assert window.size == 9
+    assert window[0] == edges[2] and window[-1] == edges[10]
+    assert window_frequency(window) == pytest.approx(1 / 550e-9, rel=1e-12)
+
+    # Check that neither the settling nor the tail enters
+    assert window_frequency(edges) < 0.95 / 550e-9
+    assert window_frequency(whole_periods(edges, 0, 8)) > 1.001 / 550e-9
+
+
+def test_whole_periods_refusals():
+    print("case: too few, unordered and non-finite edges")
+    edges = np.arange(10) * 550e-9
+    with pytest.raises(ValueError, match="need 11"):
+        whole_periods(edges, 2, 8)
+    assert whole_periods(edges, 1, 8).size == 9
+    with pytest.raises(ValueError, match="increasing"):
+        whole_periods(edges[::-1], 0, 8)
+    with pytest.raises(ValueError, match="finite"):
+        whole_periods(np.append(edges, math.nan), 0, 8)
+    with pytest.raises(ValueError, match="count"):
+        whole_periods(edges, 0, 0)
+    with pytest.raises(ValueError, match="at least 2"):
+        window_frequency([1e-6])
+
+
+def test_window_drift_sign_and_size():
+    print("case: a period growing 100 ppm from the first half to the second, and the reverse")
+    growing = np.concatenate([[0.0], np.cumsum([550e-9] * 4 + [550e-9 * 1.0001] * 4)])
+    shrinking = np.concatenate([[0.0], np.cumsum([550e-9 * 1.0001] * 4 + [550e-9] * 4)])
+    assert window_drift(growing) == pytest.approx(1e-4, rel=1e-6)
+    assert window_drift(shrinking) == pytest.approx(-1e-4 / 1.0001, rel=1e-6)
+    assert window_drift(np.arange(9) * 550e-9) == pytest.approx(0.0, abs=1e-12)
+
+    # Leave the middle period out of an odd count
+    odd = np.concatenate([[0.0], np.cumsum([550e-9, 600e-9, 550e-9])])
+    assert window_drift(odd) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(ValueError, match="at least 3"):
+        window_drift([0.0, 550e-9])
+    with pytest.raises(ValueError, match="increasing"):
+        window_drift([0.0, 550e-9, 500e-9])
+
+
+# Reset pulse, charge time and delay of each period
+
+def loop_wave(period=550e-9, pulse=15e-9, delay=7e-9, cycles=12, step=0.1e-9, edge=1e-9):
+    """osc pulses and a ramp that crosses 0.5 V `delay` before each rise; the reference dips after each reset."""
+    charge = period - pulse - delay
+    time = np.arange(0.0, cycles * period, step)
+    phase = time % period
+    osc = np.interp(phase, [0.0, edge, pulse - edge / 2, pulse + edge / 2, period - edge, period],
+                    [0.9, VDD, VDD, 0.0, 0.0, 0.9])
+    slope = 0.5 / charge
+    ramp = np.where(phase < pulse, 1e-4, slope * (phase - pulse))
+    reference = 0.5 - 0.03 * np.exp(-phase / 5e-9)
+    return time, osc, ramp, reference, (pulse, charge, delay)
+
+
+def test_period_parts_known_loop():
+    print("case: pulse 15 ns, delay 7 ns, charge 528 ns in a 550 ns period")
+    time, osc, ramp, reference, expected = loop_wave()
+    edges = rising_edges(time, osc, VDD / 2)
+    window = whole_periods(edges, 2, 8)
+    parts = period_parts(time, osc, ramp, reference, VDD / 2, window)
+    print(f"  {', '.join(f'{key} {value * 1e9:.3f} ns' for key, value in parts.items())}")
+    for key, value in zip(("pulse", "charge", "delay"), expected):
+        assert parts[key] == pytest.approx(value, abs=2e-12)
+    assert sum(parts.values()) == pytest.approx(1 / window_frequency(window), rel=1e-12)
+
+
+def test_period_parts_tell_pulse_from_delay():
+    print("case: swapping the pulse and the delay swaps the parts")
+    time, osc, ramp, reference, _ = loop_wave(pulse=7e-9, delay=15e-9)
+    window = whole_periods(rising_edges(time, osc, VDD / 2), 2, 8)
+    parts = period_parts(time, osc, ramp, reference, VDD / 2, window)
+    assert parts["pulse"] == pytest.approx(7e-9, abs=2e-12)
+    assert parts["delay"] == pytest.approx(15e-9, abs=2e-12)
+
+
+def test_period_parts_refusals():
+    print("case: no crossing of the reference, no falling edge, bad window")
+    time, osc, ramp, reference, _ = loop_wave()
+    window = whole_periods(rising_edges(time, osc, VDD / 2), 2, 8)
+    with pytest.raises(ValueError, match="does not cross"):
+        period_parts(time, osc, 0.9 * ramp, reference, VDD / 2, window)
+    with pytest.raises(ValueError, match="0 falling"):
+        period_parts(time, np.full_like(osc, VDD), ramp, reference, VDD / 2, window)
+    with pytest.raises(ValueError, match="at least 2"):
+        period_parts(time, osc, ramp, reference, VDD / 2, window[:1])
+    with pytest.raises(ValueError, match="equal length"):
+        period_parts(time, osc, ramp[:-1], reference, VDD / 2, window)
+
+
+# Charge capacitance
+
+def test_charge_capacitance():
+    print("case: 4 uA for 530 ns to 0.5 V is 4.24 pF")
+    assert charge_capacitance(4e-6, 530e-9, 0.5) == pytest.approx(4.24e-12, rel=1e-12)
+    assert charge_capacitance(4e-6, 530e-9, 0.25) == pytest.approx(8.48e-12, rel=1e-12)
+    assert charge_capacitance(2e-6, 530e-9, 0.5) == pytest.approx(2.12e-12, rel=1e-12)
+    for values in ((0.0, 530e-9, 0.5), (4e-6, -1e-9, 0.5), (4e-6, 530e-9, math.nan), (None, 530e-9, 0.5)):
+        with pytest.raises(ValueError, match="positive"):
+            charge_capacitance(*values)

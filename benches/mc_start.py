@@ -1,0 +1,66 @@
+"""Mismatch sample at slow and cold: start, oscillate, trim."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.loop import NoOscillation, Run, cpu_seconds, environment, loop_deck, ngspice, read_run
+from benches.measure import read_wrdata
+from model.design import ALPHA, BETA
+from model.trim import Trim
+
+# Supply ramp from a discharged circuit, and the edges counted after start-up
+RAMP = 10e-6
+COUNT_FROM = 28e-6
+LIMIT = 40e-6
+FREQUENCY_RANGE = (0.7e6, 4e6)
+SUPPLY_SPAN = 2e-6
+
+
+def supply_current(path):
+    """Mean supply current over the last SUPPLY_SPAN of a run, in A."""
+    wave = read_wrdata(path, ["osc", "ramp", "reference", "supply"])
+    keep = wave["time"] >= wave["time"][-1] - SUPPLY_SPAN
+    time, current = wave["time"][keep], wave["supply"][keep]
+    if time[-1] - time[0] < SUPPLY_SPAN / 2:
+        raise RuntimeError(f"{path}: run ended after {wave['time'][-1] * 1e6:.3g} us")
+    return -np.trapezoid(current, time) / (time[-1] - time[0])
+
+
+def main():
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    header, netlist, folder = environment()
+
+    # Start at the corner, then calibrate the same sample at 0 and 100 C
+    cold = Run("cold", temp, vdd, ramp=RAMP, count_from=COUNT_FROM, limit=LIMIT)
+    runs = [cold, Run("zero", 0.0, vdd), Run("hot", 100.0, vdd)]
+    ngspice(loop_deck(header, netlist, runs, title="Mismatch sample: start and trim"), folder, "loop")
+    print(f"supply_ua = {supply_current(folder / 'cold.txt') * 1e6:.4f}")
+
+    # Judge the start from the corner's own run
+    try:
+        value = read_run(cold, folder).frequency
+    except NoOscillation as failure:
+        print(f"mc_start: {failure}", file=sys.stderr)
+        value = None
+    oscillates = value is not None and FREQUENCY_RANGE[0] <= value <= FREQUENCY_RANGE[1]
+    print(f"oscillates = {int(oscillates)}")
+    if oscillates:
+        zero = read_run(runs[1], folder).frequency
+        hot = read_run(runs[2], folder).frequency
+        trim = Trim.from_frequencies(zero, hot, ALPHA, BETA)
+        print(f"freq_mhz = {value / 1e6:.6f}")
+        print(f"f_0_mhz = {zero / 1e6:.6f}")
+        print(f"f_100_mhz = {hot / 1e6:.6f}")
+        print(f"trimmed_error_c = {abs(trim.reading(frequency=value) - temp):.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -62,11 +62,29 @@ The convert bench took its own figure line `conversion_error = 0` for an ngspice
 
 Stretch rows listed as NAME:spec:ROW in signoff/pending were refused by the sign-off run, because nothing fails under a stretch row. They are listed under the project's own keys instead.
 
-## Open: core current above 100 C at ff
+## Ramp capacitance against the supply
 
-At ff, 1.95 V and 125 C the core current is 4.8% above PTAT compared with 100 C, so the two-point trim reads 17.6 C high at 125 C and the fast conversion 14.5 C high. Of that, about 2.4% is the mirror ratio: MP3 is 33 mV inside triode, and the mirror output (MP4) runs 5.7% above its input (MP3) at 125 C against 3.3% at 100 C. The rest is ΔVBE rising 1.3% above Vt·ln 8, which follows the pnp's base current at the low current density of the Q8 units. MP1 and MP3 share the primary's VSG (VSD1 + VSD3 = VSG1), and at ff and 125 C that VSG is too small for both saturation voltages with the Rb that ss_cold needs.
+With the resized out leg, the 896/4 cascode's drain junction put about 0.34 pF on the ramp against the n-well at vdd, and it shrank as vdd rose, so the charge capacitance fell 0.21% from 1.7 V to 1.95 V at tt and the supply bench read 1.81 C on the extracted core. A small regular-VT cascode (MP7, 4/0.5, gate on vss) now sits between MP6 and the ramp and holds MP6's drain about 1 V above ground. The comparator pair's n-well moved from vdd to the tail for the same reason (its body term moved f by 0.36% over the supply), and the pair became 20/5, which loads the ramp with 131 to 367 fF in a nearly linear way. A dummy switch on the ramp takes back the reset switch's channel charge, which had left the ramp 2 mV below ground.
 
-Attempt 1 (scratch runs of the trim bench at ff_hot on the schematic): Rb cut from 30 to 22 kOhm brought MP3 to the edge of saturation (-1 mV) and the 125 C error from 17.6 to 13.9 C, while MP1's margin at ss_cold fell from 40 to 23 mV. The row stays open.
+## Loop delay
+
+The first cut's trim offset B was 44 ns at tt, 8% of the period. The comparator's first stage now has a 4I tail from a 112/2 primary on pg (224 um² of gate instead of four copies of the core unit), its stage output sits on the vref side and rests low, and the timer reset lets go as soon as q rises and re-arms only when trip is low (it had given a second pulse 5 ns after every pulse at tt). The comparator_delay bench reads 12.0 ns of delay and a 4.0 ns pulse at tt, about 3.0% of the loop period, and 2.7% and 2.6% at ss_cold and ff_hot.
+
+## Start-up slow at ss and -40 C
+
+With the larger mirror gates on pg and pc, the whole loop at ss_cold did not oscillate for 16 to 30 us after its 1 us supply ramp, and the osc bench saw at most one edge. MS3's source is on es, which sits near 0.8 V at -40 C, and with its body on the substrate its threshold rose so far that it pulled pg with about 0.3 uA. MS3 is now 2/0.5 with its body on es, in MS2's isolated p-well, and the loop runs at 1.197 MHz at ss_cold (osc bench, schematic). The startup bench, which ramps over 10 us, had passed throughout at 5.2 us.
+
+## Resistor units at the minimum length
+
+The first drawing of therm_core used res_high_po units of 0.35/0.5 um, as the schematic had them, and Magic's full rules reported one poly.1a error on each of the thirteen units while KLayout's deck found none. Magic takes 0.08 um off the body at each contact end, so a 0.5 um unit becomes a 0.34 um body that its 0.35 um width rule then fails, and the kit's own Magic generator fails the same way at its default length. The units are now 0.51 um long in the schematic, the layout and the design constants, and both decks are clean.
+
+## Core mirror out of its operating window
+
+At ff, 1.95 V and 125 C the first cut's core current was 4.8% above PTAT compared with 100 C, so the two-point trim read 17.6 C high at 125 C and the fast conversion 14.5 C high. About 2.4% of it was the mirror ratio. MP1 and MP3 share the primary's VSG (VSD1 + VSD3 = VSG1), and the 100/1 lvt primary's VSG of 0.19 V at ff and 125 C left MP3 at 1.9 VT, in triode, so the mirror output ran 5.5% above its input. The rest was ΔVBE rising above VT·ln 8, which the headroom bench now prints (1.2% above it at -40 C, 1.4% at 27 C and 1.8% at 125 C at every corner, a smooth rise that the trim mostly absorbs).
+
+Attempt 1 (scratch runs of the trim bench at ff_hot on the schematic): Rb cut from 30 to 22 kOhm brought MP3 to the edge of saturation (-1 mV) and the 125 C error from 17.6 to 13.9 C, while MP1's margin at ss_cold fell from 40 to 23 mV.
+
+Attempt 2 (headroom bench at tt, ss_cold and ff_hot on the schematic, about twenty sizings): the primaries became 70/5 (350 um², W/L 14), the cascodes MP3/MP4 896/4 (16 times the primaries' W/L, so VSD1 = VT·ln 16 + I·Rb/n, about 5 to 6 VT), Rb two units of R's segment, and MN3/MN4 800/2. An op probe showed why the narrower-only sizings were not enough: at W/L 21 and 5.7 uA the lvt primary is in moderate inversion (VSG 0.31 V against VTH 0.17 V at ff and 125 C), so at 4 VT of VSD it sits near its knee and the ratio moved 0.27% per mV of VSD difference. MP3 now has 4.8 VT at ff, 1.95 V and 125 C, and the mirror ratio moves -0.17% to +0.49% from its 27 C value over -40 to 125 C at every corner (extracted core), against 0.3% planned. The cold window is short by about 48 mV: at ss, -40 C and 1.7 V, MN4 has 2.2 VT with MN2 at 4.4 VT. Wider primaries lower VSG1 at the cold end, but MP3 then loses its margin at the hot end, and both ends move together with W/L. The remaining ratio drift comes from VSD(MP1) - VSD(MP2), which moves by 3 to 4 mV over temperature because MP4's drain (ng) falls by about 0.8 V from -40 to 125 C while MP3's (pg) rises by about 0.3 V, and L = 4 cascodes reach only about 300 of gain in weak inversion. A ratio drift of 1% shaped like this one leaves about 0.3 C after the two-point trim (model/trim.py on the bench's figures), so the trim rows are not bound by it.
 
 ## Open: supply shift
 

@@ -1,0 +1,83 @@
+# Frequency accuracy
+
+The trim, supply, convert and mc_start benches read the oscillator frequency from transient runs of the whole analog loop. Every frequency that feeds a trim or the supply shift must be within 0.05% of the circuit's own value, which is 0.15 C at 27 C.
+
+## Measurement
+
+Each run that feeds a trim starts from the operating point of the core. A separate deck solves therm_core alone at the run's temperature and supply, with iramp held at 0.25 V (mid-ramp), and the loop deck sets pg, pc and ng to that point with `.ic`. The loop deck also holds the ramp at 0.25 V for its own initial solution. The comparator and the reset switch then load the core by their gates only, so the loop starts at the core-only point. The supply is at its DC value from the start.
+
+mc_start needs that point for one mismatch sample. A separate deck cannot give it, because a deck of therm_core alone draws its mismatch in another order. The 0 C and 100 C runs of mc_start therefore take the point inside the sample's own run, from the initial solution with the ramp held at mid-ramp. In a scratch run of the first-cut schematic at tt and 27 C, that solution matched the separate deck's pg, pc and ng to all ten printed digits. The -40 C run of mc_start still ramps the supply from a discharged circuit and counts edges only after 28 us.
+
+| Setting | Value |
+|---|---|
+| Integration | Gear, reltol = 1e-4, trtol = 1, KLU solver |
+| Maximum time step | 1 ns |
+| Start | supply at DC, pg, pc and ng at the core-only point, ramp at 0.25 V |
+| Settling | 4 periods |
+| Window | 8 whole periods, from a rising osc edge to a rising osc edge |
+| Edge time | linear interpolation at vdd/2 between the simulator's own time points |
+| End of run | halt right after the last edge of the window |
+
+The simulator's time points lie a few picoseconds apart on an osc edge, so the interpolation adds no error that matters. The run halts on every osc edge and is resumed, which moved the edge times by less than 0.0002% over a window in a scratch comparison with an uninterrupted run.
+
+A bench refuses a window that could give a wrong frequency. The run fails when it has fewer edges than the window needs, when a period differs from the median by more than 10% (a double pulse or a missed reset), when the mean period of the window's second half differs from that of its first half by more than 200 ppm, or when the reset pulse spans fewer than two time steps.
+
+## Tolerances and time step
+
+At ngspice's default tolerances (reltol = 1e-3, trtol = 7) the frequency depends on the maximum time step by tenths of a percent, and not smoothly. With reltol = 1e-4 and trtol = 1 it hardly depends on the step at all. The table shows scratch runs of the first-cut schematic at tt and 27 C, each over 20 periods, against a reference at reltol = 1e-5 and a 0.25 ns step (1.791669 MHz).
+
+| Tolerances | Maximum step | f (MHz) | Difference |
+|---|---|---|---|
+| reltol 1e-3, trtol 7 | 1 ns | 1.799985 | +0.464% |
+| reltol 1e-3, trtol 7 | 0.5 ns | 1.798667 | +0.391% |
+| reltol 1e-3, trtol 7 | 0.25 ns | 1.793132 | +0.082% |
+| reltol 1e-3, trtol 7 | 0.125 ns | 1.792236 | +0.032% |
+| reltol 1e-4, trtol 7 | 1 ns | 1.794405 | +0.153% |
+| reltol 1e-3, trtol 1 | 1 ns | 1.792927 | +0.070% |
+| reltol 1e-4, trtol 1 | 2 ns | 1.791889 | +0.012% |
+| reltol 1e-4, trtol 1 | 1 ns | 1.791816 | +0.008% |
+| reltol 1e-4, trtol 1 | 0.5 ns | 1.791793 | +0.007% |
+| reltol 1e-4, trtol 1 | 0.25 ns | 1.791718 | +0.003% |
+
+At the default tolerances the periods also alternated or wandered by up to 2 ns from one to the next, which is why the trim error against temperature was not a smooth curve.
+
+The step is held at 1 ns although 2 ns read within 0.005% of it at tt and at ff_hot. The reset pulse of the current reset switch is under 4 ns at tt, and in an earlier extracted netlist a 5 ns step cut a 7.5 ns pulse short and gave a second pulse in every period. The KLU solver saves 15 to 20% of the time. It can resolve a half-set latch in the initial solution differently from the default solver, which moved one frequency by 0.007% (100 C at tt) through the settling and left the others within 1 ppm.
+
+## Settling
+
+A run from the core-only point settles to the loop's own load within a few periods. In a 40-period scratch run of an earlier extracted netlist at tt and 27 C, the first period was 325 ppm short of the settled one, the fourth 96 ppm and the eighth 17 ppm, and from the ninth on the periods stayed within 10 ppm. When the initial solution leaves the reset latch half set (it needs gmin stepping then, and osc starts between 1.5 V and 1.7 V), the core settles more slowly. In the run below the 100 C run started 450 ppm short and was still 60 ppm short in its seventh period, and its window read 0.007% above the same run with the latch resolved the other way. The drift limit of 200 ppm bounds that error near 0.02%.
+
+## Results
+
+`make step-check` runs the trim bench at tt and then reruns its eight temperatures at half the time step, from the same core-only points. The run below is on the extracted therm_core with the schematic comparator and reset switch. The error columns are the reading after the two-point trim at 0 C and 100 C, each column trimmed with its own frequencies.
+
+| T (C) | f at 1 ns (MHz) | f at 0.5 ns (MHz) | Difference (%) | Difference (C) | Error at 1 ns (C) | Error at 0.5 ns (C) |
+|---|---|---|---|---|---|---|
+| -40 | 1.473788 | 1.473749 | -0.0027 | -0.0069 | 0.7202 | 0.7194 |
+| -20 | 1.588404 | 1.588350 | -0.0034 | -0.0095 | 0.3213 | 0.3203 |
+| 0 | 1.701357 | 1.701295 | -0.0037 | -0.0112 | 0 | 0 |
+| 27 | 1.850329 | 1.850236 | -0.0051 | -0.0172 | -0.4207 | -0.4225 |
+| 50 | 1.974378 | 1.974265 | -0.0057 | -0.0211 | -0.6685 | -0.6703 |
+| 75 | 2.106909 | 2.106766 | -0.0068 | -0.0270 | -0.6449 | -0.6480 |
+| 100 | 2.238300 | 2.238150 | -0.0067 | -0.0284 | 0 | 0 |
+| 125 | 2.372047 | 2.371964 | -0.0035 | -0.0156 | 2.0924 | 2.1118 |
+
+The difference in C is the frequency difference over the local slope df/dT. A rerun of the same trim run at half the step and at reltol = 1e-5 differed by at most 0.0045% (0.019 C) at any temperature. At ff_hot, on an earlier extracted netlist, the trim temperatures at 2 ns and at 1 ns differed by at most 0.0021% (0.011 C).
+
+## Cost
+
+Each of these benches prints its CPU time, the simulator included, as `cpu_s`. The figures below are single runs on the extracted therm_core with the schematic comparator and reset switch, at tt except for mc_start, which runs at ss_cold.
+
+| Bench | Runs | CPU time (s) |
+|---|---|---|
+| trim | core-only points, 8 loop runs | 247 |
+| supply | core-only points, 4 loop runs | 144 |
+| convert | core-only points, 2 loop runs, one fast conversion of 128 us | 789 |
+| mc_start, each sample | a 40 us run from a supply ramp, 2 loop runs | 174 to 207 |
+| step-check | the trim bench and its rerun at half the step | 247 and 304 |
+
+The fast conversion takes about 90% of the convert bench. In mc_start the run from the supply ramp takes about two thirds, because it counts edges only after 28 us and the core at ss_cold is still settling until then.
+
+## Running the check
+
+Run `make step-check` from the project's root. It runs the trim bench at tt into build/step_check, reruns it at half the step, and fails when any temperature moves by more than 0.05% or 0.15 C. It is not part of CI. To compare with tighter tolerances as well, run `python3 benches/step_check.py build/step_check/spec/trim/tt --reltol 1e-5` afterwards.
