@@ -157,10 +157,10 @@ Findings of the review after the first cut
      - high
      - MP1/MP2 350 um² each.
      - mismatch_accuracy (40 samples at ss_cold).
-     - MISMATCH_RESULT
+     - Met: all 40 samples start, and the worst reading at -40 C after each sample's own trim is 1.15 C (extracted core).
    * - DR16
      - Benches that include a child block keep simulating the schematic after the core is drawn, and the flat extraction merges ng with the MN2/MN4 gates.
      - high
      - therm_core has the port ngb, core_loop and headroom instantiate therm_core alone, and therm_core has its layout key in signoff/therm.toml.
      - tests/test_bench_structure.py fails when a bench includes or instantiates a child of a drawn cell; every locked row runs on the extracted core.
-     - Met. core_loop_gain reads CORE_LOOP_RESULT on the extracted core.
+     - Met. core_loop_gain reads -5.62, -5.46 and -5.75 dB at tt, ss_cold and ff_hot on the extracted core.
