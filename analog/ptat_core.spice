@@ -30,8 +30,8 @@ XMN4 pc ngb d2 d1 sky130_fd_pr__nfet_01v8_lvt w=800 l=2 ad=232 as=232 pd=1600.58
 XMN1 d1 ng e1 e1 sky130_fd_pr__nfet_01v8_lvt w=100 l=8 ad=29 as=29 pd=200.58 ps=200.58
 XMN2 d2 ngb s2 e1 sky130_fd_pr__nfet_01v8_lvt w=100 l=8 ad=29 as=29 pd=200.58 ps=200.58
 
-* Degeneration, 13.4 kOhm
-* Short res_high_po segments put 46% of R in the heads, which have no TC.
+* Degeneration, 14.2 kOhm at 30 C
+* Short res_high_po segments put 45% of R in the heads, which have no TC.
 XR1 s2 r1 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
 XR2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=0.51
 XR3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=0.51

@@ -34,28 +34,40 @@ vref is an input of the analog top. The benches drive it with 0.5 V through 10 k
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/therm.toml` on the schematic (no layout is drawn yet), with estimated wire loads and junction areas. A row marked open is on the list in signoff/pending with its reason.
+Every figure below comes from one `signoff run signoff/therm.toml` of the resized core, with therm_core extracted from its layout (capacitance only) and the comparator and the reset switch as schematics with junction areas and estimated wire loads. A row marked open is on the list in signoff/pending with its reason. The CPU time is that of the same run, on the bench's own count where it prints `cpu_s`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| osc_typical (MHz) | 1.5 to 2.1 | 1.795 | | | met |
-| osc_range (MHz) | 0.7 to 4 | 1.795 | 1.098 | 3.176 | met |
-| startup_settle (us, worst crossing) | at most 50 | 0.78 | 1.39 | 0.32 | met |
-| core_loop_gain (dB) | at most -3 | -5.80 | -5.25 | -6.29 | met |
-| analog_power (uW) | at most 65 | 56.3 | | | met |
-| mismatch_start (40 samples) | all start | | 40 of 40 | | met |
-| mismatch_accuracy (C) | at most 2 | | 2.85 (5 of 40 over) | | open |
-| fast_conversion (C) | at most 4 | 1.00 | 0.44 | 14.5 | open |
-| trim_error (C) | at most 2 | 5.64 | 2.12 | 17.6 | open |
-| supply_shift (C) | at most 1.5 | 5.67 | 6.13 | 6.02 | open |
-| logic_bench, logic_reset | 0 | 0, 0 | | | met |
-| mismatch_untrimmed (C, stretch) | 3 sigma within ±10 | -45.4 to 41.7 | | | open |
+| Row | Limit | tt | ss_cold | ff_hot | View | Status |
+|---|---|---|---|---|---|---|
+| osc_typical (MHz) | 1.5 to 2.1 | 1.853 | | | extracted core | met |
+| osc_range (MHz) | 0.7 to 4 | 1.853 | 1.197 | 3.024 | extracted core | met |
+| startup_settle (us, worst of four) | at most 50 | 3.93 | 5.45 | 3.24 | extracted core | met |
+| core_loop_gain (dB) | at most -3 | -5.62 | -5.46 | -5.75 | extracted core | met |
+| analog_power (uW) | at most 65 | 49.3 | | | extracted core | met |
+| mismatch_start (40 samples) | all start | | 40 of 40 | | extracted core | met |
+| mismatch_accuracy (C, worst of 40) | at most 2 | | 1.15 | | extracted core | met |
+| trim_error (C) | at most 2 | 2.09 | 1.50 | 2.91 | extracted core | open |
+| supply_shift (C) | at most 1.5 | 1.25 | 1.31 | 1.03 | extracted core | met |
+| fast_conversion (C) | at most 4 | 0.20 | 1.63 | 2.65 | extracted core | met |
+| logic_bench, logic_reset | 0 | 0, 0 | | | RTL in Icarus | met |
+| mismatch_untrimmed (C, stretch) | 3 sigma within ±10 | -14.7 to 39.5 | | | extracted core | open |
 
-The resolution rows belong to the model, which is not built yet. The trim bench prints the slope at 27 C and the LSB that it implies: 0.20 C fine and 1.61 C fast at tt, 0.24 C and 1.94 C at ss_cold.
+The drawn core's own sign-off, `signoff run signoff/therm_core.toml`, passes: no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match, a supply current of 11.7, 8.2 and 17.1 uA and a mirror ratio within 0.52% of unity at tt, ss_cold and ff_hot, and both planted faults caught. The layout is 164 x 292 um.
+
+The resolution rows belong to the model, which is not built yet. The trim bench prints the slope at 27 C and the LSB that it implies: 0.18 C fine and 1.43 C fast at tt, 0.22 C and 1.76 C at ss_cold, 0.14 C and 1.12 C at ff_hot.
+
+| Bench | Runs | CPU time |
+|---|---|---|
+| mc_start | 40 samples at ss_cold | 142 min |
+| convert | 3 corners | 42 min |
+| trim | 3 corners | 14.5 min |
+| supply | 3 corners | 7.2 min |
+| startup, osc, power, core_loop, mc_error, logic | 12, 3, 1, 3, 30 and 1 runs | 49 min together |
+
+The whole run took 254 CPU-minutes and 44 minutes on eight cores, over the 30 minutes planned, and the crossing runs of `make crossings` shared the machine for part of it.
 
 ## Tools
 
-You need ngspice 45 with XSPICE (d_cosim with Icarus), Icarus Verilog 13, Yosys with read_slang, Python 3.11 with numpy, scipy and pytest, GNU make, and the sign-off command `signoff`, which judges every row of signoff/therm.toml against the locked limits in signoff/therm.limits.toml. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+You need ngspice 45 with XSPICE (d_cosim with Icarus), Icarus Verilog 13, Yosys with read_slang, KLayout's Python module (the layout script runs under $PYTHON_EXE, /opt/eda/bin/python3 by default), Magic and Netgen (which the sign-off calls), Python 3.11 with numpy, scipy and pytest, GNU make, and the sign-off command `signoff`, which judges every row of signoff/therm.toml against the locked limits in signoff/therm.limits.toml. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 ## Commands
 
@@ -71,11 +83,11 @@ Run the tests, then the whole sign-off and the list of open items:
 make test
 ```
 
-`make convert` takes about two minutes, and `make test` takes about ten minutes on eight cores.
+`make convert` takes about fifteen minutes, and `make test` takes about 45 minutes on eight cores. `make layout` draws therm_core into build/layout/therm_core.gds, which both sign-offs need, and `make test` runs it first. `make crossings` runs each block's shortest bench at the crossing corners (doc/crossings.md), and `make step-check` reruns the trim temperatures at half the time step (doc/frequency_accuracy.md). Neither is part of CI.
 
 ## Trim
 
-The period P = 1/f follows P = A·ρ(T)/T_K + B, where ρ(T) = 1 + α(T - 30) + β(T - 30)² is the temperature coefficient of the degeneration resistor (α = 3.06e-4 /K and β = 6.37e-7 /K², from its geometry in model/design.py). From the codes N0 and N100 read at 0 C and 100 C in a window t_gate, you compute P = t_gate/N, solve A and B, and read T from the quadratic. model/trim.py holds this computation, and `python3 -m model.trim` runs it from the command line.
+The period P = 1/f follows P = A·ρ(T)/T_K + B, where ρ(T) = 1 + α(T - 30) + β(T - 30)² is the temperature coefficient of the degeneration resistor (α = 3.07e-4 /K and β = 6.40e-7 /K², from its geometry in model/design.py). From the codes N0 and N100 read at 0 C and 100 C in a window t_gate, you compute P = t_gate/N, solve A and B, and read T from the quadratic. model/trim.py holds this computation, and `python3 -m model.trim` runs it from the command line.
 
 ## Layout of the sources
 
@@ -87,4 +99,6 @@ The period P = 1/f follows P = A·ρ(T)/T_K + B, where ρ(T) = 1 + α(T - 30) + 
 | model/ | the trim and the design constants |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
-| doc/ | the design review table and the design failures met so far |
+| layout/ | the klayout.db script of therm_core and the script that renders its picture |
+| crossings/ | the crossing corners and the script that runs them, outside CI |
+| doc/ | the design review table, the design failures met so far, the crossings, the frequency accuracy and the layout picture |
