@@ -40,7 +40,7 @@ A double pulse added one edge to a 15 us window, and the frequency read 1.72 MHz
 
 ## Time step bias
 
-With a 2 ns step limit the loop frequency read up to 0.4% high, and the error moved from one temperature to the next. At 1 ns with Gear integration the frequency reads 0.3% above a 0.25 ns run at -40, 27 and 100 C alike, which the trim takes out as a gain.
+With a 2 ns step limit the loop frequency read up to 0.4% high, and the error moved from one temperature to the next. At 1 ns with Gear integration the first cut read 0.3% above a 0.25 ns run, which was taken for a gain that the trim removes. It was not a pure gain: at ngspice's default tolerances the periods wandered by up to 2 ns from one period to the next, and the trim error against temperature was not a smooth curve. The runs that feed a trim or the supply shift now use reltol 1e-4 and trtol 1, start from the core-only point and read 8 whole periods, and agree with a run at half the step within 0.007% (doc/frequency_accuracy.md). The osc deck, which the osc, power and mc_error benches share, still runs at the default tolerances, so their frequencies can read a few tenths of a percent high.
 
 ## Comparator output threshold against supply
 

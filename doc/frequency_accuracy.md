@@ -62,19 +62,21 @@ A run from the core-only point settles to the loop's own load within a few perio
 | 100 | 2.238300 | 2.238150 | -0.0067 | -0.0284 | 0 | 0 |
 | 125 | 2.372047 | 2.371964 | -0.0035 | -0.0156 | 2.0924 | 2.1118 |
 
-The difference in C is the frequency difference over the local slope df/dT. A rerun of the same trim run at half the step and at reltol = 1e-5 differed by at most 0.0045% (0.019 C) at any temperature. At ff_hot, on an earlier extracted netlist, the trim temperatures at 2 ns and at 1 ns differed by at most 0.0021% (0.011 C).
+The difference in C is the frequency difference over the local slope df/dT. On the same netlist the former trim bench, at the default tolerances, read 0.02 C at 75 C between -0.89 C at 50 C and 0 at 100 C, and 1.73 C at 125 C. A rerun of the same trim run at half the step and at reltol = 1e-5 differed by at most 0.0045% (0.019 C) at any temperature. At ff_hot, on an earlier extracted netlist, the trim temperatures at 2 ns and at 1 ns differed by at most 0.0021% (0.011 C).
 
 ## Cost
 
 Each of these benches prints its CPU time, the simulator included, as `cpu_s`. The figures below are single runs on the extracted therm_core with the schematic comparator and reset switch, at tt except for mc_start, which runs at ss_cold.
 
-| Bench | Runs | CPU time (s) |
-|---|---|---|
-| trim | core-only points, 8 loop runs | 247 |
-| supply | core-only points, 4 loop runs | 144 |
-| convert | core-only points, 2 loop runs, one fast conversion of 128 us | 789 |
-| mc_start, each sample | a 40 us run from a supply ramp, 2 loop runs | 174 to 207 |
-| step-check | the trim bench and its rerun at half the step | 247 and 304 |
+| Bench | Runs | CPU time (s) | Former bench (s) |
+|---|---|---|---|
+| trim | core-only points, 8 loop runs | 247 | 530 |
+| supply | core-only points, 4 loop runs | 144 | 269 |
+| convert | core-only points, 2 loop runs, one fast conversion of 128 us | 789 | not run |
+| mc_start, each sample | a 40 us run from a supply ramp, 2 loop runs | 174 to 207 | 329 |
+| step-check | the trim bench and its rerun at half the step | 247 and 304 | |
+
+The former benches ran every loop for 28 us or 40 us from a supply ramp at the default tolerances and a 1 ns step. They were rerun on the same netlist for this table.
 
 The fast conversion takes about 90% of the convert bench. In mc_start the run from the supply ramp takes about two thirds, because it counts edges only after 28 us and the core at ss_cold is still settling until then.
 
