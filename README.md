@@ -34,7 +34,7 @@ vref is an input of the analog top. The benches drive it with 0.5 V through 10 k
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/therm.toml` of the resized core, with therm_core extracted from its layout (capacitance only) and the comparator and the reset switch as schematics with junction areas and estimated wire loads. A row marked open is on the list in signoff/pending with its reason. The CPU time is that of the same run, on the bench's own count where it prints `cpu_s`.
+Every figure below comes from one `signoff run signoff/therm.toml` of the resized core (the session's own run; mismatch_untrimmed from the clean-clone CI run that followed, after the typical trim constants were refitted), with therm_core extracted from its layout (capacitance only) and the comparator and the reset switch as schematics with junction areas and estimated wire loads. A row marked open is on the list in signoff/pending with its reason. The CPU time is that of the same run, on the bench's own count where it prints `cpu_s`.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Every figure below comes from one `signoff run signoff/therm.toml` of the resize
 | supply_shift (C) | at most 1.5 | 1.25 | 1.31 | 1.03 | extracted core | met |
 | fast_conversion (C) | at most 4 | 0.20 | 1.63 | 2.65 | extracted core | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL in Icarus | met |
-| mismatch_untrimmed (C, stretch) | 3 sigma within ±10 | -14.7 to 39.5 | | | extracted core | open |
+| mismatch_untrimmed (C, stretch) | 3 sigma within ±10 | -23.6 to 24.6 | | | extracted core | open |
 
 The drawn core's own sign-off, `signoff run signoff/therm_core.toml`, passes: no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match, a supply current of 11.7, 8.2 and 17.1 uA and a mirror ratio within 0.52% of unity at tt, ss_cold and ff_hot, and both planted faults caught. The layout is 164 x 292 um.
 
@@ -63,7 +63,7 @@ The resolution rows belong to the model, which is not built yet. The trim bench 
 | supply | 3 corners | 7.2 min |
 | startup, osc, power, core_loop, mc_error, logic | 12, 3, 1, 3, 30 and 1 runs | 49 min together |
 
-The whole run took 254 CPU-minutes and 44 minutes on eight cores, over the 30 minutes planned, and the crossing runs of `make crossings` shared the machine for part of it.
+The whole run took 254 CPU-minutes and 44 minutes on eight cores, with the crossing runs of `make crossings` sharing the machine for part of it. The whole of CI on a clean clone then took 37 minutes (233 CPU-minutes), over the 30 minutes planned.
 
 ## Tools
 
@@ -83,7 +83,7 @@ Run the tests, then the whole sign-off and the list of open items:
 make test
 ```
 
-`make convert` takes about fifteen minutes, and `make test` takes about 45 minutes on eight cores. `make layout` draws therm_core into build/layout/therm_core.gds, which both sign-offs need, and `make test` runs it first. `make crossings` runs each block's shortest bench at the crossing corners (doc/crossings.md), and `make step-check` reruns the trim temperatures at half the time step (doc/frequency_accuracy.md). Neither is part of CI.
+`make convert` takes about fifteen minutes, and `make test` takes about 37 minutes on eight cores. `make layout` draws therm_core into build/layout/therm_core.gds, which both sign-offs need, and `make test` runs it first. `make crossings` runs each block's shortest bench at the crossing corners (doc/crossings.md), and `make step-check` reruns the trim temperatures at half the time step (doc/frequency_accuracy.md). Neither is part of CI.
 
 ## Trim
 
