@@ -11,7 +11,7 @@ COSIM_TOP := rtl/therm_ctrl_cosim.sv
 COSIM_VVP := $(BUILD)/rtl/therm_ctrl_cosim.vvp
 CONFIG    := signoff/therm.toml
 
-.PHONY: all rtl setup convert test pytest signoff clean crossings
+.PHONY: all rtl setup convert test pytest signoff clean crossings layout layout-png step-check
 
 all: rtl
 
@@ -49,7 +49,6 @@ crossings: setup rtl
 	$(PYTHON) crossings/run.py
 
 # therm_core drawn with klayout.db, and its picture for the documents
-.PHONY: layout layout-png
 layout:
 	$(PYTHON_EXE) layout/therm_core.py
 
@@ -59,7 +58,6 @@ layout-png: layout
 # Trim temperatures at tt at the bench's time step and at half of it, outside CI.
 # The trim run's own verdict is not the check here, so an open trim_error row
 # does not stop it; the script fails on a missing run or a moved frequency.
-.PHONY: step-check
 step-check: setup
 	rm -rf $(BUILD)/step_check
 	-signoff sim $(CONFIG) trim --corner tt --out $(BUILD)/step_check

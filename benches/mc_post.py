@@ -44,7 +44,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    return {"untrimmed": untrimmed}[args.figures](folder, temp, vdd)
+    return untrimmed(folder, temp, vdd)
 
 
 if __name__ == "__main__":
