@@ -33,10 +33,14 @@ convert: setup rtl
 pytest: setup rtl
 	$(PYTHON) -m pytest -v tests
 
-# Whole sign-off, then the list of open items
+# Whole sign-off, then the list of open items. therm_core's checks run beside the
+# loop's benches, and their report follows the loop's.
 signoff: setup rtl layout
+	@mkdir -p $(BUILD)
+	signoff run signoff/therm_core.toml > $(BUILD)/therm_core_signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); status=$$?; \
-	signoff run signoff/therm_core.toml || status=1; \
+	wait $$core || status=1; \
+	echo "---- signoff run signoff/therm_core.toml ----"; cat $(BUILD)/therm_core_signoff.log; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 test: pytest signoff

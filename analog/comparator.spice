@@ -22,8 +22,13 @@ xtail_cascode tail pc tail_mid vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=0.5 ad=32
 * 460 fF and left 2 C at -40 C after the trim.
 xinp diode inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 um2 for offset, W/L 4 for a ramp load linear in temperature
 xinn stage inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xinp
-xdiode diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the diode low enough for xinp to stay saturated at balance
-xload stage diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xdiode, small drain on the stage output
+* The load's W/L sets how far below the tail the diode sits, and so how long xinp stays
+* saturated at the bottom of the ramp. At W/L 2 xinp left saturation early when hot, and the
+* ramp load it added grew faster than linearly above 100 C: 1.5 C of the trimmed error at
+* ff_hot and 125 C. W/L 4 halves that for 1.7 ns more delay; W/L 8 took 1 C off but put the
+* loop delay at 3.5% of the period.
+xdiode diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and W/L 4 keep the diode low enough for xinp to stay saturated along the ramp
+xload stage diode vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xdiode
 
 * Detect the stage rising
 * The threshold is the gate voltage at which xsink takes the pull-up current, so it does

@@ -19,11 +19,14 @@ XRB2 rb1 pc vss sky130_fd_pr__res_high_po w=0.35 l=0.51
 XMP2 x2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 XMP4 ng pc x2 vdd sky130_fd_pr__pfet_01v8_lvt w=896 l=4 ad=259.84 as=259.84 pd=1792.58 ps=1792.58
 
-* Cascodes, bodies on MN3's source
+* Cascodes, each body on its own source, in two isolated p-wells
 * W/L 32 times MN1's. L = 2 for a lower threshold than at 1 um, which gives MN1 and MN2
 * about 4.5 VT, and for less DIBL from pc, which follows vdd.
+* MN4's body is d2 and not d1: its wide drain junction on pc leaks into its body, and on
+* d1 that current left the MN2 branch for Q1, a ratio error that grows about tenfold from
+* 100 to 125 C. On d2 it stays in its own branch.
 XMN3 ng ng d1 d1 sky130_fd_pr__nfet_01v8_lvt w=800 l=2 ad=232 as=232 pd=1600.58 ps=1600.58
-XMN4 pc ngb d2 d1 sky130_fd_pr__nfet_01v8_lvt w=800 l=2 ad=232 as=232 pd=1600.58 ps=1600.58
+XMN4 pc ngb d2 d2 sky130_fd_pr__nfet_01v8_lvt w=800 l=2 ad=232 as=232 pd=1600.58 ps=1600.58
 
 * Emitter-forcing pair, bodies on Q1's emitter
 * 800 um2 each for a 3-sigma offset under 1 mV

@@ -13,10 +13,17 @@ from benches.measure import read_wrdata
 from model.design import ALPHA, BETA
 from model.trim import Trim
 
-# Supply ramp from a discharged circuit, and the edges counted after start-up
+# Supply ramp from a discharged circuit, and the edges counted after start-up.
+# At ss_cold the period still closes on its final value with a time constant of about
+# 2 us after the ramp: 2% short at 20 us, 0.05% at 28 us.
 RAMP = 10e-6
 COUNT_FROM = 28e-6
 LIMIT = 40e-6
+
+# Maximum time step. This bench runs at ss_cold only, where the reset pulse is 4.6 ns or
+# longer, so 1.5 ns still gives it three steps; a shorter pulse fails the run. Two samples
+# read within 0.004% of a 1 ns run, and the run costs 5 to 15% less.
+STEP = 1.5e-9
 FREQUENCY_RANGE = (0.7e6, 4e6)
 SUPPLY_SPAN = 2e-6
 
@@ -39,20 +46,20 @@ def main():
     # Start at the corner, then calibrate the same sample at 0 and 100 C
     cold = Run("cold", temp, vdd, ramp=RAMP, count_from=COUNT_FROM, limit=LIMIT)
     runs = [cold, Run("zero", 0.0, vdd), Run("hot", 100.0, vdd)]
-    ngspice(loop_deck(header, netlist, runs, title="Mismatch sample: start and trim"), folder, "loop")
+    ngspice(loop_deck(header, netlist, runs, title="Mismatch sample: start and trim", step=STEP), folder, "loop")
     print(f"supply_ua = {supply_current(folder / 'cold.txt') * 1e6:.4f}")
 
     # Judge the start from the corner's own run
     try:
-        value = read_run(cold, folder).frequency
+        value = read_run(cold, folder, STEP).frequency
     except NoOscillation as failure:
         print(f"mc_start: {failure}", file=sys.stderr)
         value = None
     oscillates = value is not None and FREQUENCY_RANGE[0] <= value <= FREQUENCY_RANGE[1]
     print(f"oscillates = {int(oscillates)}")
     if oscillates:
-        zero = read_run(runs[1], folder).frequency
-        hot = read_run(runs[2], folder).frequency
+        zero = read_run(runs[1], folder, STEP).frequency
+        hot = read_run(runs[2], folder, STEP).frequency
         trim = Trim.from_frequencies(zero, hot, ALPHA, BETA)
         print(f"freq_mhz = {value / 1e6:.6f}")
         print(f"f_0_mhz = {zero / 1e6:.6f}")

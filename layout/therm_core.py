@@ -4,11 +4,13 @@ import os
 
 import klayout.db as db
 
-# Device sizes in um, as the schematics give them
+# Device sizes in um, as the schematics give them. The wide devices take fingers of 20 to
+# 25 um, near the widest that the tap rule allows, because every finger is one device of
+# the extracted netlist that each simulation evaluates.
 PRIMARY_W, PRIMARY_L, PRIMARY_FINGERS = 70, 5, 4  # MP1, MP2, MP5
-CASCODE_W, CASCODE_L, CASCODE_FINGERS = 896, 4, 56  # MP3, MP4, MP6
-NCASCODE_W, NCASCODE_L, NCASCODE_FINGERS = 800, 2, 40  # MN3, MN4
-NPAIR_W, NPAIR_L, NPAIR_FINGERS = 100, 8, 8  # MN1, MN2
+CASCODE_W, CASCODE_L, CASCODE_FINGERS = 896, 4, 40  # MP3, MP4, MP6
+NCASCODE_W, NCASCODE_L, NCASCODE_FINGERS = 800, 2, 32  # MN3, MN4
+NPAIR_W, NPAIR_L, NPAIR_FINGERS = 100, 8, 4  # MN1, MN2
 SENSE_W, SENSE_L, SENSE_FINGERS = 12.5, 8, 2  # MS2
 PULLDOWN_W, PULLDOWN_L = 2, 0.5  # MS3
 PULLUP_W, PULLUP_L, PULLUPS = 0.42, 20, 4  # MS1A to MS1D, in series
@@ -402,10 +404,19 @@ def dnw_block(x, y):
              "nlvt", ["es", "sx"], ["ng"], "es", "p")
     pair = array_rows(NPAIR_W, NPAIR_L, {"A": ("e1", "d1", "ng"), "B": ("s2", "d2", "ngb")}, NPAIR_FINGERS,
                       (["e1", "e1"], ["e1"]), "nlvt", ["e1", "s2", "d1", "d2"], ["ng", "ngb", "e1"], "e1", "p")
-    cascode = array_rows(NCASCODE_W, NCASCODE_L, {"A": ("d1", "ng", "ng"), "B": ("d2", "pc", "ngb")}, NCASCODE_FINGERS,
-                         (["d1", "d1"], ["d1"]), "nlvt", ["d1", "d2", "ng", "pc", "vdd"], ["ng", "ngb", "d1"], "d1", "p")
+    # MN3 and MN4 each have their body on their own source, so each row of them is its own
+    # p-well, in the order MN3, MN4, MN4, MN3 to keep their common centroid
+    islands = NCASCODE_FINGERS // 4
+
+    def cascode_row(source, drain, gate):
+        units = [([source, drain, source], [gate] * 2)] * islands
+        dummy = ([source, source], [source])
+        return (finger_w(NCASCODE_W, NCASCODE_FINGERS), NCASCODE_L, [dummy] + units + [dummy], "nlvt",
+                [source, drain, "vdd"], [gate, source], source, "p")
+
+    mn3, mn4 = cascode_row("d1", "ng", "ng"), cascode_row("d2", "pc", "ngb")
     pulldown = (PULLDOWN_W, PULLDOWN_L, [(["pg", "es"], ["sx"])], "n", ["pg", "es"], ["sx"], "es", "p")
-    for rows in ([sense, pulldown], pair, cascode):
+    for rows in ([sense, pulldown], pair, [mn3], [mn4], [mn4], [mn3]):
         x_right, y_top = stacked(xh + margin, yh + margin, rows)
         holes.append((xh, yh, x_right + margin, y_top + margin))
         yh = y_top + margin + 1.5

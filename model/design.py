@@ -62,7 +62,8 @@ def composite(segments=DEGENERATION):
 RESISTANCE_30C, ALPHA, BETA = composite()
 
 # Typical trim constants, for readings before a part's own trim
-# From the trim bench at tt on the extracted core (signoff run of the resized core):
-# f = 1.701357 MHz at 0 C and 2.238300 MHz at 100 C, fitted with ALPHA and BETA.
-TYPICAL_A = 1.595919e-4         # s K
-TYPICAL_B = 8.546e-9            # s
+# From the trim bench at tt on the extracted core, with MN4's body on its own source and
+# the comparator's NMOS load at W/L 4 (signoff sim of the trim bench at tt):
+# f = 1.702485 MHz at 0 C and 2.235429 MHz at 100 C, fitted with ALPHA and BETA.
+TYPICAL_A = 1.585017e-4         # s K
+TYPICAL_B = 12.114e-9           # s

@@ -417,7 +417,7 @@ def test_mc_start_judges_the_start_and_trims(monkeypatch, tmp_path, capsys):
         def __init__(self, name):
             self.frequency = frequencies[name]
 
-    monkeypatch.setattr(mc_start, "read_run", lambda run, folder: Result(run.name))
+    monkeypatch.setattr(mc_start, "read_run", lambda run, folder, step: Result(run.name))
     assert mc_start.main() == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert figures["oscillates"] == "1"
@@ -425,7 +425,7 @@ def test_mc_start_judges_the_start_and_trims(monkeypatch, tmp_path, capsys):
     assert float(figures["supply_ua"]) == pytest.approx(30.0)
 
     # A cold run with too few edges reads 0 and no trimmed error
-    def silent(run, folder):
+    def silent(run, folder, step):
         if run.name == "cold":
             raise loop.NoOscillation("cold: 2 edges")
         return Result(run.name)
@@ -436,9 +436,43 @@ def test_mc_start_judges_the_start_and_trims(monkeypatch, tmp_path, capsys):
     assert figures["oscillates"] == "0" and "trimmed_error_c" not in figures
 
     # Any other failure of the cold run is the bench's, not the sample's
-    def coarse(run, folder):
+    def coarse(run, folder, step):
         raise RuntimeError("cold: reset pulse spans fewer than 2 steps")
 
     monkeypatch.setattr(mc_start, "read_run", coarse)
     with pytest.raises(RuntimeError, match="fewer than 2 steps"):
         mc_start.main()
+
+
+def test_mc_error_reads_untrimmed_with_sign(monkeypatch, tmp_path, capsys):
+    print("case: mc_error reads the typical constants' temperature, 1 C warm and 2 C cold, and fails without a run")
+    from benches import loop, mc_error
+    from model.trim import period_at
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(mc_error, "environment", lambda: (tmp_path, tmp_path, tmp_path))
+    monkeypatch.setattr(mc_error, "ngspice", lambda deck, folder, name: "")
+
+    class Result:
+        def __init__(self, temp):
+            self.frequency = 1 / period_at(temp, TYPICAL_A, TYPICAL_B, ALPHA, BETA)
+
+    # The sample runs as the typical design would at 28 C and at 25 C
+    for temp, expected in ((28.0, 1.0), (25.0, -2.0)):
+        monkeypatch.setattr(mc_error, "read_run", lambda run, folder, temp=temp: Result(temp))
+        assert mc_error.main() == 0
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+        assert float(figures["error_c"]) == pytest.approx(expected, abs=1e-3)
+
+    # A sample that does not oscillate fails the run rather than reading a number
+    def silent(run, folder):
+        raise loop.NoOscillation("untrimmed: 2 edges")
+
+    monkeypatch.setattr(mc_error, "read_run", silent)
+    with pytest.raises(loop.NoOscillation):
+        mc_error.main()
+
+    # A run that wrote no waveforms fails
+    monkeypatch.setattr(mc_error, "read_run", loop.read_run)
+    with pytest.raises((FileNotFoundError, RuntimeError, OSError)):
+        mc_error.main()

@@ -40,7 +40,7 @@ A double pulse added one edge to a 15 us window, and the frequency read 1.72 MHz
 
 ## Time step bias
 
-With a 2 ns step limit the loop frequency read up to 0.4% high, and the error moved from one temperature to the next. At 1 ns with Gear integration the first cut read 0.3% above a 0.25 ns run, which was taken for a gain that the trim removes. It was not a pure gain: at ngspice's default tolerances the periods wandered by up to 2 ns from one period to the next, and the trim error against temperature was not a smooth curve. The runs that feed a trim or the supply shift now use reltol 1e-4 and trtol 1, start from the core-only point and read 8 whole periods, and agree with a run at half the step within 0.007% (doc/frequency_accuracy.md). The osc deck, which the osc, power and mc_error benches share, still runs at the default tolerances, so their frequencies can read a few tenths of a percent high.
+With a 2 ns step limit the loop frequency read up to 0.4% high, and the error moved from one temperature to the next. At 1 ns with Gear integration the first cut read 0.3% above a 0.25 ns run, which was taken for a gain that the trim removes. It was not a pure gain: at ngspice's default tolerances the periods wandered by up to 2 ns from one period to the next, and the trim error against temperature was not a smooth curve. The runs that feed a trim or the supply shift now use reltol 1e-4 and trtol 1, start from the core-only point and read 8 whole periods, and agree with a run at half the step within 0.007% (Frequency accuracy, Results). The osc deck, which the osc, power and mc_error benches share, still runs at the default tolerances, so their frequencies can read a few tenths of a percent high.
 
 ## Comparator output threshold against supply
 
@@ -86,6 +86,20 @@ Attempt 1 (scratch runs of the trim bench at ff_hot on the schematic): Rb cut fr
 
 Attempt 2 (headroom bench at tt, ss_cold and ff_hot on the schematic, about twenty sizings): the primaries became 70/5 (350 um², W/L 14), the cascodes MP3/MP4 896/4 (16 times the primaries' W/L, so VSD1 = VT·ln 16 + I·Rb/n, about 5 to 6 VT), Rb two units of R's segment, and MN3/MN4 800/2. An op probe showed why the narrower-only sizings were not enough: at W/L 21 and 5.7 uA the lvt primary is in moderate inversion (VSG 0.31 V against VTH 0.17 V at ff and 125 C), so at 4 VT of VSD it sits near its knee and the ratio moved 0.27% per mV of VSD difference. MP3 now has 4.8 VT at ff, 1.95 V and 125 C, and the mirror ratio moves -0.17% to +0.49% from its 27 C value over -40 to 125 C at every corner (extracted core), against 0.3% planned. The cold window is short by about 48 mV: at ss, -40 C and 1.7 V, MN4 has 2.2 VT with MN2 at 4.4 VT. Wider primaries lower VSG1 at the cold end, but MP3 then loses its margin at the hot end, and both ends move together with W/L. The remaining ratio drift comes from VSD(MP1) - VSD(MP2), which moves by 3 to 4 mV over temperature because MP4's drain (ng) falls by about 0.8 V from -40 to 125 C while MP3's (pg) rises by about 0.3 V, and L = 4 cascodes reach only about 300 of gain in weak inversion. A ratio drift of 1% shaped like this one leaves about 0.3 C after the two-point trim (model/trim.py on the bench's figures), so the trim rows are not bound by it.
 
-## Open: supply shift
+With MN4's body moved to its own source (Trim error above 100 C), the mirror ratio moves -0.17% to +0.34% from its 27 C value (headroom bench at each corner, extracted core); the cold window and the VSD difference are unchanged. This stays the best reached, and the window stays listed as open.
 
-From 1.7 V to 1.95 V at tt, MN1's current rises 2.1%, MN2's 1.2% and the output leg's 1.7% (operating points of therm_core at 27 C). The mirror ratio moves 0.9% because MP1 and MP2 sit 104 mV from the rail, near the knee of weak-inversion saturation, and the MP4 cascode lets x2 follow vdd by 4 mV more than x1. The ratio change reaches the PTAT current through ΔVBE and the MN1/MN2 offset. The row stays open at 5.67 C.
+## Trim error above 100 C
+
+After attempt 2 the trimmed error was 2.09 C at tt and 2.91 C at ff_hot, both at 125 C, while from -40 C to 100 C it stayed within 1.3 C at every corner (extracted core, sign-off run of the resized core). The frequency rose faster than the trim's form only above 100 C.
+
+Attempt 3 (scratch `signoff sim` runs of the trim bench: schematic variants at ff_hot and tt, then the extracted core at every corner). The period was split into the core's own current (its core-only operating points at each temperature, which the trim bench already solves) and the rest of the loop. At ff_hot the core current alone left 1.4 C at 125 C on the extracted core and 2.8 C on the schematic, and the loop added about 1.5 C more.
+
+- The core's part was junction leakage. Setting the junction areas of MN1 to MN4 to zero in the schematic took the 125 C error at ff_hot from 4.34 C to 2.07 C, and the extracted core, whose fingers share their diffusions, had less of it. MN4's drain junction on pc leaked into its body, which was d1, so the leak left the MN2 branch for Q1 and raised the ratio that sets ΔVBE; it grows about tenfold from 100 C to 125 C. With MN4's body on its own source d2 the leak stays in its branch: 2.20 C (MN2's body on s2 as well changed nothing more). MN3 and MN4 are now drawn in separate isolated p-wells, in rows MN3, MN4, MN4, MN3.
+- The loop's part was the comparator's load on the ramp. With the 2/1 NMOS load the diode node sat high enough for xinp to leave saturation near the bottom of the ramp when hot, and the ramp's charge grew faster than linearly above 100 C. A 4/1 load took ff_hot from 2.08 C to 1.39 C with the loop delay at 3.1% of the period; 8/1 gave 1.10 C at 3.5%; a pair of 10/5 instead of 20/5 gave 1.74 C. The 4/1 load was kept, and the loop delay stays listed against the plan's 3%.
+- MP3, MP4 and MP6 at L = 8 um halved VSD(MP1) - VSD(MP2) at 125 C but moved the ff_hot error by 0.1 C only, and were not kept. A comparator tail of 8I made it worse (4.6 C).
+
+On the extracted core with both changes the trim bench read 0.68 C at tt, 0.31 C at ss_cold and 1.40 C at ff_hot (scratch runs before the cascode fingers were widened; the widened layout read 1.45 C at ff_hot). The row is met; the sign-off figures are in the README.
+
+## Supply shift of the first cut
+
+From 1.7 V to 1.95 V at tt, MN1's current rises 2.1%, MN2's 1.2% and the output leg's 1.7% (operating points of therm_core at 27 C). The mirror ratio moves 0.9% because MP1 and MP2 sit 104 mV from the rail, near the knee of weak-inversion saturation, and the MP4 cascode lets x2 follow vdd by 4 mV more than x1. The ratio change reaches the PTAT current through ΔVBE and the MN1/MN2 offset. The row was open at 5.67 C. The resized mirror, the L = 4 cascodes and MP7 at the ramp (review case DR11) brought it under its limit, and it has been met since.

@@ -6,7 +6,7 @@ The trim, supply, convert and mc_start benches read the oscillator frequency fro
 
 Each run that feeds a trim starts from the operating point of the core. A separate deck solves therm_core alone at the run's temperature and supply, with iramp held at 0.25 V (mid-ramp), and the loop deck sets pg, pc and ng to that point with `.ic`. The loop deck also holds the ramp at 0.25 V for its own initial solution. The comparator and the reset switch then load the core by their gates only, so the loop starts at the core-only point. The supply is at its DC value from the start.
 
-mc_start needs that point for one mismatch sample. A separate deck cannot give it, because a deck of therm_core alone draws its mismatch in another order. The 0 C and 100 C runs of mc_start therefore take the point inside the sample's own run, from the initial solution with the ramp held at mid-ramp. In a scratch run of the first-cut schematic at tt and 27 C, that solution matched the separate deck's pg, pc and ng to all ten printed digits. The -40 C run of mc_start still ramps the supply from a discharged circuit and counts edges only after 28 us.
+mc_start needs that point for one mismatch sample. A separate deck cannot give it, because a deck of therm_core alone draws its mismatch in another order. The 0 C and 100 C runs of mc_start therefore take the point inside the sample's own run, from the initial solution with the ramp held at mid-ramp. In a scratch run of the first-cut schematic at tt and 27 C, that solution matched the separate deck's pg, pc and ng to all ten printed digits. The -40 C run of mc_start still ramps the supply from a discharged circuit and counts edges only after 28 us. At ss_cold and -40 C the loop closes on its final period with a time constant of about 2 us after the start-up's overshoot: the period is 2% short at 20 us and 0.05% short at 28 us (two samples of the current design), which is why the count starts so late. mc_error takes its one run at 27 C the same way as mc_start's 0 C and 100 C runs, from the sample's own initial solution with the ramp held at mid-ramp, and no longer from a supply ramp at the default tolerances.
 
 | Setting | Value |
 |---|---|
@@ -41,7 +41,7 @@ At ngspice's default tolerances (reltol = 1e-3, trtol = 7) the frequency depends
 
 At the default tolerances the periods also alternated or wandered by up to 2 ns from one to the next, which is why the trim error against temperature was not a smooth curve.
 
-The step is held at 1 ns although 2 ns read within 0.005% of it at tt and at ff_hot. The reset pulse of the current reset switch is under 4 ns at tt, and in an earlier extracted netlist a 5 ns step cut a 7.5 ns pulse short and gave a second pulse in every period. The KLU solver saves 15 to 20% of the time. It can resolve a half-set latch in the initial solution differently from the default solver, which moved one frequency by 0.007% (100 C at tt) through the settling and left the others within 1 ppm.
+The step is held at 1 ns although 2 ns read within 0.005% of it at tt and at ff_hot. mc_start, which runs only at ss_cold where the reset pulse is 4.6 ns or longer, uses 1.5 ns: two mismatch samples read within 0.004% of the same samples at 1 ns (trimmed errors 0.8249 and 0.1120 C against 0.8280 and 0.1158 C) and cost 5 to 15% less. A larger step saves less than its ratio, because most time points sit at the osc edges and the reset pulse: a fast conversion at ff_hot took as long at 2 ns as at 1 ns. On the current extracted core, reltol 1e-3 with trtol 1 took 42% less time and read the trim frequencies at ff_hot within 0.025% of reltol 1e-4, but at tt its periods jumped by about 1 ns from one to the next, and the drift check refused the -40 C run (509 ppm). The benches keep reltol 1e-4. The reset pulse of the current reset switch is under 4 ns at tt, and in an earlier extracted netlist a 5 ns step cut a 7.5 ns pulse short and gave a second pulse in every period. The KLU solver saves 15 to 20% of the time. It can resolve a half-set latch in the initial solution differently from the default solver, which moved one frequency by 0.007% (100 C at tt) through the settling and left the others within 1 ppm.
 
 ## Settling
 
