@@ -91,8 +91,8 @@ Cases of the second reading
    * - 2
      - One p-well for MN1-MN4 would short the sources that the schematic keeps apart.
      - high
-     - MN1 and MN2 have their bodies on Q1's emitter, and MN3 and MN4 on MN3's source, from the first schematic. Each pair gets its own p-well and common centroid in the layout.
-     - The body connections are in analog/ptat_core.spice. The layout is pending.
+     - MN1 and MN2 have their bodies on Q1's emitter in one p-well with a common centroid. MN3 and MN4 first shared MN3's source as body; MN4's body is now its own source, so each of them has its own p-well, in rows MN3, MN4, MN4, MN3, because MN4's drain leaked into a shared body above 100 C (design failures, Trim error above 100 C).
+     - LVS of the drawn core matches the schematic's bodies, and the planted fault that draws all four in one p-well is caught by LVS (therm_core's sign-off in the clean-clone CI run).
    * - 3
      - trim_error and supply_shift are specified on the extracted core but run on the schematic.
      - high
@@ -125,42 +125,42 @@ Findings of the review after the first cut
    * - DR10
      - At ff and 125 C the 100/1 primaries leave MP3 in triode (VSD1 + VSD3 = VSG1), and the mirror output runs 5.5% above its input.
      - high
-     - MP1/MP2/MP5 70/5 (W/L 14), cascodes MP3/MP4/MP6 896/4 (16 times that W/L), Rb two units of R's segment, MN3/MN4 800/2.
+     - MP1/MP2/MP5 70/5 (W/L 14), cascodes MP3/MP4/MP6 896/4 (16 times that W/L), Rb two units of R's segment, MN3/MN4 800/2, and MN4's body on its own source so that its drain leakage stays in its branch.
      - ``signoff sim signoff/therm.toml headroom`` at each corner (extracted core); trim_error and fast_conversion.
-     - MP3 has 4.8 VT at ff, 1.95 V and 125 C. The mirror ratio moves -0.17% to +0.49% from its 27 C value over -40 to 125 C, against 0.3% planned, and VSD(MP1) - VSD(MP2) spans -3.6 to +1.9 mV, against 0.3 mV. The cold window is 48 mV short: MN4 has 2.2 VT at ss, -40 C and 1.7 V. Both are recorded in doc/failures.md as the best reached.
+     - MP3 has 4.8 VT at ff, 125 C and either supply. The mirror ratio moves -0.17% to +0.34% from its 27 C value over -40 to 125 C, against 0.3% planned, and VSD(MP1) - VSD(MP2) spans -3.7 to +1.9 mV, against 0.3 mV. The cold window is 48 mV short: MN4 has 2.2 VT at ss, -40 C and 1.7 V. These are the best reached (design failures, Core mirror out of its operating window), and trim_error and fast_conversion are met at every corner (1.45 C and 1.39 C worst, at ff_hot).
    * - DR11
      - The supply moves f by 1.6% through cascode DIBL and primaries near their knee.
      - high
      - L = 4 um cascodes, primaries at 5 to 6 VT, MN3/MN4 at L = 2 um, and a second cascode (MP7) at the ramp.
      - supply_shift; the supply bench prints each cause's share of the frequency change.
-     - Met: 1.25, 1.31 and 1.03 C at tt, ss_cold and ff_hot. At tt the shares are 0.22% core current (0.15% planned), 0.09% out-leg ratio, 0.03% ramp capacitance and 0.02% delay and reset.
+     - Met: 1.35, 1.33 and 1.24 C at tt, ss_cold and ff_hot. At tt the shares are 0.23% core current (0.15% planned), 0.09% out-leg ratio, 0.05% ramp capacitance and 0.02% delay and reset.
    * - DR12
      - The out-leg cascode's drain junction and the comparator pair's body term move the ramp capacitance with the supply.
      - medium
      - MP7 (4/0.5, gate on vss) keeps MP6's drain off the ramp. The comparator pair's n-well is on its tail.
      - The supply bench's charge capacitance at 1.7 V and 1.95 V.
-     - Met its budget: -0.036%, -0.029% and +0.008% at tt, ss_cold and ff_hot, against 0.05%.
+     - Met its budget: the charge capacitance moves by -0.049%, -0.024% and -0.037% at tt, ss_cold and ff_hot, against 0.05%.
    * - DR13
      - A 1 ns step reads 0.3% off, and the trim error against temperature is not smooth.
      - high
      - reltol 1e-4 and trtol 1, runs that start from the core-only point with the supply up, and a window of 8 whole periods after 4 settling periods.
-     - ``make step-check`` (doc/frequency_accuracy.md).
-     - The trim error at tt is now a smooth curve (+0.72, +0.32, 0, -0.42, -0.67, -0.64, 0 and +2.09 C from -40 to 125 C). CI time is recorded in the README.
+     - ``make step-check`` (Frequency accuracy, Results).
+     - The trim error at tt is a smooth curve (+0.28, +0.12, 0, -0.11, -0.22, -0.25, 0 and +0.72 C from -40 to 125 C). The whole of CI took 21 minutes on a clean clone.
    * - DR14
      - The loop delay is 8% of the period and drifts with temperature.
      - medium
-     - Faster comparator stage with a 4I tail, output on the vref side, shorter reset pulse with a dummy switch.
+     - Faster comparator stage with a 4I tail, output on the vref side, shorter reset pulse with a dummy switch. The NMOS load went from 2/1 to 4/1 afterwards, so that the pair stays saturated along the ramp when hot; that cost 1.7 ns of delay at tt.
      - ``signoff sim signoff/therm.toml comparator_delay`` at each corner; trim_error.
-     - About 3.0%, 2.7% and 2.6% of the period at tt, ss_cold and ff_hot. The delay and pulse move f by at most 0.045% from 1.7 V to 1.95 V.
+     - 3.09%, 2.76% and 3.12% of the period at tt, ss_cold and ff_hot at 1.7 V (3.16% at ff_hot and 1.95 V), against 3%, and listed as open. The delay and pulse move f by at most 0.06% from 1.7 V to 1.95 V.
    * - DR15
      - Mirror mismatch reaches ΔVBE as about 1.8 times the PMOS pair's ΔVT.
      - high
      - MP1/MP2 350 um² each.
      - mismatch_accuracy (40 samples at ss_cold).
-     - Met: all 40 samples start, and the worst reading at -40 C after each sample's own trim is 1.15 C (extracted core).
+     - Met: all 40 samples start, and the worst reading at -40 C after each sample's own trim is 0.88 C (extracted core).
    * - DR16
      - Benches that include a child block keep simulating the schematic after the core is drawn, and the flat extraction merges ng with the MN2/MN4 gates.
      - high
      - therm_core has the port ngb, core_loop and headroom instantiate therm_core alone, and therm_core has its layout key in signoff/therm.toml.
      - tests/test_bench_structure.py fails when a bench includes or instantiates a child of a drawn cell; every locked row runs on the extracted core.
-     - Met. core_loop_gain reads -5.62, -5.46 and -5.75 dB at tt, ss_cold and ff_hot on the extracted core.
+     - Met. core_loop_gain reads -5.60, -5.44 and -5.76 dB at tt, ss_cold and ff_hot on the extracted core.

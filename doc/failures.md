@@ -98,7 +98,7 @@ Attempt 3 (scratch `signoff sim` runs of the trim bench: schematic variants at f
 - The loop's part was the comparator's load on the ramp. With the 2/1 NMOS load the diode node sat high enough for xinp to leave saturation near the bottom of the ramp when hot, and the ramp's charge grew faster than linearly above 100 C. A 4/1 load took ff_hot from 2.08 C to 1.39 C with the loop delay at 3.1% of the period; 8/1 gave 1.10 C at 3.5%; a pair of 10/5 instead of 20/5 gave 1.74 C. The 4/1 load was kept, and the loop delay stays listed against the plan's 3%.
 - MP3, MP4 and MP6 at L = 8 um halved VSD(MP1) - VSD(MP2) at 125 C but moved the ff_hot error by 0.1 C only, and were not kept. A comparator tail of 8I made it worse (4.6 C).
 
-On the extracted core with both changes the trim bench read 0.68 C at tt, 0.31 C at ss_cold and 1.40 C at ff_hot (scratch runs before the cascode fingers were widened; the widened layout read 1.45 C at ff_hot). The row is met; the sign-off figures are in the README.
+On the extracted core with both changes the trim bench read 0.68 C at tt, 0.31 C at ss_cold and 1.40 C at ff_hot in scratch runs, and 0.72, 0.31 and 1.45 C in the clean-clone CI run after the wide devices were redrawn with fewer, wider fingers. The row is met.
 
 ## Supply shift of the first cut
 

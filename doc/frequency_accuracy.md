@@ -49,34 +49,34 @@ A run from the core-only point settles to the loop's own load within a few perio
 
 ## Results
 
-`make step-check` runs the trim bench at tt and then reruns its eight temperatures at half the time step, from the same core-only points. The run below is on the extracted therm_core with the schematic comparator and reset switch. The error columns are the reading after the two-point trim at 0 C and 100 C, each column trimmed with its own frequencies.
+`make step-check` runs the trim bench at tt and then reruns its eight temperatures at half the time step, from the same core-only points. The run below is on the extracted therm_core of the current layout (MN4's body on its own source, fingers of 20 to 25 um) with the schematic comparator and reset switch; its bench run read the same frequencies as the trim bench of the clean-clone CI run recorded in the README. The error columns are the reading after the two-point trim at 0 C and 100 C, each column trimmed with its own frequencies.
 
 | T (C) | f at 1 ns (MHz) | f at 0.5 ns (MHz) | Difference (%) | Difference (C) | Error at 1 ns (C) | Error at 0.5 ns (C) |
 |---|---|---|---|---|---|---|
-| -40 | 1.473788 | 1.473749 | -0.0027 | -0.0069 | 0.7202 | 0.7194 |
-| -20 | 1.588404 | 1.588350 | -0.0034 | -0.0095 | 0.3213 | 0.3203 |
-| 0 | 1.701357 | 1.701295 | -0.0037 | -0.0112 | 0 | 0 |
-| 27 | 1.850329 | 1.850236 | -0.0051 | -0.0172 | -0.4207 | -0.4225 |
-| 50 | 1.974378 | 1.974265 | -0.0057 | -0.0211 | -0.6685 | -0.6703 |
-| 75 | 2.106909 | 2.106766 | -0.0068 | -0.0270 | -0.6449 | -0.6480 |
-| 100 | 2.238300 | 2.238150 | -0.0067 | -0.0284 | 0 | 0 |
-| 125 | 2.372047 | 2.371964 | -0.0035 | -0.0156 | 2.0924 | 2.1118 |
+| -40 | 1.473496 | 1.473460 | -0.0024 | -0.0062 | 0.2779 | 0.2771 |
+| -20 | 1.589012 | 1.588966 | -0.0029 | -0.0080 | 0.1165 | 0.1161 |
+| 0 | 1.702539 | 1.702482 | -0.0033 | -0.0101 | 0 | 0 |
+| 27 | 1.852276 | 1.852197 | -0.0043 | -0.0145 | -0.1081 | -0.1085 |
+| 50 | 1.976094 | 1.975996 | -0.0049 | -0.0184 | -0.2181 | -0.2185 |
+| 75 | 2.107129 | 2.107004 | -0.0059 | -0.0242 | -0.2543 | -0.2560 |
+| 100 | 2.235271 | 2.235132 | -0.0062 | -0.0275 | 0 | 0 |
+| 125 | 2.361048 | 2.360884 | -0.0069 | -0.0325 | 0.7183 | 0.7183 |
 
-The difference in C is the frequency difference over the local slope df/dT. On the same netlist the former trim bench, at the default tolerances, read 0.02 C at 75 C between -0.89 C at 50 C and 0 at 100 C, and 1.73 C at 125 C. A rerun of the same trim run at half the step and at reltol = 1e-5 differed by at most 0.0045% (0.019 C) at any temperature. At ff_hot, on an earlier extracted netlist, the trim temperatures at 2 ns and at 1 ns differed by at most 0.0021% (0.011 C).
+The difference in C is the frequency difference over the local slope df/dT. Every trim frequency holds to 0.0069% (0.033 C), within the 0.05% (0.15 C) rule. On an earlier extracted netlist the former trim bench, at the default tolerances, read 0.02 C at 75 C between -0.89 C at 50 C and 0 at 100 C. A rerun of an earlier trim run at half the step and at reltol = 1e-5 differed by at most 0.0045% (0.019 C) at any temperature, and at ff_hot the trim temperatures at 2 ns and at 1 ns differed by at most 0.0021% (0.011 C).
 
 ## Cost
 
-Each of these benches prints its CPU time, the simulator included, as `cpu_s`. The figures below are single runs on the extracted therm_core with the schematic comparator and reset switch, at tt except for mc_start, which runs at ss_cold.
+Each of these benches prints its CPU time, the simulator included, as `cpu_s`. The figures below come from the clean-clone CI run recorded in the README, on the extracted therm_core with the schematic comparator and reset switch, at tt except for mc_start, which runs at ss_cold.
 
-| Bench | Runs | CPU time (s) | Former bench (s) |
-|---|---|---|---|
-| trim | core-only points, 8 loop runs | 247 | 530 |
-| supply | core-only points, 4 loop runs | 144 | 269 |
-| convert | core-only points, 2 loop runs, one fast conversion of 128 us | 789 | not run |
-| mc_start, each sample | a 40 us run from a supply ramp, 2 loop runs | 174 to 207 | 329 |
-| step-check | the trim bench and its rerun at half the step | 247 and 304 | |
+| Bench | Runs | CPU time (s) |
+|---|---|---|
+| trim | core-only points, 8 loop runs | 171 |
+| supply | core-only points, 4 loop runs | 86 |
+| convert | core-only points, 2 loop runs, one fast conversion of 128 us | 513 |
+| mc_start, each sample | a 40 us run from a supply ramp, 2 loop runs, at a 1.5 ns step | 98 to 111 |
+| mc_error, each sample | one loop run from the sample's initial solution | 20 to 28 |
 
-The former benches ran every loop for 28 us or 40 us from a supply ramp at the default tolerances and a 1 ns step. They were rerun on the same netlist for this table.
+The extracted core's transistors set the cost: every finger is one device that each time point evaluates. With the wide devices redrawn in fingers of 20 to 25 um instead of 12.5 to 20 um, a trim run at ff_hot took 26% less CPU time and read every frequency within 0.009% of the former layout. Before that, on the former layout, a trim run at tt took 247 s, convert 789 s and an mc_start sample 174 to 207 s, and mc_error ran the osc deck for 28 us from a supply ramp at the default tolerances (about 87 s a sample).
 
 The fast conversion takes about 90% of the convert bench. In mc_start the run from the supply ramp takes about two thirds, because it counts edges only after 28 us and the core at ss_cold is still settling until then.
 
