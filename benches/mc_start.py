@@ -15,7 +15,7 @@ from model.trim import Trim
 
 # Supply ramp from a discharged circuit, and the edges counted after start-up.
 # At ss_cold the period still closes on its final value with a time constant of about
-# 2 us after the ramp: 2% short at 20 us, 0.05% at 28 us.
+# 2 us after the ramp: about 0.8% short at 20 us and 0.015% at 28 us.
 RAMP = 10e-6
 COUNT_FROM = 28e-6
 LIMIT = 40e-6

@@ -6,7 +6,7 @@ The trim, supply, convert and mc_start benches read the oscillator frequency fro
 
 Each run that feeds a trim starts from the operating point of the core. A separate deck solves therm_core alone at the run's temperature and supply, with iramp held at 0.25 V (mid-ramp), and the loop deck sets pg, pc and ng to that point with `.ic`. The loop deck also holds the ramp at 0.25 V for its own initial solution. The comparator and the reset switch then load the core by their gates only, so the loop starts at the core-only point. The supply is at its DC value from the start.
 
-mc_start needs that point for one mismatch sample. A separate deck cannot give it, because a deck of therm_core alone draws its mismatch in another order. The 0 C and 100 C runs of mc_start therefore take the point inside the sample's own run, from the initial solution with the ramp held at mid-ramp. In a scratch run of the first-cut schematic at tt and 27 C, that solution matched the separate deck's pg, pc and ng to all ten printed digits. The -40 C run of mc_start still ramps the supply from a discharged circuit and counts edges only after 28 us. At ss_cold and -40 C the loop closes on its final period with a time constant of about 2 us after the start-up's overshoot: the period is 2% short at 20 us and 0.05% short at 28 us (two samples of the current design), which is why the count starts so late. mc_error takes its one run at 27 C the same way as mc_start's 0 C and 100 C runs, from the sample's own initial solution with the ramp held at mid-ramp, and no longer from a supply ramp at the default tolerances.
+mc_start needs that point for one mismatch sample. A separate deck cannot give it, because a deck of therm_core alone draws its mismatch in another order. The 0 C and 100 C runs of mc_start therefore take the point inside the sample's own run, from the initial solution with the ramp held at mid-ramp. In a scratch run of the first-cut schematic at tt and 27 C, that solution matched the separate deck's pg, pc and ng to all ten printed digits. The -40 C run of mc_start still ramps the supply from a discharged circuit and counts edges only after 28 us. At ss_cold and -40 C the loop closes on its final period with a time constant of about 2 us after the start-up's overshoot: the period is about 0.8% short at 20 us and 0.015% short at 28 us (three samples of the clean-clone CI run; 2% and 0.05% before MN4's body and the comparator's load changed), which is why the count starts so late. mc_error takes its one run at 27 C the same way as mc_start's 0 C and 100 C runs, from the sample's own initial solution with the ramp held at mid-ramp, and no longer from a supply ramp at the default tolerances.
 
 | Setting | Value |
 |---|---|
