@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.loop import Run, cpu_seconds, environment, loop_deck, ngspice, read_run
+from benches.loop import Run, cpu_seconds, loop_runs
 from model.design import ALPHA, BETA, TYPICAL_A, TYPICAL_B
 from model.trim import period_from_frequency, temperature
 
@@ -14,14 +14,12 @@ from model.trim import period_from_frequency, temperature
 def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    header, netlist, folder = environment()
 
     # One run with the supply up, from the sample's own operating point with the ramp held
     # at mid-ramp, as mc_start's 0 C and 100 C runs start. A sample that does not
     # oscillate fails the run.
     run = Run("untrimmed", temp, vdd)
-    ngspice(loop_deck(header, netlist, [run], title="Mismatch sample: untrimmed reading"), folder, "loop")
-    value = read_run(run, folder).frequency
+    value = loop_runs([run], title="Mismatch sample: untrimmed reading")[run.name].frequency
 
     # Read the temperature with the constants of the typical design, untrimmed
     reading = temperature(period_from_frequency(value), TYPICAL_A, TYPICAL_B, ALPHA, BETA)

@@ -450,8 +450,8 @@ def test_mc_error_reads_untrimmed_with_sign(monkeypatch, tmp_path, capsys):
     from model.trim import period_at
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(mc_error, "environment", lambda: (tmp_path, tmp_path, tmp_path))
-    monkeypatch.setattr(mc_error, "ngspice", lambda deck, folder, name: "")
+    monkeypatch.setattr(loop, "environment", lambda: (tmp_path, tmp_path, tmp_path))
+    monkeypatch.setattr(loop, "ngspice", lambda deck, folder, name: "")
 
     class Result:
         def __init__(self, temp):
@@ -459,20 +459,24 @@ def test_mc_error_reads_untrimmed_with_sign(monkeypatch, tmp_path, capsys):
 
     # The sample runs as the typical design would at 28 C and at 25 C
     for temp, expected in ((28.0, 1.0), (25.0, -2.0)):
-        monkeypatch.setattr(mc_error, "read_run", lambda run, folder, temp=temp: Result(temp))
+        monkeypatch.setattr(loop, "read_run", lambda run, folder, step, temp=temp: Result(temp))
         assert mc_error.main() == 0
         figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
         assert float(figures["error_c"]) == pytest.approx(expected, abs=1e-3)
 
     # A sample that does not oscillate fails the run rather than reading a number
-    def silent(run, folder):
+    def silent(run, folder, step):
         raise loop.NoOscillation("untrimmed: 2 edges")
 
-    monkeypatch.setattr(mc_error, "read_run", silent)
+    monkeypatch.setattr(loop, "read_run", silent)
     with pytest.raises(loop.NoOscillation):
         mc_error.main()
 
     # A run that wrote no waveforms fails
-    monkeypatch.setattr(mc_error, "read_run", loop.read_run)
+    monkeypatch.undo()
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(loop, "environment", lambda: (tmp_path, tmp_path, tmp_path))
+    monkeypatch.setattr(loop, "ngspice", lambda deck, folder, name: "")
     with pytest.raises((FileNotFoundError, RuntimeError, OSError)):
         mc_error.main()
