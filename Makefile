@@ -11,7 +11,7 @@ COSIM_TOP := rtl/therm_ctrl_cosim.sv
 COSIM_VVP := $(BUILD)/rtl/therm_ctrl_cosim.vvp
 CONFIG    := signoff/therm.toml
 
-.PHONY: all rtl setup convert test pytest signoff clean crossings layout layout-png step-check
+.PHONY: all rtl setup convert test pytest signoff clean crossings layout layout-png plots flow step-check
 
 all: rtl
 
@@ -58,6 +58,14 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py
+
+# Place and route the conversion control, then time it at the slow and fast corners
+flow:
+	SIGNOFF_DIR=$(BUILD)/flow $(PYTHON) benches/flow.py
+
+# Datasheet curves from the last whole sign-off run
+plots: setup
+	$(PYTHON) doc/plots.py $(BUILD)/signoff/therm
 
 # Trim temperatures at tt at the bench's time step and at half of it, outside CI.
 # The trim run's own verdict is not the check here, so an open trim_error row

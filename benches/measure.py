@@ -264,3 +264,38 @@ def charge_capacitance(current, charge_time, voltage):
                for value in values):
         raise ValueError(f"current, charge time and voltage must be positive numbers, got {values}")
     return current * charge_time / voltage
+
+
+
+def cycle_parts(time, osc, ramp, reference, threshold):
+    """Charge time, delay and reset pulse of the last whole cycle of a record.
+
+    The cycle ends on the last falling osc edge. Its pulse runs from the
+    rising edge before that, its delay from the ramp's last rising crossing of
+    the reference before the rise, and its charge time from the falling edge
+    before that crossing, which ended the previous reset.
+    """
+    time, osc = _waveform(time, osc)
+    _, ramp = _waveform(time, ramp)
+    _, reference = _waveform(time, reference)
+    rises = rising_edges(time, osc, threshold)
+    falls = falling_edges(time, osc, threshold)
+    crossings = rising_edges(time, ramp - reference, 0.0)
+    if falls.size < 2:
+        raise ValueError(f"{falls.size} falling osc edges, a whole cycle needs 2")
+
+    # Walk back from the last fall
+    end = falls[-1]
+    rise = rises[rises < end]
+    if rise.size == 0:
+        raise ValueError("no rising osc edge before the last fall")
+    rise = rise[-1]
+    start = falls[falls < rise]
+    if start.size == 0:
+        raise ValueError("no falling osc edge before the last reset pulse")
+    start = start[-1]
+    crossed = crossings[(crossings > start) & (crossings < rise)]
+    if crossed.size != 1:
+        raise ValueError(f"{crossed.size} crossings of the reference between the reset at {start:.6e} s "
+                         "and the next rising osc edge, expected 1")
+    return {"charge": float(crossed[0] - start), "delay": float(rise - crossed[0]), "pulse": float(end - rise)}

@@ -1,0 +1,234 @@
+"""Error and noise model tests."""
+
+import math
+
+import numpy as np
+import pytest
+
+import benches.model as bench
+from benches.loop import CorePoint, Run
+from benches.measure import cycle_parts
+from model.design import ALPHA, BETA
+from model.error import (
+    FAST_WINDOW,
+    FINE_WINDOW,
+    VREF,
+    BlockPoint,
+    Model,
+    core_current,
+    count_bounds,
+    count_noise,
+    edge_jitter,
+    lsb_c,
+    period,
+    sweep,
+    thermal_voltage,
+    trimmed_error,
+    worst_error,
+)
+from model.trim import KELVIN, rho
+
+TEMPS = (-40, -20, 0, 27, 50, 75, 100, 125)
+R0 = 14.2e3
+CAP = 4.0e-12
+DELAY = 14e-9
+PULSE = 4e-9
+
+
+def ideal_points(alpha=ALPHA, beta=BETA, cap=CAP):
+    """Block points whose period is exactly A rho(T) / T_K + B."""
+    return [BlockPoint(temp, 0.0, 1.0, R0 * rho(temp, alpha, beta), cap, DELAY, PULSE) for temp in TEMPS]
+
+
+def test_thermal_voltage_and_core_current():
+    print("case: VT at 27 C and the core current of a 14.2 kOhm core")
+    assert thermal_voltage(27.0) == pytest.approx(25.865e-3, rel=1e-4)
+    assert core_current(27.0, 0.0, R0) == pytest.approx(25.865e-3 * math.log(8) / R0, rel=1e-4)
+    assert core_current(27.0, 1e-3, R0) - core_current(27.0, 0.0, R0) == pytest.approx(1e-3 / R0)
+
+
+def test_period_parts():
+    print("case: 4 pF to 0.5 V at 4 uA is 500 ns, plus 20 ns of delay")
+    assert period(4e-12, 4e-6, 20e-9) == pytest.approx(520e-9)
+    assert period(8e-12, 4e-6, 20e-9) == pytest.approx(1020e-9)
+    assert period(4e-12, 8e-6, 20e-9) == pytest.approx(270e-9)
+
+
+def test_lsb():
+    print("case: 5 kHz/K gives 0.195 C fine and 1.56 C fast; a falling slope is refused")
+    assert lsb_c(5e3, FINE_WINDOW) == pytest.approx(0.1953125)
+    assert lsb_c(5e3, FAST_WINDOW) == pytest.approx(1.5625)
+    with pytest.raises(ValueError):
+        lsb_c(-5e3, FINE_WINDOW)
+
+
+def test_count_bounds():
+    print("case: 1.85 MHz in 128 us holds 236 or 237 pulses, 2 MHz exactly 256")
+    assert count_bounds(1.85e6, FAST_WINDOW) == (236, 237)
+    assert count_bounds(2e6, FAST_WINDOW) == (256, 256)
+    with pytest.raises(ValueError):
+        count_bounds(0.0, FAST_WINDOW)
+
+
+def test_jitter_and_count_noise():
+    print("case: 1 mV over a gain of 10 on 1 mV/ns is 100 ps; 2000 periods of 500 ns add up")
+    assert edge_jitter(1e-3, 10.0, 1e6) == pytest.approx(100e-12)
+    assert edge_jitter(1e-3, 20.0, 1e6) == pytest.approx(50e-12)
+    assert count_noise(100e-12, 500e-9, 1e-3) == pytest.approx(math.sqrt(2000) * 2e-4)
+    for bad in ((0.0, 10.0, 1e6), (1e-3, float("nan"), 1e6), (1e-3, 10.0, None)):
+        with pytest.raises(ValueError):
+            edge_jitter(*bad)
+
+
+def test_model_holds_the_block_figures():
+    print("case: the model period at each block temperature is that block's own")
+    points = ideal_points()
+    model = Model(points)
+    for point in points:
+        assert model.period(point.temp) == pytest.approx(point.period, rel=1e-12)
+    expected = CAP * VREF * R0 * rho(27.0, ALPHA, BETA) / (thermal_voltage(27.0) * math.log(8)) + DELAY + PULSE
+    assert model.period(27.0) == pytest.approx(expected, rel=1e-12)
+
+
+def test_model_slope_and_lsb():
+    print("case: the slope at 27 C against a fine difference of the ideal period")
+    model = Model(ideal_points())
+
+    def exact(temp):
+        return 1 / (CAP * VREF * R0 * rho(temp, ALPHA, BETA) / (thermal_voltage(temp) * math.log(8)) + DELAY + PULSE)
+
+    slope = (exact(27.001) - exact(26.999)) / 0.002
+    assert model.slope(27.0) == pytest.approx(slope, rel=2e-3)
+    assert model.lsb(27.0, FINE_WINDOW) == pytest.approx(1 / (slope * FINE_WINDOW), rel=2e-3)
+    assert model.lsb(27.0, FAST_WINDOW) == pytest.approx(8 * model.lsb(27.0, FINE_WINDOW), rel=1e-9)
+
+    # Twice the capacitance halves the slope near enough
+    doubled = Model(ideal_points(cap=2 * CAP))
+    assert 1.8 < doubled.lsb(27.0, FINE_WINDOW) / model.lsb(27.0, FINE_WINDOW) < 2.05
+
+
+def test_ideal_model_trims_exactly():
+    print("case: a period in the trim's own form reads back every temperature")
+    model = Model(ideal_points())
+    at, error = worst_error(model.frequency, sweep(), ALPHA, BETA)
+    assert abs(error) < 1e-3
+
+    # A quadratic TC of the other sign in the trim leaves about -1.9 C at -40 C
+    at, error = worst_error(model.frequency, sweep(), ALPHA, -BETA)
+    assert at == -40 and -2.1 < error < -1.7
+
+
+def test_quantisation_error():
+    print("case: with quantisation the ideal model errs by about a fine LSB, not more")
+    model = Model(ideal_points())
+    lsb = model.lsb(27.0, FINE_WINDOW)
+    at, error = worst_error(model.frequency, sweep(), ALPHA, BETA, FINE_WINDOW)
+    print(f"  worst {error:+.4f} C at {at} C, LSB {lsb:.4f} C")
+    assert 0.3 * lsb < abs(error) < 4 * lsb
+    fast = worst_error(model.frequency, sweep(), ALPHA, BETA, FAST_WINDOW)[1]
+    assert abs(fast) > 3 * abs(error)
+
+
+@pytest.mark.parametrize("first, second", [(0.004, 0.002), (0.002, 0.004)])
+def test_worst_error_in_both_orders(first, second):
+    print(f"case: frequency off by +{first} at -40 C and -{second} at 125 C, worst picked with its sign")
+    model = Model(ideal_points())
+
+    def bent(temp):
+        scale = 1 + (first if temp == -40 else -second if temp == 125 else 0.0)
+        return model.frequency(temp) * scale
+
+    at, error = worst_error(bent, [-40.0, 27.0, 125.0], ALPHA, BETA)
+    if first > second:
+        assert at == -40 and error > 0
+    else:
+        assert at == 125 and error < 0
+    assert abs(trimmed_error(bent, 27.0, ALPHA, BETA)) < 1e-3
+
+
+def test_model_refuses_bad_blocks():
+    print("case: too few or repeated temperatures, a point outside the runs, a negative capacitance")
+    points = ideal_points()
+    with pytest.raises(ValueError):
+        Model(points[:3])
+    with pytest.raises(ValueError):
+        Model(points + [points[0]])
+    with pytest.raises(ValueError):
+        Model(points).period(130.0)
+    with pytest.raises(ValueError):
+        BlockPoint(27.0, 0.0, 1.0, R0, -CAP, DELAY, PULSE)
+    with pytest.raises(ValueError):
+        BlockPoint(27.0, float("nan"), 1.0, R0, CAP, DELAY, PULSE)
+
+
+def two_cycles(charge=500e-9, delay=14e-9, pulse=4e-9, step=0.1e-9):
+    """Record of an empty ramp through two resets, with a first cycle 10% longer."""
+    time = np.arange(0.0, 2 * (charge + delay + pulse) + 0.2 * charge, step)
+    osc = np.zeros_like(time)
+    ramp = np.zeros_like(time)
+    start = 0.0
+    for cycle, length in enumerate((1.1 * charge, charge)):
+        cross = start + length
+        rise = cross + delay
+        fall = rise + pulse
+        charging = (time >= start) & (time < rise)
+        ramp[charging] = VREF * (time[charging] - start) / length
+        osc[(time >= rise) & (time < fall)] = 1.8
+        start = fall
+    keep = time <= start + step
+    return time[keep], osc[keep], ramp[keep], np.full(keep.sum(), VREF - 1e-6)
+
+
+def test_cycle_parts_known_answer():
+    print("case: 500 ns charge, 14 ns delay and 4 ns pulse of the second cycle")
+    time, osc, ramp, reference = two_cycles()
+    parts = cycle_parts(time, osc, ramp, reference, 0.9)
+    assert parts["charge"] == pytest.approx(500e-9, abs=0.3e-9)
+    assert parts["delay"] == pytest.approx(14e-9, abs=0.3e-9)
+    assert parts["pulse"] == pytest.approx(4e-9, abs=0.2e-9)
+
+
+def test_cycle_parts_refuses_broken_records():
+    print("case: a record cut before the second reset ends, and a ramp that never crosses")
+    time, osc, ramp, reference = two_cycles()
+    cut = time < time[-1] - 3e-9
+    with pytest.raises(ValueError):
+        cycle_parts(time[cut][: cut.sum() // 2], osc[cut][: cut.sum() // 2], ramp[cut][: cut.sum() // 2],
+                    reference[cut][: cut.sum() // 2], 0.9)
+    with pytest.raises(ValueError):
+        cycle_parts(time, osc, 0.5 * ramp, reference, 0.9)
+
+
+def test_resistor_copy_of_the_core():
+    print("case: R is ten segments from s2 to e8, Rb two from pg to pc, substrate on ground")
+    text = bench.CORE.read_text()
+    degeneration = bench.resistor_copy(text, *bench.DEGENERATION, "deg")
+    bias = bench.resistor_copy(text, *bench.CASCODE_BIAS, "bias")
+    assert len(degeneration) == 10 and len(bias) == 2
+    assert all(" vss " not in line for line in degeneration + bias)
+    assert degeneration[0].split()[1] == "deg_s2" and degeneration[-1].split()[2] == "deg_e8"
+    with pytest.raises(RuntimeError):
+        bench.resistor_copy("* no resistors here\n", *bench.DEGENERATION, "deg")
+
+
+def test_resistances_refuse_a_missing_value(monkeypatch, tmp_path):
+    print("case: a resistor run that printed one value too few fails")
+    monkeypatch.setattr(bench, "ngspice", lambda deck, folder, name: "t_27_deg = 14200\n")
+    with pytest.raises(RuntimeError):
+        bench.resistances("header.spice", tmp_path, [27])
+    monkeypatch.setattr(bench, "ngspice", lambda deck, folder, name: "t_27_deg = 14200\nt_27_bias = -10\n")
+    with pytest.raises(RuntimeError):
+        bench.resistances("header.spice", tmp_path, [27])
+
+
+def test_block_point_from_runs():
+    print("case: 4 uA through a 10 kOhm Rb, a leg of 4.02 uA and a 515 ns charge")
+    run = Run("t_27", 27.0, 1.8)
+    point = CorePoint(pg=1.25, pc=1.21, ng=1.1, supply=12e-6, leg=4.02e-6)
+    parts = {"charge": 515e-9, "delay": 14e-9, "pulse": 4e-9}
+    block = bench.block_point(run, point, 14.2e3, 10e3, parts)
+    assert block.ratio == pytest.approx(4.02e-6 / 4e-6)
+    assert block.offset == pytest.approx(4e-6 * 14.2e3 - thermal_voltage(27.0) * math.log(8))
+    assert block.leg == pytest.approx(4.02e-6, rel=1e-12)
+    assert block.cap == pytest.approx(4.02e-6 * 515e-9 / VREF)
+    assert block.period == pytest.approx(515e-9 + 18e-9, rel=1e-12)
