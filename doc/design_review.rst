@@ -20,8 +20,8 @@ Findings of the first review
      - At ss_cold the slow passives and the resistors' positive TC cut df/dT below the 3.9 kHz/K that both resolution rows need.
      - high
      - R is nine short res_high_po segments whose zero-TC heads hold 46% of R, plus one res_generic_po segment. C_ramp is 43 x 43 um, so the loop runs at 1.80 MHz at tt.
-     - The trim bench prints the slope at 27 C and the implied LSBs. The model rows follow with the model.
-     - 4.85, 4.03 and 6.83 kHz/K at tt, ss_cold and ff_hot, which imply a fine LSB of 0.20, 0.24 and 0.14 C and a fast LSB of 1.61, 1.94 and 1.14 C. The model rows are pending.
+     - The trim bench prints the slope at 27 C and the implied LSBs; resolution_fine and resolution_fast on the model bench at every corner.
+     - First cut: 4.85, 4.03 and 6.83 kHz/K at tt, ss_cold and ff_hot, a fine LSB of 0.20, 0.24 and 0.14 C. Now met on the model: 0.179, 0.218 and 0.142 C fine and 1.43, 1.74 and 1.13 C fast (slope 5.46, 4.48 and 6.90 kHz/K, clean-clone CI run recorded in the README). The planted fault that draws C_ramp 60 x 60 um is caught by resolution_fine.
    * - DR2
      - At ss_cold, 1.7 V and -40 C the stacked branches run out of headroom.
      - high
@@ -37,7 +37,7 @@ Findings of the first review
    * - DR4
      - The comparator delay is a large share of the period and moves with the supply.
      - high
-     - Tail of 4I from pg and pc, stage output load under 10 fF, and an output stage whose threshold sits near the stage's resting level. The output stage is an NMOS with a current pull-up from pg instead of a CMOS inverter, because the inverter's threshold moved 50 mV with the supply.
+     - Tail of 4I from pg and pc (5I since the loop delay attempts, design failures, Loop delay), stage output load under 10 fF, and an output stage whose threshold sits near the stage's resting level. The output stage is an NMOS with a current pull-up from pg instead of a CMOS inverter, because the inverter's threshold moved 50 mV with the supply.
      - ``signoff sim signoff/therm.toml comparator_delay`` at each corner.
      - 12.82/12.95 ns at tt, 17.36/17.14 ns at ss_cold and 7.49/7.87 ns at ff_hot, at 1.7/1.95 V. The largest shift, 0.38 ns at ff_hot, is 0.12% of the period.
    * - DR5
@@ -57,7 +57,7 @@ Findings of the first review
      - medium
      - The edge on which the synchronised gate is first seen high clears the counter and counts itself.
      - The logic testbench checks exact counts at 2 MHz in five phases. fast_conversion.
-     - Met in the logic bench (0 failures). fast_conversion reads 1.00 C at tt with count 229.
+     - Met in the logic bench (0 failures). fast_conversion reads 1.00 C at tt with count 229 in the first cut. The planted fault in which that edge clears the counter without counting itself fails 61 checks of the logic bench and is caught by logic_bench.
    * - DR8
      - A stopped or late oscillator hangs the conversion or reads as a cold die.
      - medium
@@ -87,7 +87,7 @@ Cases of the second reading
      - Signed errors held only to an upper limit let a large negative error pass.
      - high
      - convert.error_c, mc_start.trimmed_error_c, supply.shift_c and trim.error_c are printed as magnitudes, and the worst error is picked by magnitude.
-     - tests/test_measure.py checks the worst of unequal values in both orders with a negative error. The model's trimmed error will follow the same rule.
+     - tests/test_measure.py checks the worst of unequal values in both orders with a negative error. The model's trimmed errors (trim_fine_error_c) follow the same rule, and tests/test_model.py checks them in both orders.
    * - 2
      - One p-well for MN1-MN4 would short the sources that the schematic keeps apart.
      - high
@@ -138,8 +138,8 @@ Findings of the review after the first cut
      - The out-leg cascode's drain junction and the comparator pair's body term move the ramp capacitance with the supply.
      - medium
      - MP7 (4/0.5, gate on vss) keeps MP6's drain off the ramp. The comparator pair's n-well is on its tail.
-     - The supply bench's charge capacitance at 1.7 V and 1.95 V.
-     - Met its budget: the charge capacitance moves by -0.049%, -0.024% and -0.037% at tt, ss_cold and ff_hot, against 0.05%.
+     - The supply bench's charge capacitance at 1.7 V and 1.95 V; the model bench measures C as charge on the real ramp at both supplies; model_agreement.
+     - Met its budget: the charge capacitance moves by -0.049%, -0.024% and -0.037% at tt, ss_cold and ff_hot, against 0.05% (supply bench), and by -0.054%, -0.025% and -0.042% on the model bench's cycles. The model's frequency agrees with the whole loop within 0.025% at every corner.
    * - DR13
      - A 1 ns step reads 0.3% off, and the trim error against temperature is not smooth.
      - high
@@ -149,9 +149,9 @@ Findings of the review after the first cut
    * - DR14
      - The loop delay is 8% of the period and drifts with temperature.
      - medium
-     - Faster comparator stage with a 4I tail, output on the vref side, shorter reset pulse with a dummy switch. The NMOS load went from 2/1 to 4/1 afterwards, so that the pair stays saturated along the ramp when hot; that cost 1.7 ns of delay at tt.
+     - Faster comparator stage with a 4I tail, output on the vref side, shorter reset pulse with a dummy switch. The NMOS load went from 2/1 to 4/1 afterwards, so that the pair stays saturated along the ramp when hot; that cost 1.7 ns of delay at tt. The tail then went to 5I, which took 2.0 ns off at tt.
      - ``signoff sim signoff/therm.toml comparator_delay`` at each corner; trim_error.
-     - 3.09%, 2.76% and 3.12% of the period at tt, ss_cold and ff_hot at 1.7 V (3.16% at ff_hot and 1.95 V), against 3%, and listed as open. The delay and pulse move f by at most 0.06% from 1.7 V to 1.95 V.
+     - 3.09%, 2.76% and 3.12% of the period at tt, ss_cold and ff_hot at 1.7 V (3.16% at ff_hot and 1.95 V) on the comparator_delay bench, whose stand-in ramp is lighter than the loop's. The model bench measures it on the real ramp at 27 C: 3.30%, 3.20% and 3.50%. Both are against 3%, and the budget is listed as open, while trim_error and both resolution rows, which it serves, are met. The delay and pulse move f by at most 0.06% from 1.7 V to 1.95 V.
    * - DR15
      - Mirror mismatch reaches ΔVBE as about 1.8 times the PMOS pair's ΔVT.
      - high

@@ -68,7 +68,15 @@ With the resized out leg, the 896/4 cascode's drain junction put about 0.34 pF o
 
 ## Loop delay
 
-The first cut's trim offset B was 44 ns at tt, 8% of the period. The comparator's first stage now has a 4I tail from a 112/2 primary on pg (224 um² of gate instead of four copies of the core unit), its stage output sits on the vref side and rests low, and the timer reset lets go as soon as q rises and re-arms only when trip is low (it had given a second pulse 5 ns after every pulse at tt). The comparator_delay bench reads 12.0 ns of delay and a 4.0 ns pulse at tt, about 3.0% of the loop period, and 2.7% and 2.6% at ss_cold and ff_hot.
+The first cut's trim offset B was 44 ns at tt, 8% of the period, against the plan's 3%.
+
+Attempt 1 (comparator_delay bench at each corner, schematic): the comparator's first stage got a 4I tail from a 112/2 primary on pg (224 um² of gate instead of four copies of the core unit), its stage output moved to the vref side, where it rests low, and the timer reset now lets go as soon as q rises and re-arms only when trip is low (it had given a second pulse 5 ns after every pulse at tt). The bench read 12.0 ns of delay and a 4.0 ns pulse at tt, about 3.0% of the loop period, and 2.7% and 2.6% at ss_cold and ff_hot. The NMOS load later went from 2/1 to 4/1 for the trim error above 100 C, which put the delay at 3.09%, 2.76% and 3.12% on that bench, and the model bench, which measures on the real ramp, read 3.30%, 3.20% and 3.50% at 27 C.
+
+Attempt 2 (scratch `signoff sim` runs of the model bench at every corner, extracted core): the timer capacitor went from 1.5 x 1.5 um to 1.2 x 1.2 um. The pulse fell by 0.4 ns at tt and the loop delay to 3.23%, 3.12% and 3.44%, while the trimmed error rose from 0.72 to 0.85 C at tt and from 0.30 to 0.44 C at ss_cold (model). The pulse still held 25 Ron·C at ss, -40 C and 1.7 V. Not kept.
+
+Attempt 3 (same runs): xsink at 4/0.5 instead of 2/0.5, for a lower output threshold. Its doubled gate on the stage output added 0.8 ns at tt, and the loop delay rose to 3.45%, 3.34% and 3.67%. Not kept.
+
+Attempt 4 (same runs, then the whole sign-off): a 5I tail, with the primary and its cascode at 140 um wide. The comparator delay fell by 2.0 ns at tt and the loop delay to 2.93%, 2.87% and 3.08% at 27 C (model bench), with the model's trimmed error at 0.53, 0.16 and 1.46 C (0.72, 0.30 and 1.40 C with 4I) and the supply shift at tt unchanged (1.355 C against 1.346 C). This was kept. ff_hot stays 0.08 points above the budget, and a larger tail had already raised the trim error at ff_hot (8I gave 4.6 C, Trim error above 100 C), so the budget stays listed as open with this figure.
 
 ## Start-up slow at ss and -40 C
 
@@ -86,7 +94,7 @@ Attempt 1 (scratch runs of the trim bench at ff_hot on the schematic): Rb cut fr
 
 Attempt 2 (headroom bench at tt, ss_cold and ff_hot on the schematic, about twenty sizings): the primaries became 70/5 (350 um², W/L 14), the cascodes MP3/MP4 896/4 (16 times the primaries' W/L, so VSD1 = VT·ln 16 + I·Rb/n, about 5 to 6 VT), Rb two units of R's segment, and MN3/MN4 800/2. An op probe showed why the narrower-only sizings were not enough: at W/L 21 and 5.7 uA the lvt primary is in moderate inversion (VSG 0.31 V against VTH 0.17 V at ff and 125 C), so at 4 VT of VSD it sits near its knee and the ratio moved 0.27% per mV of VSD difference. MP3 now has 4.8 VT at ff, 1.95 V and 125 C, and the mirror ratio moves -0.17% to +0.49% from its 27 C value over -40 to 125 C at every corner (extracted core), against 0.3% planned. The cold window is short by about 48 mV: at ss, -40 C and 1.7 V, MN4 has 2.2 VT with MN2 at 4.4 VT. Wider primaries lower VSG1 at the cold end, but MP3 then loses its margin at the hot end, and both ends move together with W/L. The remaining ratio drift comes from VSD(MP1) - VSD(MP2), which moves by 3 to 4 mV over temperature because MP4's drain (ng) falls by about 0.8 V from -40 to 125 C while MP3's (pg) rises by about 0.3 V, and L = 4 cascodes reach only about 300 of gain in weak inversion. A ratio drift of 1% shaped like this one leaves about 0.3 C after the two-point trim (model/trim.py on the bench's figures), so the trim rows are not bound by it.
 
-With MN4's body moved to its own source (Trim error above 100 C), the mirror ratio moves -0.17% to +0.34% from its 27 C value (headroom bench at each corner, extracted core); the cold window and the VSD difference are unchanged. This stays the best reached, and the window stays listed as open.
+Attempt 3 (Trim error above 100 C, attempt 3): with MN4's body moved to its own source, the mirror ratio moves -0.17% to +0.34% from its 27 C value (headroom bench at each corner, extracted core); the cold window and the VSD difference are unchanged. The three sizings tried for the core's supply share (Core current against the supply) moved MN4 at ss, -40 C and 1.7 V from 2.26 VT to 1.50, 2.23 and 2.09 VT on the schematic. This stays the best reached, and the window stays listed as open.
 
 ## Trim error above 100 C
 
@@ -103,3 +111,21 @@ On the extracted core with both changes the trim bench read 0.68 C at tt, 0.31 C
 ## Supply shift of the first cut
 
 From 1.7 V to 1.95 V at tt, MN1's current rises 2.1%, MN2's 1.2% and the output leg's 1.7% (operating points of therm_core at 27 C). The mirror ratio moves 0.9% because MP1 and MP2 sit 104 mV from the rail, near the knee of weak-inversion saturation, and the MP4 cascode lets x2 follow vdd by 4 mV more than x1. The ratio change reaches the PTAT current through ΔVBE and the MN1/MN2 offset. The row was open at 5.67 C. The resized mirror, the L = 4 cascodes and MP7 at the ramp (review case DR11) brought it under its limit, and it has been met since.
+
+## Model ramp charged from a DC start
+
+The first model bench charged the ramp once, from 0 V with the whole analog top at its DC solution, and took the charge capacitance, the comparator delay and the reset pulse from that one cycle. Its frequency read 1.04% above the whole loop at tt and 27 C (scratch `signoff sim` run of the model bench, extracted core). The delay and the pulse agreed with the loop's within 0.01 ns, but the loop's charge time was 5.6 ns longer. After every reset the comparator's tail node, whose n-well carries the pair, falls with the ramp and takes about 5.5 mV back from it in the first 50 ns, which a cycle from DC never sees. The bench now runs two cycles from the empty ramp and measures the second, and the model then agreed with the loop within 0.025% at every corner.
+
+The first noise estimate also read the stage noise as the square root of ngspice's onoise_total and the gain as the square root of the spectra's ratio. ngspice gives onoise_total as an RMS voltage and both spectra in V/sqrt(Hz), so the estimate came out 66 times too large (15 ns of jitter at tt). A trapezoidal sum of the squared spectrum confirmed the units.
+
+## Core current against the supply
+
+The supply bench splits the frequency change from 1.7 V to 1.95 V at 27 C by cause. The core current's share is 0.23% at every corner against the plan's 0.15%, while the whole reading shift is met (1.35 C at tt against 1.5 C). The core current moves through the DIBL of the cascodes: MN4's drain is pc, which follows the supply, and MN4 has only 2.3 VT at ss, -40 C and 1.7 V, so the pair below it sees part of that movement (Core mirror out of its operating window). Each attempt below is a scratch `signoff sim` run of the supply bench at tt and of the headroom bench at ss_cold and ff_hot, on the schematic, against the unchanged schematic (core share 0.232%, shift 1.34 C, MN4 2.26 VT cold, MP3 4.76 VT hot). Devices wider than the kit's 1010 um model bin were built as two in parallel.
+
+Attempt 1: MN3 and MN4 at L = 4 um and twice the width. The core share fell to 0.168% and the shift to 1.12 C, but MN4 dropped to 1.50 VT at ss, -40 C and 1.7 V, because the longer cascode needs more VGS in a stack that has no room left.
+
+Attempt 2: MP3, MP4 and MP6 at L = 8 um and twice the width. The core share fell to 0.185%, the out-leg ratio's share from 0.093% to 0.058% and the shift to 1.05 C, with MP3 at 4.99 VT hot and MN4 at 2.23 VT cold.
+
+Attempt 3: Rb as three units instead of two, which moves MP1 and MP2 further from their knee. The core share fell only to 0.221% (shift 1.26 C), and both MN4 (2.09 VT) and MP3 (4.58 VT) lost margin.
+
+None reached 0.15%. The best share, attempt 1's, takes the cold window further from the plan, and attempt 2 needs the widest devices of the layout redrawn for a row that is already met. Neither was kept, and the budget stays listed as open at 0.23% (0.168% best reached, on the schematic).

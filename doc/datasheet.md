@@ -1,0 +1,131 @@
+# labrum-therm datasheet
+
+labrum-therm measures the die temperature of a power-management chip on SKY130 (sky130A). A PTAT current from a ΔVBE core charges a 3.7 pF MIM capacitor in a relaxation oscillator, so the oscillator frequency rises with temperature, from about 1.5 MHz at -40 C to 2.4 MHz at 125 C at typical process. The conversion control counts the oscillator pulses in a window of 128 cycles (fast mode, for thermal-shutdown polling) or 1024 cycles (fine mode, for telemetry) of a 1 MHz reference clock. You trim each part once from its codes at 0 C and 100 C, and then read the temperature from any code with the formula in the Trim section.
+
+The IP runs from 1.7 V to 1.95 V over a die temperature of -40 C to 125 C. The analog part draws about 49 uW at 1.8 V.
+
+## Ports
+
+The analog top (`therm_analog`) and the conversion control (`therm_ctrl`) are separate blocks. You connect osc of the analog top to osc of the conversion control.
+
+| Block | Port | Direction | Description |
+|---|---|---|---|
+| therm_analog | vdd | supply | 1.7 V to 1.95 V |
+| therm_analog | vss | supply | ground |
+| therm_analog | vref | in | comparator reference, 0.5 V with a source resistance of 10 kOhm or less |
+| therm_analog | osc | out | oscillator output, one high pulse of about 3 to 6 ns each period |
+| therm_ctrl | clk_ref | in | 1 MHz reference clock |
+| therm_ctrl | rst_n | in | asynchronous reset, active low, released synchronously in each clock domain |
+| therm_ctrl | osc | in | oscillator pulses from therm_analog |
+| therm_ctrl | start | in | starts a conversion when the block is idle |
+| therm_ctrl | fine | in | 1 selects 1024 cycles, 0 selects 128, sampled with start |
+| therm_ctrl | count[12:0] | out | oscillator pulses counted in the window, held until the next conversion |
+| therm_ctrl | done | out | one-cycle pulse when count is valid |
+| therm_ctrl | busy | out | high from start to done |
+| therm_ctrl | error | out | high with done when the oscillator did not answer, held until the next start |
+
+All outputs of therm_ctrl change on the rising edge of clk_ref.
+
+## Conversion
+
+You assert start for one clk_ref cycle while busy is low, with fine set to the mode you want. busy rises on the next clk_ref edge. The window opens once the oscillator domain has answered the previous conversion, and stays open for exactly 128 or 1024 clk_ref cycles. The first oscillator edge that sees the window open clears the counter and counts itself. After the window closes and the oscillator domain has acknowledged it, count is loaded, done pulses for one cycle and busy falls. A start while busy is ignored.
+
+| Mode | Window | Start to done | Count at 27 C (tt) | Count range over -40 C to 125 C and corners |
+|---|---|---|---|---|
+| fast (fine = 0) | 128 us | 135 to 138 clk_ref cycles | 237 | 153 to 383 |
+| fine (fine = 1) | 1024 us | 1030 to 1034 clk_ref cycles | 1896 | 1221 to 3064 |
+
+The start-to-done times come from the logic testbench with oscillators of 0.7 MHz to 4 MHz in many phases. The counts come from the model (model bench of the clean-clone CI run) and can read one higher or lower by the phase of the oscillator.
+
+If the oscillator does not acknowledge the window's opening or closing within 16 clk_ref cycles, the conversion ends early with done, error high and count 0, about 20 cycles after start for a stopped oscillator. A stopped or late oscillator therefore never reads as a cold die. The counter saturates at 8191.
+
+## Electrical characteristics
+
+Every figure below comes from the clean-clone CI run of the commit that added the model bench and the OpenROAD flow (`signoff run signoff/therm.toml` and `signoff run signoff/therm_core.toml`). therm_core was extracted from its layout with its capacitance, and the comparator and the reset switch were schematics with junction areas and estimated wire loads. The View column says where each figure comes from. The corners are tt (1.8 V, 27 C), ss_cold (slow process and passives, 1.7 V, -40 C) and ff_hot (fast process and passives, 1.95 V, 125 C). A bench that sweeps temperature or supply does so at the corner's process and passives.
+
+| Parameter | Condition | tt | ss_cold | ff_hot | Limit | View |
+|---|---|---|---|---|---|---|
+| Oscillator frequency (MHz) | at the corner's supply and temperature | 1.855 | 1.194 | 3.001 | 0.7 to 4 (1.5 to 2.1 at tt) | extracted core |
+| Frequency at 27 C (MHz) | corner's supply | 1.852 | 1.505 | 2.336 | | extracted core |
+| Slope at 27 C (kHz/C) | corner's supply | 5.46 | 4.48 | 6.90 | | model |
+| Resolution, fine mode (C/LSB) | 27 C | 0.179 | 0.218 | 0.142 | at most 0.25 | model |
+| Resolution, fast mode (C/LSB) | 27 C | 1.43 | 1.74 | 1.13 | at most 2 | model |
+| Error after trim (C) | -40 C to 125 C, trimmed at 0 C and 100 C | 0.72 | 0.31 | 1.45 | at most 2 | extracted core |
+| Error after trim, fine codes (C) | as above, worst quantisation and 3 sigma of the jitter estimate | 1.00 | 0.55 | 1.59 | at most 1 (stretch) | model |
+| Fast conversion error (C) | trimmed at the corner's own 0 C and 100 C frequencies, counter in d_cosim | 0.24 | 1.34 | 1.39 | at most 4 | extracted core |
+| Supply shift of the reading (C) | 1.7 V to 1.95 V, 27 C, before trim | 1.35 | 1.33 | 1.24 | at most 1.5 | extracted core |
+| Model frequency against the loop (%) | 27 C | 0.025 | 0.023 | 0.020 | at most 1 | model and extracted core |
+| Comparator jitter (ps RMS) | one ramp crossing, 27 C | 231 | 264 | 198 | | model, estimate |
+| Count noise, fine mode (LSB RMS) | 27 C | 0.019 | 0.016 | 0.023 | | model, estimate |
+| Loop delay (% of the period) | comparator delay and reset pulse, 27 C | 3.30 | 3.20 | 3.50 | | extracted core |
+| Analog power (uW) | 1.8 V, 27 C, converting | 49.3 | | | at most 65 | extracted core |
+| Start-up settling (us) | core current within 5% after a 10 us supply ramp, worst of 1.7 V, 1.95 V, -40 C and 125 C | 3.39 | 4.50 | 2.69 | at most 50 | extracted core |
+| Core loop gain (dB) | largest magnitude, 1 Hz to 1 GHz | -5.60 | -5.44 | -5.76 | at most -3 | extracted core |
+| Error after each part's own trim (C) | 40 mismatch samples, -40 C, 1.7 V | | 0.88 | | at most 2 | extracted core |
+| Untrimmed error, 3 sigma (C) | 30 mismatch samples, 27 C, typical constants | -33.2 to 34.4 | | | within ±10 (stretch) | extracted core |
+
+Every one of 40 mismatch samples at ss_cold and -40 C starts and oscillates. The jitter and count noise are estimates: ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the model takes the comparator's noise from a `.noise` run at its threshold (the stage output's RMS noise from 1 kHz to 10 GHz over its gain, divided by the ramp slope) and treats the crossings of successive periods as independent.
+
+The conversion control was placed and routed with the PDK's stock OpenROAD flow on sky130hd (348 cells). With a 1 MHz clk_ref, a 4 MHz osc and a 5% derate, the worst setup slack is 243.2 ns and the worst hold slack 0.149 ns over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, with no routing violation. The flow's own LVS target does not run as installed and was not used.
+
+## Trim
+
+The oscillator period follows
+
+P = A·ρ(T)/T_K + B, with ρ(T) = 1 + α(T - 30) + β(T - 30)²,
+
+where T is in C, T_K = T + 273.15, and ρ is the temperature coefficient of the core's resistor, α = 3.0702e-4 /K and β = 6.4022e-7 /K². A holds the resistor, the ramp capacitance and vref of each part, and B holds the loop delay. You find both from two codes, and α and β are the same for every part.
+
+1. Read a fine-mode code N0 at 0 C and N100 at 100 C.
+2. Compute the periods P0 = t_gate/N0 and P100 = t_gate/N100, with t_gate = 1024 us in fine mode and 128 us in fast mode.
+3. Solve A = (P0 - P100)/(g0 - g100) and B = P0 - A·g0, where g0 = ρ(0)/273.15 and g100 = ρ(100)/373.15.
+4. For a code N, compute P = t_gate/N and solve A·β·u² + (A·α - (P - B))·u + A - (P - B)·303.15 = 0 for u = T - 30. The root between -60 C and 160 C is the temperature.
+
+You store A and B for each part. model/trim.py holds this computation, and `python3 -m model.trim` runs it from the command line.
+
+For example, a part at tt reads N0 = 1743 and N100 = 2288 in fine mode.
+
+| Step | Value |
+|---|---|
+| ρ(0), ρ(100) | 0.991366, 1.024628 |
+| g0, g100 | 3.629382e-3, 2.745888e-3 /K |
+| P0, P100 | 587.493 ns, 447.552 ns |
+| A, B | 1.58394e-4 s·K, 12.619 ns |
+| A code N = 1896 gives P | 540.084 ns |
+| Quadratic in u | 1.0141e-10·u² - 4.7884e-7·u - 1.5067e-6 = 0 |
+| Roots | u = -3.14 and u = 4725 |
+| Temperature | 30 - 3.14 = 26.86 C |
+
+The command `python3 -m model.trim --alpha 3.0702e-4 --beta 6.4022e-7 --code0 1743 --code100 2288 --code 1896 --window 1024e-6` prints the same reading. The gain-and-offset trim takes out the resistor's spread and any constant loop delay exactly. What it leaves is the curvature of the core's current and of the loop delay, which reaches its largest error at 125 C (see the curves below). A linear trim on the count, instead of the period, would leave about 5 C at -40 C.
+
+A fast-mode code carries up to one LSB of quantisation (1.1 C to 1.7 C), so take both trim codes in fine mode. You can then read in either mode with the same A and B.
+
+## Curves
+
+Each plot is drawn by doc/plots.py from the trim and model benches of the sign-off run named above.
+
+The frequency against temperature at each corner, from the trim bench (points, extracted core) and the model (lines):
+
+![Frequency against temperature](frequency.png)
+
+The error after the two-point trim at each corner, from the trim bench (points, extracted core), the model from frequencies (lines) and the model from fine-mode codes with their worst quantisation (dotted):
+
+![Error after trim](trim_error.png)
+
+The code in both modes at each corner (model):
+
+![Codes](codes.png)
+
+## Error and noise model
+
+The model (model/error.py) computes the period as P = C·vref/I_leg(T) + t_d(T), with I_leg = m(T)·(VT·ln 8 + V_os)/R(T). The model bench (benches/model.py) takes each parameter from block runs at the corner. The core alone is solved at each temperature with its output held at mid-ramp, which gives the out-leg current I_leg and the drop across Rb, and copies of R and Rb give their resistances, so the core current, its offset V_os and the out-leg ratio m follow. The ramp node's capacitance C is measured as charge, I_leg·t/vref, on the real ramp, together with the comparator delay and the reset pulse. The analog top runs through two cycles from an empty ramp, and the second is measured, because after each reset the comparator's tail takes some charge back from the ramp, which a first cycle from DC does not see. The model then interpolates each parameter between the eight temperatures with a cubic spline, and adds the count quantisation and the jitter estimate. It fits nothing to the whole loop. A separate whole-loop run at 27 C, 8 periods after 4 settling periods, checks its frequency.
+
+## Layout
+
+therm_core (start-up, PTAT core and out leg) is drawn in 151 x 374 um by layout/therm_core.py. The pnp array is a 3 x 3 common centroid with Q1 in the centre, the resistors are interleaved unit segments with dummies, and the NMOS pairs sit in isolated p-wells in deep n-well. The comparator, the reset switch and C_ramp are not drawn yet.
+
+![therm_core layout](therm_core_layout.png)
+
+## Open items
+
+The stretch rows are not met: the untrimmed 3-sigma error over mismatch is about 34 C against 10 C, and the fine-mode error after trim is 1.00 C at tt and 1.59 C at ff_hot against 1 C. Three budgets of the design plan are not reached, although the rows they serve are met: the core mirror's operating window, the core current's share of the supply shift and the loop delay. signoff/pending lists each with its figures.
