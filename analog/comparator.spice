@@ -2,13 +2,12 @@
 
 .subckt comparator vdd vss pg pc inp inn out
 
-* Mirror 5I into the tail
-* The primary has five times MP1's W/L at L = 2 um, which puts only 280 um2 of gate on pg.
-* Its VT differs from MP1's at 5 um, so the copy runs from 4.4I to 5.4I over the corners and
-* temperatures. The delay moves with the square root of it. A 4I tail put the loop delay at
-* 3.3% of the period at tt; 5I gives 2.9% for 7 uW.
-xtail tail_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=2 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ W/L 70, 5x MP1
-xtail_cascode tail pc tail_mid vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.5 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ 1.25x MP3's W/L, holds the primary near MP1's VSD with 70 um2 on pc
+* Mirror 4I into the tail
+* The primary has four times MP1's W/L at L = 2 um, which puts only 224 um2 of gate on pg.
+* Its VT differs from MP1's at 5 um, so the copy runs from 3.5I to 4.3I over the corners and
+* temperatures. The delay moves with the square root of it.
+xtail tail_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=2 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ W/L 56, 4x MP1
+xtail_cascode tail pc tail_mid vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=0.5 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ MP3's W/L, holds the primary near MP1's VSD with 56 um2 on pc
 
 * Compare the ramp with the reference
 * The pair's n-well is on the tail. The tail follows the ramp, so the gate-to-body charge

@@ -70,19 +70,19 @@ def resistor_copy(text, pattern, first, last, prefix):
     Every net gets the prefix and the substrate terminal goes to ground, so the
     copy carries the core's own devices and sizes.
     """
-    lines = []
+    lines, reached = [], set()
     for line in text.splitlines():
         match = RESISTOR.match(line.strip())
         if not match or not pattern.match(match.group(1)):
             continue
         instance, nets, model, sizes = match.groups()
         nets = ["0" if net.lower() == "vss" else f"{prefix}_{net}" for net in nets.split()]
+        reached.update(nets)
         lines.append(f"{instance}_{prefix} {' '.join(nets)} {model} {sizes}")
     if not lines:
         raise RuntimeError(f"no resistor matching {pattern.pattern} in {CORE.name}")
-    joined = " ".join(lines)
     for net in (first, last):
-        if f"{prefix}_{net} " not in joined + " ":
+        if f"{prefix}_{net}" not in reached:
             raise RuntimeError(f"the {prefix} chain does not reach {net}")
     return lines
 
@@ -207,7 +207,7 @@ def noise_deck(header, netlist, vdd, temp):
         "rref vrefs vref 10k",
         "xcmp vdd 0 pg pc inp vref trip comparator",
         "xload vdd 0 pg trip load_ramp osc reset_switch",
-        "cload load_ramp 0 4p",
+        "xload_cap load_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=43",
         "",
         ".control",
         "set num_threads=1",

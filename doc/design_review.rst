@@ -37,7 +37,7 @@ Findings of the first review
    * - DR4
      - The comparator delay is a large share of the period and moves with the supply.
      - high
-     - Tail of 4I from pg and pc (5I since the loop delay attempts, design failures, Loop delay), stage output load under 10 fF, and an output stage whose threshold sits near the stage's resting level. The output stage is an NMOS with a current pull-up from pg instead of a CMOS inverter, because the inverter's threshold moved 50 mV with the supply.
+     - Tail of 4I from pg and pc, stage output load under 10 fF, and an output stage whose threshold sits near the stage's resting level. The output stage is an NMOS with a current pull-up from pg instead of a CMOS inverter, because the inverter's threshold moved 50 mV with the supply.
      - ``signoff sim signoff/therm.toml comparator_delay`` at each corner.
      - 12.82/12.95 ns at tt, 17.36/17.14 ns at ss_cold and 7.49/7.87 ns at ff_hot, at 1.7/1.95 V. The largest shift, 0.38 ns at ff_hot, is 0.12% of the period.
    * - DR5
@@ -149,7 +149,7 @@ Findings of the review after the first cut
    * - DR14
      - The loop delay is 8% of the period and drifts with temperature.
      - medium
-     - Faster comparator stage with a 4I tail, output on the vref side, shorter reset pulse with a dummy switch. The NMOS load went from 2/1 to 4/1 afterwards, so that the pair stays saturated along the ramp when hot; that cost 1.7 ns of delay at tt. The tail then went to 5I, which took 2.0 ns off at tt.
+     - Faster comparator stage with a 4I tail, output on the vref side, shorter reset pulse with a dummy switch. The NMOS load went from 2/1 to 4/1 afterwards, so that the pair stays saturated along the ramp when hot; that cost 1.7 ns of delay at tt.
      - ``signoff sim signoff/therm.toml comparator_delay`` at each corner; trim_error.
      - 3.09%, 2.76% and 3.12% of the period at tt, ss_cold and ff_hot at 1.7 V (3.16% at ff_hot and 1.95 V) on the comparator_delay bench, whose stand-in ramp is lighter than the loop's. The model bench measures it on the real ramp at 27 C: 3.30%, 3.20% and 3.50%. Both are against 3%, and the budget is listed as open, while trim_error and both resolution rows, which it serves, are met. The delay and pulse move f by at most 0.06% from 1.7 V to 1.95 V.
    * - DR15

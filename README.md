@@ -34,7 +34,7 @@ vref is an input of the analog top. The benches drive it with 0.5 V through 10 k
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of the commit that changed MN4's body, the comparator's load and the finger widths (`signoff run signoff/therm.toml` and `signoff run signoff/therm_core.toml`), with therm_core extracted from its layout (capacitance only) and the comparator and the reset switch as schematics with junction areas and estimated wire loads. A row marked open is on the list in signoff/pending with its reason. The CPU time is that of the same run, on the bench's own count where it prints `cpu_s`.
+Every figure below comes from one run of `.ci/run` on a clean clone of the commit that added the model bench, the OpenROAD flow of the conversion control and the datasheet (`signoff run signoff/therm.toml` and `signoff run signoff/therm_core.toml`), with therm_core extracted from its layout (capacitance only) and the comparator and the reset switch as schematics with junction areas and estimated wire loads. Both sign-offs end in SIGNOFF PASS. A row marked open is a stretch row, printed and gating nothing, and is on the list in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with the trim procedure and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
@@ -48,14 +48,32 @@ Every figure below comes from one run of `.ci/run` on a clean clone of the commi
 | trim_error (C) | at most 2 | 0.72 | 0.31 | 1.45 | extracted core | met |
 | supply_shift (C) | at most 1.5 | 1.35 | 1.33 | 1.24 | extracted core | met |
 | fast_conversion (C) | at most 4 | 0.24 | 1.34 | 1.39 | extracted core | met |
+| resolution_fine (C) | at most 0.25 | 0.179 | 0.218 | 0.142 | model | met |
+| resolution_fast (C) | at most 2 | 1.43 | 1.74 | 1.13 | model | met |
+| model_agreement (%) | at most 1 | 0.025 | 0.023 | 0.020 | model against the extracted core | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL in Icarus | met |
+| flow_setup_slack (ns, worst of slow and fast) | at least 0 | 243.157 | | | routed netlist, OpenSTA | met |
+| flow_hold_slack (ns, worst of slow and fast) | at least 0 | 0.149 | | | routed netlist, OpenSTA | met |
+| flow_route_violations | 0 | 0 | | | routed database | met |
 | mismatch_untrimmed (C, stretch) | 3 sigma within ±10 | -33.2 to 34.4 | | | extracted core | open |
+| trim_fine_model (C, stretch) | at most 1 | 1.00 | 0.55 | 1.59 | model | open (met at ss_cold) |
 
-The trimmed error from -40 C to 125 C reads +0.28, +0.12, 0, -0.11, -0.22, -0.25, 0 and +0.72 C at tt, -0.31, -0.04, 0, +0.06, +0.02, -0.04, 0 and +0.23 C at ss_cold, and +0.91, +0.45, 0, -0.45, -0.62, -0.53, 0 and +1.45 C at ff_hot (at -40, -20, 0, 27, 50, 75, 100 and 125 C).
+The trimmed error from -40 C to 125 C reads +0.28, +0.12, 0, -0.11, -0.22, -0.25, 0 and +0.72 C at tt, -0.31, -0.04, 0, +0.06, +0.02, -0.04, 0 and +0.23 C at ss_cold, and +0.91, +0.45, 0, -0.45, -0.62, -0.53, 0 and +1.45 C at ff_hot (at -40, -20, 0, 27, 50, 75, 100 and 125 C). The model, built from block runs only, reads +0.29, +0.12, 0, -0.11, -0.23, -0.25, 0 and +0.71 C at tt, and within 0.05 C of the transistors at every temperature of ss_cold and ff_hot.
+
+The model bench takes the core current, its offset and the out-leg ratio from operating points of therm_core, the resistances from copies of R and Rb, and the ramp node's charge capacitance, the comparator delay and the reset pulse from two cycles of the analog top that start from an empty ramp (doc/datasheet.md, Error and noise model). Its jitter estimate from `.noise` of the comparator is 231, 264 and 198 ps RMS for one crossing at tt, ss_cold and ff_hot, about 0.02 LSB RMS in fine mode. The trim_fine_model figure takes the worst quantisation of the three fine codes and adds three sigma of that estimate. At tt and ff_hot it is the loop's own curve above 100 C that leaves it above 1 C.
 
 The drawn core's own sign-off, `signoff run signoff/therm_core.toml`, passes: no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match, a supply current of 11.7, 8.2 and 17.1 uA and a mirror ratio within 0.39% of unity at tt, ss_cold and ff_hot, and both planted faults caught. The layout is 151 x 374 um.
 
-The resolution rows belong to the model, which is not built yet. The trim bench prints the slope at 27 C and the LSB that it implies: 0.18 C fine and 1.43 C fast at tt, 0.22 C and 1.75 C at ss_cold, 0.14 C and 1.13 C at ff_hot.
+The conversion control goes through the kit's stock OpenROAD flow on sky130hd (flow/, 348 cells) with CORNERS = slow fast, and the flow bench times the routed netlist with its extracted wires in OpenSTA at each corner alone (ss, 100 C, 1.60 V and ff, -40 C, 1.95 V), with a 5% derate on cells and wires. The worst setup slack is 243.157 ns (slow) and the worst hold slack 0.149 ns (fast). The flow's `make lvs` target fails as installed and is not run, so the routed block has no LVS of its own.
+
+Four planted faults are caught by `signoff run`, each a patch in tests/faults/ applied to a copy of the project:
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| The start-up's pg pull-down returns to vss | therm_core | spec:core_mirror |
+| MN1 to MN4 drawn in one isolated p-well | therm_core | lvs |
+| C_ramp drawn 60 x 60 um instead of 43 x 43 um | therm | spec:resolution_fine (model bench) |
+| The first osc edge in the window clears the counter without counting | therm | spec:logic_bench |
 
 | Bench | Runs | CPU time |
 |---|---|---|
@@ -64,12 +82,18 @@ The resolution rows belong to the model, which is not built yet. The trim bench 
 | mc_error | 30 samples at tt | 10.9 min |
 | trim | 3 corners | 8.9 min |
 | supply | 3 corners | 4.4 min |
+| model | 3 corners | 2.7 min |
+| flow | 1 run | 1.9 min |
 
-The whole of CI on the clean clone, with an empty HOME, took 21 minutes on eight cores, within the 30 minutes planned. The startup, osc, power, core_loop and logic runs print no CPU time of their own.
+The whole of CI on the clean clone, with an empty HOME, took 23 minutes on eight cores, within the 30 minutes planned. The startup, osc, power, core_loop and logic runs print no CPU time of their own.
+
+## Open items
+
+signoff/pending lists what is not met. Two stretch rows stay unmet: the untrimmed 3-sigma error over mismatch (about 34 C against 10 C) and the model's fine-mode error after trim (1.00 C at tt and 1.59 C at ff_hot against 1 C). Three budgets of the design plan are not reached, although every row that they serve is met, and each has at least three attempts recorded in doc/failures.md: the core mirror's operating window (MN4 at 2.2 VT against 4.5 VT at ss, -40 C and 1.7 V), the core current's share of the supply shift (0.23% against 0.15%) and the loop delay (3.30%, 3.20% and 3.50% of the period against 3%).
 
 ## Tools
 
-You need ngspice 45 with XSPICE (d_cosim with Icarus), Icarus Verilog 13, Yosys with read_slang, KLayout's Python module (the layout script runs under $PYTHON_EXE, /opt/eda/bin/python3 by default), Magic and Netgen (which the sign-off calls), Python 3.11 with numpy, scipy and pytest, GNU make, and the sign-off command `signoff`, which judges every row of signoff/therm.toml against the locked limits in signoff/therm.limits.toml. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+You need ngspice 45 with XSPICE (d_cosim with Icarus), Icarus Verilog 13, Yosys with read_slang, KLayout's Python module (the layout script runs under $PYTHON_EXE, /opt/eda/bin/python3 by default), Magic and Netgen (which the sign-off calls), OpenROAD and OpenSTA with the stock OpenROAD-flow-scripts at $FLOW_HOME (platform sky130hd), Python 3.11 with numpy, scipy, pytest and matplotlib, GNU make, and the sign-off command `signoff`, which judges every row of signoff/therm.toml against the locked limits in signoff/therm.limits.toml. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 ## Commands
 
@@ -85,11 +109,11 @@ Run the tests, then the whole sign-off and the list of open items:
 make test
 ```
 
-`make convert` takes about nine minutes, and `make test` takes about 21 minutes on eight cores. `make layout` draws therm_core into build/layout/therm_core.gds, which both sign-offs need, and `make test` runs it first. `make crossings` runs each block's shortest bench at the crossing corners (Crossing corners, in doc/), and `make step-check` reruns the trim temperatures at half the time step (Frequency accuracy, in doc/). Neither is part of CI.
+`make convert` takes about nine minutes, and `make test` takes about 23 minutes on eight cores. `make layout` draws therm_core into build/layout/therm_core.gds, which both sign-offs need, and `make test` runs it first. `make flow` places and routes the conversion control and times it, as the flow bench does, in build/flow. `make plots` draws the datasheet's curves from the last whole sign-off in build/signoff/therm. `make crossings` runs each block's shortest bench at the crossing corners (Crossing corners, in doc/), and `make step-check` reruns the trim temperatures at half the time step (Frequency accuracy, in doc/). Neither of the last three is part of CI.
 
 ## Trim
 
-The period P = 1/f follows P = A·ρ(T)/T_K + B, where ρ(T) = 1 + α(T - 30) + β(T - 30)² is the temperature coefficient of the degeneration resistor (α = 3.07e-4 /K and β = 6.40e-7 /K², from its geometry in model/design.py). From the codes N0 and N100 read at 0 C and 100 C in a window t_gate, you compute P = t_gate/N, solve A and B, and read T from the quadratic. model/trim.py holds this computation, and `python3 -m model.trim` runs it from the command line.
+The period P = 1/f follows P = A·ρ(T)/T_K + B, where ρ(T) = 1 + α(T - 30) + β(T - 30)² is the temperature coefficient of the degeneration resistor (α = 3.07e-4 /K and β = 6.40e-7 /K², from its geometry in model/design.py). From the codes N0 and N100 read at 0 C and 100 C in a window t_gate, you compute P = t_gate/N, solve A and B, and read T from the quadratic. model/trim.py holds this computation, and `python3 -m model.trim` runs it from the command line. The datasheet's Trim section gives the procedure with a worked example.
 
 ## Layout of the sources
 
@@ -97,10 +121,11 @@ The period P = 1/f follows P = A·ρ(T)/T_K + B, where ρ(T) = 1 + α(T - 30) + 
 |---|---|
 | analog/ | one hand-written SPICE subcircuit a block |
 | rtl/ | the conversion control and its d_cosim wrapper |
+| flow/ | the conversion control's configuration, constraints and hooks for the stock OpenROAD flow, and its timing script |
 | benches/ | ngspice decks, command benches and their measurement code, the logic testbench |
-| model/ | the trim and the design constants |
+| model/ | the trim, the design constants and the error and noise model |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
 | layout/ | the klayout.db script of therm_core and the script that renders its picture |
 | crossings/ | the crossing corners and the script that runs them, outside CI |
-| doc/ | the design review table, the design failures met so far, the crossings, the frequency accuracy and the layout picture |
+| doc/ | the datasheet and its curves with their generator (plots.py), the design review table, the design failures met so far, the crossings, the frequency accuracy and the layout picture |

@@ -35,13 +35,13 @@ You assert start for one clk_ref cycle while busy is low, with fine set to the m
 | fast (fine = 0) | 128 us | 135 to 138 clk_ref cycles | 237 | 153 to 383 |
 | fine (fine = 1) | 1024 us | 1030 to 1034 clk_ref cycles | 1896 | 1221 to 3064 |
 
-The start-to-done times come from the logic testbench with oscillators of 0.7 MHz to 4 MHz in many phases. The counts come from the model (model bench of the clean-clone CI run) and can read one higher or lower by the phase of the oscillator.
+The start-to-done times come from the logic testbench with oscillators of 0.7 MHz to 4 MHz in many phases. The counts come from the model (model bench of the same clean-clone run as the electrical characteristics) and can read one higher or lower by the phase of the oscillator.
 
 If the oscillator does not acknowledge the window's opening or closing within 16 clk_ref cycles, the conversion ends early with done, error high and count 0, about 20 cycles after start for a stopped oscillator. A stopped or late oscillator therefore never reads as a cold die. The counter saturates at 8191.
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone CI run of the commit that added the model bench and the OpenROAD flow (`signoff run signoff/therm.toml` and `signoff run signoff/therm_core.toml`). therm_core was extracted from its layout with its capacitance, and the comparator and the reset switch were schematics with junction areas and estimated wire loads. The View column says where each figure comes from. The corners are tt (1.8 V, 27 C), ss_cold (slow process and passives, 1.7 V, -40 C) and ff_hot (fast process and passives, 1.95 V, 125 C). A bench that sweeps temperature or supply does so at the corner's process and passives.
+Every figure below comes from the clean-clone run of `.ci/run` that the README's Results name (`signoff run signoff/therm.toml` and `signoff run signoff/therm_core.toml`). therm_core was extracted from its layout with its capacitance, and the comparator and the reset switch were schematics with junction areas and estimated wire loads. The View column says where each figure comes from. The corners are tt (1.8 V, 27 C), ss_cold (slow process and passives, 1.7 V, -40 C) and ff_hot (fast process and passives, 1.95 V, 125 C). A bench that sweeps temperature or supply does so at the corner's process and passives.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | View |
 |---|---|---|---|---|---|---|

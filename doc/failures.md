@@ -76,7 +76,7 @@ Attempt 2 (scratch `signoff sim` runs of the model bench at every corner, extrac
 
 Attempt 3 (same runs): xsink at 4/0.5 instead of 2/0.5, for a lower output threshold. Its doubled gate on the stage output added 0.8 ns at tt, and the loop delay rose to 3.45%, 3.34% and 3.67%. Not kept.
 
-Attempt 4 (same runs, then the whole sign-off): a 5I tail, with the primary and its cascode at 140 um wide. The comparator delay fell by 2.0 ns at tt and the loop delay to 2.93%, 2.87% and 3.08% at 27 C (model bench), with the model's trimmed error at 0.53, 0.16 and 1.46 C (0.72, 0.30 and 1.40 C with 4I) and the supply shift at tt unchanged (1.355 C against 1.346 C). This was kept. ff_hot stays 0.08 points above the budget, and a larger tail had already raised the trim error at ff_hot (8I gave 4.6 C, Trim error above 100 C), so the budget stays listed as open with this figure.
+Attempt 4 (same runs, then the whole sign-off on a clean clone): a 5I tail, with the primary and its cascode at 140 um wide. The comparator delay fell by 2.0 ns at tt and the loop delay to 2.93%, 2.87% and 3.08% at 27 C (model bench), and the trimmed error to 0.55, 0.17 and 1.45 C at tt, ss_cold and ff_hot (0.72, 0.31 and 1.45 C with 4I), for 56.1 uW of analog power. The supply bench of that run showed the price: the ramp node's charge capacitance moved by -0.053%, -0.020% and -0.073% from 1.7 V to 1.95 V against the plan's 0.05% (-0.049%, -0.024% and -0.037% with 4I), and the supply shift at ff_hot rose from 1.24 to 1.37 C. The larger tail current moves the input pair's charge on the ramp with the supply. The 4I tail was kept, because the capacitance budget serves the supply shift, which has the least margin of the rows, while the loop delay's rows (resolution and trim) are met with room. The loop delay stays listed as open at 3.30%, 3.20% and 3.50% on the real ramp, with 2.93%, 2.87% and 3.08% the best reached.
 
 ## Start-up slow at ss and -40 C
 
