@@ -24,6 +24,7 @@ from benches.loop import (  # noqa: E402
 from benches.measure import charge_capacitance, cycle_parts, read_wrdata  # noqa: E402
 from model.design import ALPHA, BETA  # noqa: E402
 from model.error import (  # noqa: E402
+    EMITTER_RATIO,
     FAST_WINDOW,
     FINE_WINDOW,
     BlockPoint,
@@ -241,7 +242,7 @@ def comparator_noise(header, netlist, folder, vdd, temp):
 def block_point(run, point, resistance, bias, parts):
     """Block figures of one run: the core's offset and the leg's ratio, the ramp and the delays."""
     core = point.drop / bias
-    offset = core * resistance - thermal_voltage(run.temp) * math.log(8)
+    offset = core * resistance - thermal_voltage(run.temp) * math.log(EMITTER_RATIO)
     cap = charge_capacitance(point.leg, parts["charge"], VREF)
     return BlockPoint(run.temp, offset, point.leg / core, resistance, cap, parts["delay"], parts["pulse"])
 

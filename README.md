@@ -77,15 +77,15 @@ Four planted faults are caught by `signoff run`, each a patch in tests/faults/ a
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| mc_start | 40 samples at ss_cold | 68.8 min |
-| convert | 3 corners | 26.2 min |
-| mc_error | 30 samples at tt | 10.9 min |
-| trim | 3 corners | 8.9 min |
-| supply | 3 corners | 4.4 min |
-| model | 3 corners | 2.7 min |
-| flow | 1 run | 1.9 min |
+| mc_start | 40 samples at ss_cold | 74.0 min |
+| convert | 3 corners | 29.3 min |
+| mc_error | 30 samples at tt | 12.6 min |
+| trim | 3 corners | 9.6 min |
+| supply | 3 corners | 4.9 min |
+| model | 3 corners | 3.3 min |
+| flow | 1 run | 2.2 min |
 
-The whole of CI on the clean clone, with an empty HOME, took 23 minutes on eight cores, within the 30 minutes planned. The startup, osc, power, core_loop and logic runs print no CPU time of their own.
+The whole of CI on the clean clone, with an empty HOME, took 25 minutes on eight cores, within the 30 minutes planned. The planted faults took 96 s of it. The startup, osc, power, core_loop and logic runs print no CPU time of their own.
 
 ## Open items
 
@@ -109,7 +109,7 @@ Run the tests, then the whole sign-off and the list of open items:
 make test
 ```
 
-`make convert` takes about nine minutes, and `make test` takes about 23 minutes on eight cores. `make layout` draws therm_core into build/layout/therm_core.gds, which both sign-offs need, and `make test` runs it first. `make flow` places and routes the conversion control and times it, as the flow bench does, in build/flow. `make plots` draws the datasheet's curves from the last whole sign-off in build/signoff/therm. `make crossings` runs each block's shortest bench at the crossing corners (Crossing corners, in doc/), and `make step-check` reruns the trim temperatures at half the time step (Frequency accuracy, in doc/). Neither of the last three is part of CI.
+`make convert` takes about nine minutes, and `make test` takes about 25 minutes on eight cores. `make layout` draws therm_core into build/layout/therm_core.gds, which both sign-offs need, and `make test` runs it first. `make flow` places and routes the conversion control and times it, as the flow bench does, in build/flow. `make plots` draws the datasheet's curves from the last whole sign-off in build/signoff/therm. `make crossings` runs each block's shortest bench at the crossing corners (Crossing corners, in doc/), and `make step-check` reruns the trim temperatures at half the time step (Frequency accuracy, in doc/). Neither of the last three is part of CI.
 
 ## Trim
 
