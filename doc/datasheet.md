@@ -1,6 +1,6 @@
 # labrum-therm datasheet
 
-labrum-therm measures the die temperature of a power-management chip on SKY130 (sky130A). A PTAT current from a ΔVBE core charges a 3.7 pF MIM capacitor in a relaxation oscillator, so the oscillator frequency rises with temperature, from about 1.5 MHz at -40 C to 2.4 MHz at 125 C at typical process. The conversion control counts the oscillator pulses in a window of 128 cycles (fast mode, for thermal-shutdown polling) or 1024 cycles (fine mode, for telemetry) of a 1 MHz reference clock. You trim each part once from its codes at 0 C and 100 C, and then read the temperature from any code with the formula in the Trim section.
+labrum-therm measures the die temperature of a power-management chip on SKY130 (sky130A). A PTAT current from a ΔVBE core charges a 3.7 pF MIM capacitor in a relaxation oscillator, so the oscillator frequency rises with temperature, from 1.47 MHz at -40 C to 2.36 MHz at 125 C at typical process (trim bench, extracted core). The conversion control counts the oscillator pulses in a window of 128 cycles (fast mode, for thermal-shutdown polling) or 1024 cycles (fine mode, for telemetry) of a 1 MHz reference clock. You trim each part once from its codes at 0 C and 100 C, and then read the temperature from any code with the formula in the Trim section.
 
 The IP runs from 1.7 V to 1.95 V over a die temperature of -40 C to 125 C. The analog part draws about 49 uW at 1.8 V.
 
@@ -12,7 +12,7 @@ The analog top (`therm_analog`) and the conversion control (`therm_ctrl`) are se
 |---|---|---|---|
 | therm_analog | vdd | supply | 1.7 V to 1.95 V |
 | therm_analog | vss | supply | ground |
-| therm_analog | vref | in | comparator reference, 0.5 V with a source resistance of 10 kOhm or less |
+| therm_analog | vref | in | comparator reference, 0.5 V (every bench drives it through 10 kOhm) |
 | therm_analog | osc | out | oscillator output, one high pulse of about 3 to 6 ns each period |
 | therm_ctrl | clk_ref | in | 1 MHz reference clock |
 | therm_ctrl | rst_n | in | asynchronous reset, active low, released synchronously in each clock domain |
@@ -33,7 +33,7 @@ You assert start for one clk_ref cycle while busy is low, with fine set to the m
 | Mode | Window | Start to done | Count at 27 C (tt) | Count range over -40 C to 125 C and corners |
 |---|---|---|---|---|
 | fast (fine = 0) | 128 us | 135 to 138 clk_ref cycles | 237 | 153 to 383 |
-| fine (fine = 1) | 1024 us | 1030 to 1034 clk_ref cycles | 1896 | 1221 to 3064 |
+| fine (fine = 1) | 1024 us | 1030 to 1033 clk_ref cycles | 1896 | 1221 to 3064 |
 
 The start-to-done times come from the logic testbench with oscillators of 0.7 MHz to 4 MHz in many phases. The counts come from the model (model bench of the same clean-clone run as the electrical characteristics) and can read one higher or lower by the phase of the oscillator.
 
