@@ -22,10 +22,10 @@ from benches.loop import (
     printed_values,
 )
 from model.design import ALPHA, BETA
+from model.error import FAST_WINDOW
 from model.trim import Trim
 
 VVP = ROOT / "build" / "rtl" / "therm_ctrl_cosim.vvp"
-FAST_WINDOW = 128e-6
 RESET_RELEASE = 3e-6
 START = 5.2e-6
 STOP = START + 145e-6

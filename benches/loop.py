@@ -22,6 +22,7 @@ from benches.measure import (  # noqa: E402
     window_drift,
     window_frequency,
 )
+from model.error import VREF  # noqa: E402
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -47,8 +48,7 @@ MIN_PULSE_STEPS = 2
 # KLU saves 15 to 20% of the time against the default solver
 OPTIONS = "method=gear reltol=1e-4 trtol=1 klu"
 
-# Reference, and the ramp voltage at which the core-only point is taken
-VREF = 0.5
+# Ramp voltage at which the core-only point is taken
 MID_RAMP = 0.25
 
 # Window of whole periods after a run that starts from its operating point.

@@ -266,7 +266,6 @@ def charge_capacitance(current, charge_time, voltage):
     return current * charge_time / voltage
 
 
-
 def cycle_parts(time, osc, ramp, reference, threshold):
     """Charge time, delay and reset pulse of the last whole cycle of a record.
 

@@ -33,6 +33,7 @@ from model.error import (  # noqa: E402
     edge_jitter,
     sweep,
     thermal_voltage,
+    trimmed_error,
     worst_error,
 )
 
@@ -180,7 +181,7 @@ def cycle_deck(header, netlist, runs, points):
 
 
 def cycles(header, netlist, folder, runs, points):
-    """{run name: charge, delay and pulse} of one cycle of each run."""
+    """{run name: charge, delay and pulse} of the last cycle of each run."""
     ngspice(cycle_deck(header, netlist, runs, points), folder, "cycle")
     parts = {}
     for run in runs:
@@ -266,7 +267,7 @@ def main():
     # Print the block figures
     for run in runs + supplies:
         block = blocks[run.name]
-        print(f"{run.name}_core_ua = {1e6 * points[run.name].drop / table[run.temp][1]:.5f}")
+        print(f"{run.name}_core_ua = {1e6 * block.leg / block.ratio:.5f}")
         print(f"{run.name}_offset_mv = {1e3 * block.offset:.4f}")
         print(f"{run.name}_leg_ratio = {block.ratio:.6f}")
         print(f"{run.name}_r_kohm = {block.resistance / 1e3:.5f}")
@@ -279,8 +280,8 @@ def main():
     for temp in TEMPERATURES:
         print(f"code_fast_{name(temp)} = {model.code(temp, FAST_WINDOW):.3f}")
         print(f"code_fine_{name(temp)} = {model.code(temp, FINE_WINDOW):.3f}")
-        print(f"error_{name(temp)}_c = {worst_error(model.frequency, [temp], ALPHA, BETA)[1]:.4f}")
-        print(f"error_fine_{name(temp)}_c = {worst_error(model.frequency, [temp], ALPHA, BETA, FINE_WINDOW)[1]:.4f}")
+        print(f"error_{name(temp)}_c = {trimmed_error(model.frequency, temp, ALPHA, BETA):.4f}")
+        print(f"error_fine_{name(temp)}_c = {trimmed_error(model.frequency, temp, ALPHA, BETA, FINE_WINDOW):.4f}")
     print(f"slope_khz_per_c = {model.slope(LOOP_TEMP) / 1e3:.4f}")
     print(f"lsb_fine_c = {model.lsb(LOOP_TEMP, FINE_WINDOW):.4f}")
     print(f"lsb_fast_c = {model.lsb(LOOP_TEMP, FAST_WINDOW):.4f}")

@@ -9,11 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.loop import Run, cpu_seconds, loop_frequencies
 from benches.measure import worst_magnitude
 from model.design import ALPHA, BETA
+from model.error import FAST_WINDOW, FINE_WINDOW
 from model.trim import Trim
 
 TEMPERATURES = (-40, -20, 0, 27, 50, 75, 100, 125)
-FINE_WINDOW = 1024e-6
-FAST_WINDOW = 128e-6
 
 
 def name(temp):
