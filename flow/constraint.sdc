@@ -25,11 +25,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_false_path -from [get_ports rst_n]
 
 # Drive and load the boundary
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {start fine rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {start fine watch trip[*] hyst[*] rst_n}]
 set_load 0.02 [all_outputs]
 
 # Time the clk_ref interface
-set_input_delay [expr {$ref_period * $io_fraction}] -clock clk_ref [get_ports {start fine}]
+set_input_delay [expr {$ref_period * $io_fraction}] -clock clk_ref [get_ports {start fine watch trip[*] hyst[*]}]
 set_output_delay [expr {$ref_period * $io_fraction}] -clock clk_ref [all_outputs]
 
 # Derate cells and wires by 5%

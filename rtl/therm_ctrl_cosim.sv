@@ -3,10 +3,11 @@
 
 // ngspice's Icarus interface takes one input and one output vector, and the
 // first node of an instance's vector is the most significant bit:
-// din = {fine, start, osc, rst_n, clk_ref}, dout = {error, busy, done, count}.
+// din = {trip[9:0], hyst[5:0], watch, fine, start, osc, rst_n, clk_ref},
+// dout = {hot, error, busy, done, count[12:0]}.
 module therm_ctrl_cosim (
-    input  wire [4:0]  din,
-    output wire [15:0] dout
+    input  wire [21:0] din,
+    output wire [16:0] dout
 );
 
     therm_ctrl u_ctrl (
@@ -15,10 +16,14 @@ module therm_ctrl_cosim (
         .osc     (din[2]),
         .start   (din[3]),
         .fine    (din[4]),
+        .watch   (din[5]),
+        .hyst    (din[11:6]),
+        .trip    (din[21:12]),
         .count   (dout[12:0]),
         .done    (dout[13]),
         .busy    (dout[14]),
-        .error   (dout[15])
+        .error   (dout[15]),
+        .hot     (dout[16])
     );
 
 endmodule

@@ -43,7 +43,7 @@ def cosim_vvp():
     return VVP
 
 
-def run_deck(tmp_path, vvp, tosc):
+def run_deck(tmp_path, vvp, tosc, trip=None):
     """Run the cosim deck with oscillator period tosc; return its figures."""
     assert vvp.is_file(), f"missing {vvp}"
     text = DECK.read_text()
@@ -52,6 +52,9 @@ def run_deck(tmp_path, vvp, tosc):
     text, n = re.subn(r"^\.param tosc = .*$", f".param tosc = {tosc}", text,
                       flags=re.M)
     assert n == 1, "deck has no '.param tosc' line"
+    if trip is not None:
+        text, n = re.subn(r"^\.param trip = .*$", f".param trip = {trip}", text, flags=re.M)
+        assert n == 1, "deck has no '.param trip' line"
     deck = tmp_path / "cosim_counter.sp"
     deck.write_text(text)
     t0 = time.monotonic()
@@ -64,7 +67,7 @@ def run_deck(tmp_path, vvp, tosc):
                 "Icarus shim failed", "Error:"):
         assert bad not in out, f"co-simulation failed ({bad!r}):\n{out}"
     figures = {}
-    for name in ("count", "done_seen", "error"):
+    for name in ("count", "done_seen", "error", "hot"):
         m = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", out, re.M)
         assert m, f"ngspice printed no '{name} = N':\n{out}"
         figures[name] = float(m.group(1))
@@ -97,6 +100,17 @@ def test_cosim_stuck_osc(cosim_vvp, tmp_path, capsys):
     assert fig["done_seen"] == 1
     assert fig["error"] == 1
     assert fig["count"] == 0
+    assert fig["hot"] == 1
+
+
+@pytest.mark.parametrize("trip, hot", [(256, 1), (257, 0)])
+def test_cosim_hot(cosim_vvp, tmp_path, capsys, trip, hot):
+    # 2.0 MHz gives exactly 256 counts at this phase
+    progress(capsys, f"cosim deck, osc 2.0 MHz, trip {trip}")
+    fig, elapsed = run_deck(tmp_path, cosim_vvp, "500.0000n", trip)
+    progress(capsys, f"  count = {fig['count']:.0f}, hot = {fig['hot']:.0f}, {elapsed:.2f} s")
+    assert fig["count"] == 256
+    assert fig["hot"] == hot
 
 
 def test_icarus_bench(tmp_path, capsys):
