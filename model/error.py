@@ -6,15 +6,14 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
 
-from model.trim import CALIBRATION_HIGH_C, CALIBRATION_LOW_C, KELVIN, Trim
+from model.trim import CALIBRATION_HIGH_C, CALIBRATION_LOW_C, FAST_WINDOW, FINE_WINDOW, KELVIN, Trim
 
 BOLTZMANN = 1.380649e-23        # J/K
 CHARGE = 1.602176634e-19        # C
 EMITTER_RATIO = 8
 VREF = 0.5                      # V
-FAST_WINDOW = 128e-6            # s, 128 cycles of clk_ref
-FINE_WINDOW = 1024e-6           # s
 MIN_TEMPERATURES = 4
 SLOPE_STEP_C = 0.5
 
@@ -201,3 +200,21 @@ def sweep(low=-40.0, high=125.0, step=5.0):
     """Temperatures from low to high in steps, both ends included."""
     count = int(round((high - low) / step))
     return [float(value) for value in np.linspace(low, high, count + 1)]
+
+
+def trip_point(frequency_at, trim, temp_c, low=-40.0, high=125.0):
+    """(trip code, lowest and highest temperature at which hot can first set).
+
+    The host programs trip as the fast code that its trim predicts at temp_c.
+    A window holds the floor or the ceiling of f·t by the phase of osc, so hot
+    can set once f·t passes trip - 1 and must once f·t reaches trip.
+    """
+    code = trim.trip_code(temp_c)
+
+    def crossing(count):
+        excess = lambda temp: frequency_at(temp) * FAST_WINDOW - count
+        if not excess(low) < 0.0 < excess(high):
+            raise ValueError(f"the fast count never crosses {count} between {low} and {high} C")
+        return brentq(excess, low, high, xtol=1e-6)
+
+    return code, crossing(code - 1), crossing(code)

@@ -12,6 +12,12 @@ CALIBRATION_LOW_C = 0.0
 CALIBRATION_HIGH_C = 100.0
 PHYSICAL_MIN_C = -60.0
 PHYSICAL_MAX_C = 160.0
+RANGE_MIN_C = -40.0
+RANGE_MAX_C = 125.0
+FAST_WINDOW = 128e-6            # s, 128 cycles of clk_ref
+FINE_WINDOW = 1024e-6           # s
+TRIP_BITS = 10
+HYST_BITS = 6
 
 
 def _finite(value, name):
@@ -156,6 +162,30 @@ class Trim:
             alpha, beta, window_s,
         )
 
+    def code_at(self, temp_c, window_s=FAST_WINDOW):
+        """Code that the trimmed part reads at temp_c, rounded to a whole count."""
+        temp_c = _finite(temp_c, "temperature")
+        window_s = _positive(window_s, "window_s")
+        if not RANGE_MIN_C <= temp_c <= RANGE_MAX_C:
+            raise ValueError(f"{temp_c!r} C lies outside the sensor's range, {RANGE_MIN_C} to {RANGE_MAX_C} C")
+        return round(window_s / period_at(temp_c, self.a, self.b, self.alpha, self.beta))
+
+    def trip_code(self, temp_c):
+        """trip for a shutdown at temp_c: the fast-mode code there, which must fit its ten bits."""
+        code = self.code_at(temp_c, FAST_WINDOW)
+        if not 0 < code < 2 ** TRIP_BITS:
+            raise ValueError(f"the fast code at {temp_c!r} C is {code}, which does not fit trip's {TRIP_BITS} bits")
+        return code
+
+    def hysteresis_codes(self, trip_c, release_c):
+        """hyst that releases at release_c a shutdown set at trip_c, in fast-mode codes."""
+        if not release_c < trip_c:
+            raise ValueError(f"the release, {release_c!r} C, must lie below the trip, {trip_c!r} C")
+        hysteresis = self.trip_code(trip_c) - self.code_at(release_c, FAST_WINDOW)
+        if not 0 <= hysteresis < 2 ** HYST_BITS:
+            raise ValueError(f"{hysteresis} codes from {release_c!r} C to {trip_c!r} C do not fit hyst's {HYST_BITS} bits")
+        return hysteresis
+
     def reading(self, code=None, *, frequency=None):
         """Temperature in C from a code (trims built from codes) or a frequency."""
         if code is not None and frequency is not None:
@@ -177,6 +207,8 @@ OPTIONS = {
     "--code100": "count at 100 C",
     "--code": "count to read",
     "--window": "gate window, s (128e-6 fast, 1024e-6 fine)",
+    "--trip": "shutdown temperature, C: prints trip, the fast-mode code there",
+    "--release": "release temperature, C, below --trip: prints hyst",
 }
 
 
@@ -205,17 +237,28 @@ def main(argv=None):
     if any(value is not None for value in by_frequency) and any(value is not None for value in by_code):
         parser.error("give either --f0/--f100/--f or --code0/--code100/--code/--window, not both")
 
+    if args.release is not None and args.trip is None:
+        parser.error("--release needs --trip")
+
+    # Read a code or a frequency, or program the shutdown, or both
+    lines = []
     try:
         if any(value is not None for value in by_code):
             trim = Trim.from_codes(args.code0, args.code100, args.window, args.alpha, args.beta)
-            reading_c = trim.reading(args.code)
+            if args.code is not None or args.trip is None:
+                lines.append(f"reading_c = {trim.reading(args.code):.4f}")
         else:
             trim = Trim.from_frequencies(args.f0, args.f100, args.alpha, args.beta)
-            reading_c = trim.reading(frequency=args.f)
+            if args.f is not None or args.trip is None:
+                lines.append(f"reading_c = {trim.reading(frequency=args.f):.4f}")
+        if args.trip is not None:
+            lines.append(f"trip = {trim.trip_code(args.trip)}")
+        if args.release is not None:
+            lines.append(f"hyst = {trim.hysteresis_codes(args.trip, args.release)}")
     except ValueError as error:
         parser.error(str(error))
 
-    print(f"reading_c = {reading_c:.4f}")
+    print("\n".join(lines))
     return 0
 
 

@@ -24,9 +24,10 @@ from model.error import (
     sweep,
     thermal_voltage,
     trimmed_error,
+    trip_point,
     worst_error,
 )
-from model.trim import KELVIN, rho
+from model.trim import KELVIN, Trim, rho
 
 TEMPS = (-40, -20, 0, 27, 50, 75, 100, 125)
 R0 = 14.2e3
@@ -232,3 +233,42 @@ def test_block_point_from_runs():
     assert block.leg == pytest.approx(4.02e-6, rel=1e-12)
     assert block.cap == pytest.approx(4.02e-6 * 515e-9 / VREF)
     assert block.period == pytest.approx(515e-9 + 18e-9, rel=1e-12)
+
+
+def test_trip_point_of_an_ideal_model():
+    print("case: an ideal model sets hot within one fast count below 110 C")
+    model = Model(ideal_points())
+    trim = Trim.from_frequencies(model.frequency(0), model.frequency(100), ALPHA, BETA)
+    code, earliest, latest = trip_point(model.frequency, trim, 110.0)
+    lsb = model.lsb(110.0, FAST_WINDOW)
+    print(f"  trip {code}, hot from {earliest:.3f} C to {latest:.3f} C, fast LSB {lsb:.3f} C")
+    assert code == round(model.frequency(110.0) * FAST_WINDOW)
+    assert model.frequency(earliest) * FAST_WINDOW == pytest.approx(code - 1, abs=1e-6)
+    assert model.frequency(latest) * FAST_WINDOW == pytest.approx(code, abs=1e-6)
+    assert earliest < latest
+    assert latest - earliest == pytest.approx(lsb, rel=0.05)
+    assert abs(latest - 110.0) <= 0.5 * lsb + 1e-3
+
+
+def test_trip_point_carries_the_trim_error():
+    print("case: a model 0.5% fast at 110 C, trimmed exactly at 0 and 100 C, sets hot early")
+    model = Model(ideal_points())
+    frequency_at = lambda temp: model.frequency(temp) * (1 + 0.005 * max(temp - 100.0, 0.0) / 10.0)
+    trim = Trim.from_frequencies(frequency_at(0), frequency_at(100), ALPHA, BETA)
+    code, earliest, latest = trip_point(frequency_at, trim, 110.0)
+    ideal = trip_point(model.frequency, trim, 110.0)
+    error = trimmed_error(frequency_at, 110.0, ALPHA, BETA)
+    print(f"  trim error {error:+.3f} C, hot from {earliest:.3f} C to {latest:.3f} C against {ideal[1]:.3f} to {ideal[2]:.3f} C")
+    assert error > 0.5
+    assert code == ideal[0]
+    assert latest < ideal[2] - 0.5 * error
+
+
+def test_trip_point_refusals():
+    print("case: a trip outside the range or a count that is never reached is refused")
+    model = Model(ideal_points())
+    trim = Trim.from_frequencies(model.frequency(0), model.frequency(100), ALPHA, BETA)
+    with pytest.raises(ValueError, match="outside the sensor's range"):
+        trip_point(model.frequency, trim, 130.0)
+    with pytest.raises(ValueError, match="never crosses"):
+        trip_point(lambda temp: 0.5 * model.frequency(temp), trim, 110.0)

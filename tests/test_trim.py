@@ -285,3 +285,115 @@ def test_cli_bad_input(arguments, message):
     assert result.returncode != 0
     assert "reading_c" not in result.stdout
     assert message in result.stderr, result.stderr
+
+
+def fast_code(temp_c, alpha, beta, a=A, b=B):
+    """Fast-mode code from the period formula written out."""
+    resistance = 1 + alpha * (temp_c - 30) + beta * (temp_c - 30) ** 2
+    return round(128e-6 / (a * resistance / (temp_c + 273.15) + b))
+
+
+@pytest.mark.parametrize("alpha, beta", COEFFICIENTS)
+def test_trip_code_known_answer(alpha, beta):
+    print(f"case: trip code at 110 C and 27 C, alpha = {alpha}, beta = {beta}")
+    trim = exact_trim(alpha, beta)
+    for temp_c in (110.0, 27.0, -40.0, 125.0):
+        code = trim.trip_code(temp_c)
+        print(f"  {temp_c:+6.1f} C: trip {code}")
+        assert code == fast_code(temp_c, alpha, beta)
+
+    # The fine window would give eight times the code
+    assert abs(trim.code_at(110.0, FINE_WINDOW_S) - 8 * trim.trip_code(110.0)) <= 4
+    assert trim.code_at(110.0) == trim.trip_code(110.0)
+
+
+@pytest.mark.parametrize("alpha, beta", COEFFICIENTS)
+def test_trip_code_reads_back(alpha, beta):
+    print(f"case: the trip code reads back within half a fast count, alpha = {alpha}, beta = {beta}")
+    trim = exact_trim(alpha, beta)
+    code = trim.trip_code(110.0)
+    lsb = 110.0 - trim.reading(frequency=(code - 1) / 128e-6)
+    print(f"  trip {code}, one count is {lsb:.3f} C")
+    assert abs(trim.reading(frequency=code / 128e-6) - 110.0) <= 0.5 * lsb + 1e-9
+    assert 0.5 < lsb < 3.0
+
+
+def test_trip_code_follows_the_part():
+    print("case: a part with twice the period gets half the trip code")
+    alpha, beta = 5e-4, 1e-6
+    slow = Trim.from_periods(*(2 * period_at(t, A, B, alpha, beta) for t in (0.0, 100.0)), alpha, beta)
+    code = exact_trim(alpha, beta).trip_code(110.0)
+    print(f"  trip {code} against {slow.trip_code(110.0)}")
+    assert abs(slow.trip_code(110.0) - code / 2) <= 1
+
+
+@pytest.mark.parametrize("alpha, beta", COEFFICIENTS)
+def test_hysteresis_codes_known_answer(alpha, beta):
+    print(f"case: hysteresis from 110 C down to 100 C, alpha = {alpha}, beta = {beta}")
+    trim = exact_trim(alpha, beta)
+    hysteresis = trim.hysteresis_codes(110.0, 100.0)
+    print(f"  hyst {hysteresis}")
+    assert hysteresis == fast_code(110.0, alpha, beta) - fast_code(100.0, alpha, beta)
+    assert hysteresis > 0
+    assert trim.hysteresis_codes(110.0, 109.9) in (0, 1)
+
+
+@pytest.mark.parametrize(
+    "call, message",
+    [
+        (lambda trim: trim.trip_code(-40.5), "outside the sensor's range"),
+        (lambda trim: trim.trip_code(125.5), "outside the sensor's range"),
+        (lambda trim: trim.trip_code(float("nan")), "temperature is NaN"),
+        (lambda trim: trim.trip_code(None), "temperature is missing"),
+        (lambda trim: trim.hysteresis_codes(110.0, 120.0), "must lie below the trip"),
+        (lambda trim: trim.hysteresis_codes(125.0, -40.0), "do not fit hyst's 6 bits"),
+        (lambda trim: trim.hysteresis_codes(110.0, -45.0), "outside the sensor's range"),
+    ],
+    ids=["cold", "hot", "nan", "missing", "release_above", "wide", "release_cold"],
+)
+def test_trip_refusals(call, message):
+    print(f"case: refused with '{message}'")
+    with pytest.raises(ValueError, match=message):
+        call(exact_trim(5e-4, 1e-6))
+
+
+def test_trip_code_must_fit_ten_bits():
+    print("case: a fast code above 1023 is refused")
+    alpha, beta = 5e-4, 1e-6
+    fast = Trim.from_periods(*(period_at(t, A, B, alpha, beta) / 5 for t in (0.0, 100.0)), alpha, beta)
+    print(f"  code at 110 C: {fast.code_at(110.0)}")
+    with pytest.raises(ValueError, match="does not fit trip's 10 bits"):
+        fast.trip_code(110.0)
+
+
+def test_cli_trip_and_release():
+    print("case: command line prints trip and hyst")
+    alpha, beta = 5e-4, 1e-6
+    code0, code100 = (round(FINE_WINDOW_S / period_at(t, A, B, alpha, beta)) for t in (0.0, 100.0))
+    result = run_cli(
+        "--alpha", str(alpha), "--beta", str(beta), "--code0", str(code0), "--code100", str(code100),
+        "--window", "1024e-6", "--trip", "110", "--release", "100",
+    )
+    assert result.returncode == 0, result.stderr
+    match = re.fullmatch(r"trip = (\d+)\nhyst = (\d+)\n", result.stdout)
+    assert match, result.stdout
+    trim = Trim.from_codes(code0, code100, FINE_WINDOW_S, alpha, beta)
+    assert int(match.group(1)) == trim.trip_code(110.0)
+    assert int(match.group(2)) == trim.hysteresis_codes(110.0, 100.0)
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        (["--trip", "130"], "outside the sensor's range"),
+        (["--trip", "110", "--release", "115"], "must lie below the trip"),
+        (["--release", "100"], "--release needs --trip"),
+    ],
+    ids=["hot", "release_above", "release_alone"],
+)
+def test_cli_bad_trip(arguments, message):
+    print(f"case: command line rejects {arguments}")
+    result = run_cli("--alpha", "5e-4", "--beta", "1e-6", "--f0", "1.2e6", "--f100", "1.6e6", *arguments)
+    assert result.returncode != 0
+    assert "trip =" not in result.stdout
+    assert message in result.stderr, result.stderr
