@@ -22,8 +22,7 @@ from benches.loop import (
     printed_values,
 )
 from model.design import ALPHA, BETA
-from model.error import FAST_WINDOW
-from model.trim import Trim
+from model.trim import FAST_WINDOW, HYST_BITS, TRIP_BITS, Trim
 
 VVP = ROOT / "build" / "rtl" / "therm_ctrl_cosim.vvp"
 RESET_RELEASE = 3e-6
@@ -31,11 +30,30 @@ START = 5.2e-6
 STOP = START + 145e-6
 BITS = 13
 
+# Hysteresis programmed beside trip. The first conversion after reset finds hot
+# low, so only trip decides it, but every bit of the vector is driven.
+HYSTERESIS = 4
 
-def conversion_deck(header, netlist, temp, vdd, point):
+
+def levels(name, value, width):
+    """Constant digital inputs for a register, most significant bit first."""
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"{name} = {value} does not fit {width} bits")
+    nodes, lines = [], []
+    for bit in reversed(range(width)):
+        nodes.append(f"d_{name}{bit}")
+        level = "high" if value >> bit & 1 else "low"
+        lines.append(f"a{name}{bit} d_{name}{bit} {level}")
+    return nodes, lines
+
+
+def conversion_deck(header, netlist, temp, vdd, point, trip, hysteresis):
     count_bits = " ".join(f"d_c{bit}" for bit in reversed(range(BITS)))
     count_nodes = " ".join(f"c{bit}" for bit in reversed(range(BITS)))
     weights = "\n".join(f"let count = count + {2 ** bit} * (v(c{bit})[last] gt 0.5)" for bit in range(BITS))
+    trip_nodes, trip_lines = levels("trip", trip, TRIP_BITS)
+    hyst_nodes, hyst_lines = levels("hyst", hysteresis, HYST_BITS)
+    registers = "\n".join(trip_lines + hyst_lines)
     return f"""Fast conversion with the counter in d_cosim
 .include {header}
 .include {netlist}
@@ -60,25 +78,32 @@ rreset rstsource rst_n 1k
 vstart startsource 0 pwl(0 0 {START} 0 {START + 1e-9} {vdd} {START + 2e-6} {vdd} {START + 2.001e-6} 0)
 rstart startsource start 1k
 vfine fine 0 0
+vwatch watch 0 0
 
-* Counter, din = {{fine, start, osc, rst_n, clk_ref}}
-abridge [fine start osc rst_n clk] [d_fine d_start d_osc d_rst_n d_clk] tocounter
+* Shutdown registers, trip = {trip} and hyst = {hysteresis}
+{registers}
+.model high d_pullup
+.model low d_pulldown
+
+* Counter, din = {{trip, hyst, watch, fine, start, osc, rst_n, clk_ref}}
+abridge [watch fine start osc rst_n clk] [d_watch d_fine d_start d_osc d_rst_n d_clk] tocounter
 .model tocounter adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2} rise_delay = 1p fall_delay = 1p)
-acounter [d_fine d_start d_osc d_rst_n d_clk] [d_error d_busy d_done {count_bits}] counter
+acounter [{" ".join(trip_nodes + hyst_nodes)} d_watch d_fine d_start d_osc d_rst_n d_clk] [d_hot d_error d_busy d_done {count_bits}] counter
 .model counter d_cosim simulation = "ivlng" sim_args = ["{VVP}"]
-aout [d_error d_busy d_done {count_bits}] [error busy done {count_nodes}] fromcounter
+aout [d_hot d_error d_busy d_done {count_bits}] [hot error busy done {count_nodes}] fromcounter
 .model fromcounter dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 t_rise = 1n t_fall = 1n)
 .options {OPTIONS}
 
 * Print no initial solution, whose node "error" would read as a failure
 .options noinit
-.save v(osc) v(done) v(error) {" ".join(f"v(c{bit})" for bit in range(BITS))}
+.save v(osc) v(done) v(error) v(hot) {" ".join(f"v(c{bit})" for bit in range(BITS))}
 
 .control
 set num_threads=1
 option temp={temp}
 
-* Stop once done has fallen, when the count no longer moves
+* Stop once done has fallen, one clk_ref cycle after it rose. hot is loaded
+* on the edge that raises done, so it has been still for that whole cycle.
 stop when v(done) > 0.5
 tran {MAX_STEP / 10:.6g} {STOP:.9g} 0 {MAX_STEP:.6g}
 delete all
@@ -92,12 +117,21 @@ let count = 0
 {weights}
 let done_seen = vecmax(v(done)) gt 0.5
 let error_bit = v(error)[last] gt 0.5
+let hot_level = v(hot)[last]
 echo "conversion_count = $&count"
 echo "conversion_done = $&done_seen"
 echo "conversion_error = $&error_bit"
+echo "conversion_hot = $&hot_level"
 .endc
 .end
 """
+
+
+def hot_matches(hot_level, count, trip):
+    """1 when hot is a clean level equal to count >= trip, else 0."""
+    if 0.1 < hot_level < 0.9:
+        return 0
+    return int((hot_level >= 0.9) == (count >= trip))
 
 
 def main():
@@ -114,10 +148,15 @@ def main():
     print(f"f_0_mhz = {results['f_0'].frequency / 1e6:.6f}")
     print(f"f_100_mhz = {results['f_100'].frequency / 1e6:.6f}")
 
+    # Program the shutdown at the bench temperature from this corner's own trim
+    trip = trim.trip_code(temp)
+    print(f"trip_code = {trip}")
+
     # Convert once at the corner's temperature
     header, netlist, folder = environment()
-    log = ngspice(conversion_deck(header, netlist, temp, vdd, points["conversion"]), folder, "conversion")
-    values = printed_values(log, ["conversion_count", "conversion_done", "conversion_error"])
+    deck = conversion_deck(header, netlist, temp, vdd, points["conversion"], trip, HYSTERESIS)
+    log = ngspice(deck, folder, "conversion")
+    values = printed_values(log, ["conversion_count", "conversion_done", "conversion_error", "conversion_hot"])
     if values["conversion_done"] != 1 or values["conversion_error"] != 0:
         raise RuntimeError(f"conversion ended with done = {values['conversion_done']:g}, "
                            f"error = {values['conversion_error']:g}")
@@ -127,6 +166,8 @@ def main():
     print(f"count = {count}")
     print(f"reading_c = {reading:.4f}")
     print(f"error_c = {abs(reading - temp):.4f}")
+    print(f"hot = {values['conversion_hot']:g}")
+    print(f"hot_matches = {hot_matches(values['conversion_hot'], count, trip)}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

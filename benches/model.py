@@ -23,6 +23,7 @@ from benches.loop import (  # noqa: E402
 )
 from benches.measure import charge_capacitance, cycle_parts, read_wrdata  # noqa: E402
 from model.design import ALPHA, BETA  # noqa: E402
+from model.trim import Trim  # noqa: E402
 from model.error import (  # noqa: E402
     EMITTER_RATIO,
     FAST_WINDOW,
@@ -34,6 +35,7 @@ from model.error import (  # noqa: E402
     sweep,
     thermal_voltage,
     trimmed_error,
+    trip_point,
     worst_error,
 )
 
@@ -41,6 +43,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "analog" / "ptat_core.spice"
 
 TEMPERATURES = (-40, -20, 0, 27, 50, 75, 100, 125)
+TRIP_TEMP = 110
 LOW, HIGH = 1.7, 1.95
 LOOP_TEMP = 27
 
@@ -288,6 +291,15 @@ def main():
     at, error = worst_error(model.frequency, sweep(), ALPHA, BETA)
     print(f"trim_error_c = {abs(error):.4f}")
     print(f"trim_error_at_c = {at:.0f}")
+
+    # Shutdown at 110 C from the trim at 0 and 100 C, quantisation of the fast code included
+    trim = Trim.from_frequencies(model.frequency(0), model.frequency(100), ALPHA, BETA)
+    code, earliest, latest = trip_point(model.frequency, trim, TRIP_TEMP)
+    print(f"trip_code_{TRIP_TEMP} = {code}")
+    print(f"trip_trim_error_{TRIP_TEMP}_c = {trimmed_error(model.frequency, TRIP_TEMP, ALPHA, BETA):.4f}")
+    print(f"trip_earliest_{TRIP_TEMP}_c = {earliest:.4f}")
+    print(f"trip_latest_{TRIP_TEMP}_c = {latest:.4f}")
+    print(f"trip_error_{TRIP_TEMP}_c = {max(abs(earliest - TRIP_TEMP), abs(latest - TRIP_TEMP)):.4f}")
 
     # Estimate the comparator jitter and the count noise that it gives
     noise, gain = comparator_noise(header, netlist, folder, vdd, LOOP_TEMP)
