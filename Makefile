@@ -9,7 +9,10 @@ BUILD     := build
 RTL_SRC   := rtl/therm_ctrl.sv
 COSIM_TOP := rtl/therm_ctrl_cosim.sv
 COSIM_VVP := $(BUILD)/rtl/therm_ctrl_cosim.vvp
+LAYOUT_PY := layout/therm_core.py
+CORE_GDS  := $(BUILD)/layout/therm_core.gds
 CONFIG    := signoff/therm.toml
+CONVERT   := $(BUILD)/convert
 
 .PHONY: all rtl setup convert test pytest signoff clean crossings layout layout-png plots flow step-check
 
@@ -26,16 +29,26 @@ $(COSIM_VVP): $(COSIM_TOP) $(RTL_SRC)
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# One fast conversion at tt, 1.8 V, 27 C
-convert: setup rtl
-	signoff sim $(CONFIG) convert --corner tt
+# One fast conversion at tt, 1.8 V, 27 C, on the extracted core.
+# signoff sim prints a command bench's output only at its end, so the bench's
+# stderr, which signoff copies into command.log as it comes, is followed here.
+# The simulation runs in its own session so that an interrupt stops all of it.
+convert: setup rtl $(CORE_GDS)
+	@rm -rf $(CONVERT) $(CONVERT).log
+	@mkdir -p $(BUILD)
+	@echo "signoff sim $(CONFIG) convert --corner tt --out $(CONVERT)"
+	@setsid signoff sim $(CONFIG) convert --corner tt --out $(CONVERT) > $(CONVERT).log 2>&1 < /dev/null & sim=$$!; \
+	trap 'kill -TERM -- -$$sim 2>/dev/null; exit 130' INT TERM; \
+	tail --pid=$$sim -n +1 -F $(CONVERT)/spec/convert/tt/command.log 2>/dev/null; \
+	wait $$sim; status=$$?; \
+	echo "---- signoff sim ----"; cat $(CONVERT).log; exit $$status
 
 pytest: setup rtl
 	$(PYTHON) -m pytest -v tests
 
 # Whole sign-off, then the list of open items. therm_core's checks run beside the
 # loop's benches, and their report follows the loop's.
-signoff: setup rtl layout
+signoff: setup rtl $(CORE_GDS)
 	@mkdir -p $(BUILD)
 	signoff run signoff/therm_core.toml > $(BUILD)/therm_core_signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); status=$$?; \
@@ -49,14 +62,16 @@ clean:
 	rm -rf $(BUILD)
 
 # Each block's shortest bench at the crossing corners, outside CI
-crossings: setup rtl
+crossings: setup $(CORE_GDS)
 	$(PYTHON) crossings/run.py
 
 # therm_core drawn with klayout.db, and its picture for the documents
-layout:
-	$(PYTHON_EXE) layout/therm_core.py
+layout: $(CORE_GDS)
 
-layout-png: layout
+$(CORE_GDS): $(LAYOUT_PY)
+	$(PYTHON_EXE) $(LAYOUT_PY)
+
+layout-png: $(CORE_GDS)
 	$(PYTHON_EXE) layout/render.py
 
 # Place and route the conversion control, then time it at the slow and fast corners
@@ -70,7 +85,7 @@ plots: setup
 # Trim temperatures at tt at the bench's time step and at half of it, outside CI.
 # The trim run's own verdict is not the check here, so an open trim_error row
 # does not stop it; the script fails on a missing run or a moved frequency.
-step-check: setup
+step-check: setup $(CORE_GDS)
 	rm -rf $(BUILD)/step_check
 	-signoff sim $(CONFIG) trim --corner tt --out $(BUILD)/step_check
 	$(PYTHON) benches/step_check.py $(BUILD)/step_check/spec/trim/tt

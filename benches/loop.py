@@ -1,10 +1,13 @@
 """Whole-loop runs for the command benches."""
 
+import codecs
 import os
 import re
 import resource
+import selectors
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,9 +27,9 @@ from benches.measure import (  # noqa: E402
 )
 from model.error import VREF  # noqa: E402
 
+# Leave out norefvalue: the "Reference value" status lines are the run's progress
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
-set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
@@ -67,6 +70,15 @@ MAX_SPREAD = 0.1
 
 # ngspice's own words for a failed run; figures such as "error_bit = 0" pass
 FAILURE = re.compile(r"^\s*error\b|\berror:|fatal|timestep too small|aborted|no such vector", re.IGNORECASE)
+
+# Progress of a running deck, from ngspice's status line and analysis headers.
+# The status line is redrawn with a carriage return about every 0.25 s.
+TIMEOUT = 3600
+PROGRESS_SECONDS = 12
+STATUS = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+ANALYSIS = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
+RESET = re.compile(r"^Reset re-loads circuit")
+SWEEP = re.compile(r"^\s*\.?(ac|noise|dc)\s", re.IGNORECASE | re.MULTILINE)
 
 VECTORS = ("osc", "ramp", "reference", "supply")
 SAVED = "v(osc) v(xdut.ramp) v(vref) i(vsup)"
@@ -316,22 +328,120 @@ def loop_deck(header, netlist, runs, points=None, title="Whole loop", step=MAX_S
     return "\n".join(lines)
 
 
+class Progress:
+    """Progress of one deck, read from its stdout as it arrives."""
+
+    def __init__(self, label, timed=True, every=None, stream=None):
+        self.label = label
+        self.timed = timed
+        self.every = PROGRESS_SECONDS if every is None else every
+        self.stream = stream or sys.stderr
+        self.decoder = codecs.getincrementaldecoder("utf-8")(errors="replace")
+        self.partial = ""
+        self.run = 1
+        self.analysed = False
+        self.temp = None
+        self.value = None
+        self.reported = None
+        self.last = time.monotonic()
+
+    def feed(self, chunk):
+        text = self.partial + self.decoder.decode(chunk)
+        *pieces, self.partial = re.split(r"[\r\n]", text)
+        for piece in pieces:
+            self.read(piece)
+        self.report()
+
+    def read(self, piece):
+        # Count a reset as a new run only after an analysis, since the loop decks reset before their first
+        if RESET.match(piece):
+            self.run += self.analysed
+            self.analysed = False
+            self.value = self.reported = None
+        elif match := ANALYSIS.search(piece):
+            self.temp = float(match.group(1))
+            self.analysed = True
+        elif match := STATUS.search(piece):
+            self.value = float(match.group(1))
+
+    def line(self):
+        where = f"{self.label}, run {self.run}"
+        if self.temp is not None:
+            where += f" at {self.temp:g} C"
+        if self.timed:
+            return f"ngspice: {where}, {self.value * 1e6:.1f} us simulated"
+        return f"ngspice: {where}, reference value {self.value:.4g}"
+
+    def report(self, now=None):
+        now = time.monotonic() if now is None else now
+        if self.value is None or self.value == self.reported or now - self.last < self.every:
+            return
+        print(self.line(), file=self.stream, flush=True)
+        self.reported, self.last = self.value, now
+
+
+def run_ngspice(folder, deck_file, timed=True, timeout=TIMEOUT):
+    """Run ngspice in batch mode on deck_file; return its exit status, stdout and stderr.
+
+    Both pipes are read as the run goes, and a progress line goes to stderr at
+    most every PROGRESS_SECONDS.
+    """
+    process = subprocess.Popen(["ngspice", "-b", deck_file], cwd=folder, stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    progress = Progress(deck_file, timed)
+    output, errors = process.stdout.fileno(), process.stderr.fileno()
+    chunks = {output: [], errors: []}
+    deadline = time.monotonic() + timeout
+    selector = selectors.DefaultSelector()
+    try:
+        for number in chunks:
+            selector.register(number, selectors.EVENT_READ)
+
+        # Read both pipes to their end
+        while selector.get_map():
+            remaining = deadline - time.monotonic()
+            if remaining <= 0:
+                raise RuntimeError(f"ngspice ran past {timeout} s on {Path(folder) / deck_file}")
+            for key, _ in selector.select(min(remaining, 1.0)):
+                chunk = os.read(key.fd, 65536)
+                if not chunk:
+                    selector.unregister(key.fd)
+                    continue
+                chunks[key.fd].append(chunk)
+                if key.fd == output:
+                    progress.feed(chunk)
+        try:
+            code = process.wait(timeout=max(deadline - time.monotonic(), 1.0))
+        except subprocess.TimeoutExpired:
+            raise RuntimeError(f"ngspice closed its output but ran past {timeout} s on {Path(folder) / deck_file}")
+    finally:
+        selector.close()
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        process.stdout.close()
+        process.stderr.close()
+    return code, *(b"".join(chunks[number]).decode(errors="replace") for number in (output, errors))
+
+
 def ngspice(deck, folder, name):
-    """Run a deck in batch mode in folder; fail on any ngspice error."""
+    """Run a deck in batch mode in folder; fail on any ngspice error.
+
+    The log holds stdout, then stderr. Each redrawn status line is put on a line
+    of its own, so that no figure shares a line with one.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     print(f"running {path.name} in {folder}", file=sys.stderr, flush=True)
-    result = subprocess.run(
-        ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600
-    )
-    log = result.stdout + result.stderr
+    code, output, errors = run_ngspice(folder, path.name, timed=not SWEEP.search(deck))
+    log = (output + errors).replace("\r\n", "\n").replace("\r", "\n")
     (folder / f"{name}.log").write_text(log)
     failed = [line for line in log.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or failed:
-        raise RuntimeError(f"ngspice failed on {path}: {(failed or ['exit ' + str(result.returncode)])[0]}")
+    if code != 0 or failed:
+        raise RuntimeError(f"ngspice failed on {path}: {(failed or ['exit ' + str(code)])[0]}")
     return log
 
 

@@ -1,6 +1,9 @@
 """Bench figure tests."""
 
+import io
+import os
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -137,6 +140,7 @@ def test_core_loop_return_ratio():
         "vinject ngb ng dc 0 ac 1",
         "iinject 0 ng dc 0 ac 0",
         ".control",
+        "set num_threads=1",
         formula.replace("ac dec 20 1 1G", "ac dec 1 1 10"),
         "let loop_real = real(loop[0])",
         'echo "loop_real = $&loop_real"',
@@ -178,6 +182,7 @@ def pulse_deck(control, period="550n", width="15n", source=None):
         source or f"vosc osc 0 pulse(0 {VDD} 100n 1n 1n {width} {period})",
         "rosc osc 0 1k",
         ".control",
+        "set num_threads=1",
         *control,
         "wrdata edges.txt v(osc)",
         ".endc",
@@ -480,3 +485,189 @@ def test_mc_error_reads_untrimmed_with_sign(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(loop, "ngspice", lambda deck, folder, name: "")
     with pytest.raises((FileNotFoundError, RuntimeError, OSError)):
         mc_error.main()
+
+
+# Progress of a running deck
+
+def status(*values):
+    """ngspice's status line, redrawn once for each value."""
+    return "".join(f" Reference value :  {value:.5e}\r" for value in values).encode()
+
+
+def analysis(temp):
+    return f"\nCircuit: x\n\nDoing analysis at TEMP = {temp:.6f} and TNOM = 27.000000\n\n".encode()
+
+
+def test_progress_reads_run_temperature_and_simulated_time():
+    print("case: progress of two runs, a status line split across chunks, redraws on one line")
+    from benches.loop import Progress
+    stream = io.StringIO()
+    progress = Progress("loop.sp", every=0, stream=stream)
+
+    # Ignore the reset ahead of the first run
+    progress.feed(b"Reset re-loads circuit x\n" + analysis(0.0))
+    progress.feed(status(2.5e-6, 7.5e-6) + b" Reference value :  1.2")
+    assert stream.getvalue().splitlines() == ["ngspice: loop.sp, run 1 at 0 C, 7.5 us simulated"]
+    progress.feed(b"5000e-05\r")
+    assert stream.getvalue().splitlines()[-1] == "ngspice: loop.sp, run 1 at 0 C, 12.5 us simulated"
+
+    # Print nothing for a redraw of the same value
+    progress.feed(status(12.5e-6))
+    assert len(stream.getvalue().splitlines()) == 2
+
+    # Count a reset after an analysis as the next run
+    progress.feed(b"\r\nNo. of Data Rows : 2024005\nReset re-loads circuit x\n" + analysis(-40.0))
+    assert len(stream.getvalue().splitlines()) == 2
+    progress.feed(status(3.5e-6))
+    assert stream.getvalue().splitlines()[-1] == "ngspice: loop.sp, run 2 at -40 C, 3.5 us simulated"
+
+
+def test_progress_waits_its_interval():
+    print("case: no progress line before its interval has passed, one after")
+    from benches.loop import Progress
+    stream = io.StringIO()
+    progress = Progress("loop.sp", every=12, stream=stream)
+    progress.feed(analysis(100.0) + status(1e-6, 2e-6))
+    assert stream.getvalue() == ""
+    start = progress.last
+    progress.report(now=start + 11.9)
+    assert stream.getvalue() == ""
+    progress.report(now=start + 12.0)
+    assert stream.getvalue() == "ngspice: loop.sp, run 1 at 100 C, 2.0 us simulated\n"
+
+    # Hold the next value back for another interval
+    progress.feed(status(3e-6))
+    progress.report(now=start + 23.9)
+    assert stream.getvalue().count("\n") == 1
+    progress.report(now=start + 24.0)
+    assert stream.getvalue().splitlines()[-1].endswith("run 1 at 100 C, 3.0 us simulated")
+
+
+def test_progress_of_a_sweep_reads_its_reference_value():
+    print("case: a sweep deck prints its reference value, a loop deck its simulated time")
+    from benches.loop import SWEEP, Progress, loop_deck
+    stream = io.StringIO()
+    progress = Progress("noise.sp", timed=False, every=0, stream=stream)
+    progress.feed(analysis(27.0) + status(131.548))
+    assert stream.getvalue() == "ngspice: noise.sp, run 1 at 27 C, reference value 131.5\n"
+
+    # Tell sweeps from transient decks by their analysis lines
+    for line in ("ac dec 20 1 1G", ".dc vin 0 1.8 0.01", "noise v(xcmp.stage) vin dec 20 1 1G", " .AC lin 10 1 10"):
+        assert SWEEP.search(f"Sweep\nvin in 0 dc 1.8\n.control\n{line}\n.endc\n"), line
+    runs, points = loop_runs_for_deck()
+    assert not SWEEP.search(loop_deck("header.spice", "cells.spice", runs, points))
+    assert not SWEEP.search("Divider\nvin in 0 dc 1.8\nr1 in 0 1k\n.control\nop\n.endc\n")
+
+
+# ngspice runs through pipes
+
+DIVIDER = """Divider
+vin in 0 dc 1.8
+r1 in out 1k
+r2 out 0 2k
+.control
+set num_threads=1
+op
+print v(out)
+quit
+.endc
+.end
+"""
+
+
+def rc_deck(analysis):
+    return "\n".join([
+        "RC charge",
+        "vin in 0 dc 1 ac 1 pulse(0 1 0 1n 1n 50n 100n)",
+        "r1 in out 1k",
+        "c1 out 0 10p",
+        ".control",
+        "set num_threads=1",
+        analysis,
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def write_deck(folder, name, deck):
+    from benches.loop import SPICEINIT
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / name).write_text(deck)
+
+
+def test_run_ngspice_returns_exit_and_output(tmp_path, capsys):
+    print("case: a divider's operating point through pipes, exit 0 and its printed value")
+    from benches.loop import run_ngspice
+    write_deck(tmp_path, "divider.sp", DIVIDER)
+    code, output, errors = run_ngspice(tmp_path, "divider.sp", timeout=30)
+    assert code == 0, output + errors
+    assert "v(out) = 1.2000000000e+00" in output
+    assert "ngspice:" not in capsys.readouterr().err
+
+
+def test_run_ngspice_reports_a_running_tran(tmp_path, monkeypatch, capsys):
+    print("case: progress lines of a real 40 us transient at every redraw")
+    from benches import loop
+    monkeypatch.setattr(loop, "PROGRESS_SECONDS", 0)
+    write_deck(tmp_path, "rc.sp", rc_deck("tran 0.1n 40u"))
+    code, output, errors = loop.run_ngspice(tmp_path, "rc.sp", timeout=60)
+    assert code == 0, output + errors
+    lines = [line for line in capsys.readouterr().err.splitlines() if line.startswith("ngspice:")]
+    print(f"  {len(lines)} progress lines, last: {lines[-1] if lines else None}")
+    assert lines
+    simulated = []
+    for line in lines:
+        head, time_text = line.rsplit(", ", 1)
+        assert head == "ngspice: rc.sp, run 1 at 27 C"
+        assert time_text.endswith(" us simulated")
+        simulated.append(float(time_text.split()[0]))
+    assert simulated == sorted(simulated)
+    assert 0 < simulated[0] and simulated[-1] <= 40.0
+
+
+def test_ngspice_sweep_reports_reference_value(tmp_path, monkeypatch, capsys):
+    print("case: a real AC sweep reports its reference value, not simulated time")
+    from benches import loop
+    monkeypatch.setattr(loop, "PROGRESS_SECONDS", 0)
+    log = loop.ngspice(rc_deck("ac dec 80000 1 1G"), tmp_path, "sweep")
+    assert "No. of Data Rows" in log and "\r" not in log
+    lines = [line for line in capsys.readouterr().err.splitlines() if line.startswith("ngspice:")]
+    print(f"  {len(lines)} progress lines")
+    assert lines
+    assert all(", reference value " in line and "us simulated" not in line for line in lines)
+
+
+def test_ngspice_refuses_an_unknown_model(tmp_path):
+    print("case: a deck with an unknown model fails and keeps its log")
+    from benches.loop import ngspice
+    deck = DIVIDER.replace("r2 out 0 2k", "m1 out out 0 0 no_such_model w=1u l=1u")
+    with pytest.raises(RuntimeError, match="ngspice failed on"):
+        ngspice(deck, tmp_path, "unknown")
+    assert "no_such_model" in (tmp_path / "unknown.log").read_text()
+
+
+def processes_in(folder):
+    """Processes whose working folder is folder."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        try:
+            if entry.name.isdigit() and Path(os.readlink(entry / "cwd")) == folder:
+                found.append(entry.name)
+        except OSError:
+            continue
+    return found
+
+
+def test_run_ngspice_stops_at_its_timeout(tmp_path):
+    print("case: a long transient is stopped at a 1 s timeout and its ngspice is gone")
+    from benches.loop import run_ngspice
+    write_deck(tmp_path, "long.sp", rc_deck("tran 0.1n 10m"))
+    start = time.monotonic()
+    with pytest.raises(RuntimeError, match="ran past 1 s"):
+        run_ngspice(tmp_path, "long.sp", timeout=1)
+    elapsed = time.monotonic() - start
+    print(f"  raised after {elapsed:.2f} s")
+    assert elapsed < 4
+    assert not processes_in(tmp_path.resolve())
