@@ -8,8 +8,9 @@
 xcore vdd vss pg pc ng ng ramp therm_core
 
 * Ramp capacitor
-* 43 x 43 um MIM, 3.72 pF. The comparator input adds about 0.6 pF, and the
-* loop runs near 1.8 MHz at tt with vref at 0.5 V.
+* 43 x 43 um MIM, 3.72 pF. The comparator, the reset switch and the out leg
+* bring the ramp to 4.01 pF of charge capacitance at tt and 27 C (model
+* bench), and the loop runs near 1.85 MHz there with vref at 0.5 V.
 XCRAMP ramp vss sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 
 xcmp vdd vss pg pc ramp vref trip comparator

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan, and a second reading added five cases. The first cut was then reviewed against its sign-off run, which added DR10 to DR16. Each finding below names its failing case, its severity, the fix taken, the test or run that covers it and its result so far. The results of the first two tables are those of the first cut, on the schematic with estimated wire loads. The results of the third table come from the sign-off run recorded in the README, on the extracted therm_core, unless a ``signoff sim`` run is named.
+The plan was reviewed before design work by readers who had only the specification and the plan, and a second reading added five cases. The first cut was then reviewed against its sign-off run, which added DR10 to DR16. Each finding below names its failing case, its severity, the fix taken, the test or run that covers it and its result so far. The results of the first two tables are those of the first cut, on the schematic with estimated wire loads. The results of the third table come from the sign-off run recorded in the README, on the extracted therm_core, unless a ``signoff sim`` run is named. With every row of the specification met, a third review read the plan's sections on thermal shutdown and on the whole analog top drawn, which added DR17 to DR21. Its results come from the same sign-off run, unless a run is named, and DR17 and DR18 stay open until the analog top is drawn.
 
 Findings of the first review
 ----------------------------
@@ -164,3 +164,47 @@ Findings of the review after the first cut
      - therm_core has the port ngb, core_loop and headroom instantiate therm_core alone, and therm_core has its layout key in signoff/therm.toml.
      - tests/test_bench_structure.py fails when a bench includes or instantiates a child of a drawn cell; every locked row runs on the extracted core.
      - Met. core_loop_gain reads -5.60, -5.44 and -5.76 dB at tt, ss_cold and ff_hot on the extracted core.
+
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - DR17
+     - Once the analog top is drawn, the whole-loop command benches would still paste its schematic body from analog/therm_analog.spice, so the locked rows would be judged on a schematic top without its wire loads, and nothing would fail.
+     - high
+     - The benches list therm_analog in their cells and take it from the configured netlist, a deck whose netlist lacks therm_analog fails, and inner-net probes use the flat extraction's names. The structure test also scans the Python that writes decks.
+     - Every locked row on the extracted top; a test that fails when a whole-loop deck is built without therm_analog from the netlist.
+     - Open. The analog top is not drawn yet, and the benches still paste its schematic body.
+   * - DR18
+     - Once drawn, the comparator and the reset switch must drop their estimated wire capacitors, and the benches that use them alone would then run a schematic with no wire loads. The structure test would also refuse the core-only benches, since therm_core becomes a child of a drawn cell.
+     - medium
+     - The comparator and the reset switch are drawn as cells of their own, each with its layout, DRC, LVS and row. The structure test accepts a child that is itself a drawn, listed cell.
+     - comparator and reset switch rows on their extractions; the structure test on the core-only benches.
+     - Open, with DR17.
+   * - DR19
+     - Watch conversions would overwrite the host's telemetry, pulse done and clear error, and a host reading a fine code byte by byte could read about +24 C.
+     - medium
+     - Watch conversions update hot only. count, done, busy and error belong to host starts, and a host start during a watch conversion is served when it ends.
+     - Logic bench: a host code and a host error left unread while watch conversions run, and start with fine high or low while watching.
+     - Met. Over five watch conversions the unread fine code 2048 and an unread error stay as they were, with no done and busy low. A start during a watch conversion gives exactly one done with the fine or fast count of its own window (logic bench, RTL in Icarus).
+   * - DR20
+     - An error sets hot, and an oscillator that starts more than about 16 us after reset, within startup_settle's 50 us, would raise a spurious shutdown at power-up.
+     - medium
+     - Until the first rise acknowledgement after reset the control allows 64 clk_ref cycles. A window acknowledged after more than 16 cycles is closed and opened again, so that its count covers the whole window.
+     - Logic bench: oscillator starting 45 us after reset with watch high, at 2.0 MHz and 0.7 MHz; a host start with the oscillator 45 us late; an oscillator that never starts.
+     - Met. hot stays low through 700 cycles in both power-up cases, the late host conversion reads the full-window count 256 without error, and with no oscillator hot rises 70 us after reset (logic bench, RTL in Icarus).
+   * - DR21
+     - The transistor check of hot could not fail: with trip below the bench temperature, a trip read as 0 or a stuck hot also gives 1, the printed figure had no row, and hot was read on done's fall.
+     - medium
+     - trip at the code that the corner's own trim predicts at the bench temperature, hot read one clk_ref cycle after done, and a row of the project's own, hot_matches, at every corner. A planted fault in the shutdown logic is caught by the logic bench.
+     - hot_matches at tt, ss_cold and ff_hot; the planted fault (release level at trip instead of trip - hyst).
+     - Met. hot_matches is 1 at tt, ss_cold and ff_hot (extracted core), and the planted fault fails logic_bench.

@@ -17,18 +17,22 @@ The analog top (`therm_analog`) and the conversion control (`therm_ctrl`) are se
 | therm_ctrl | clk_ref | in | 1 MHz reference clock |
 | therm_ctrl | rst_n | in | asynchronous reset, active low, released synchronously in each clock domain |
 | therm_ctrl | osc | in | oscillator pulses from therm_analog |
-| therm_ctrl | start | in | starts a conversion when the block is idle |
+| therm_ctrl | start | in | starts a host conversion while busy is low |
 | therm_ctrl | fine | in | 1 selects 1024 cycles, 0 selects 128, sampled with start |
-| therm_ctrl | count[12:0] | out | oscillator pulses counted in the window, held until the next conversion |
+| therm_ctrl | watch | in | 1 runs fast conversions back to back for thermal shutdown while no host conversion runs |
+| therm_ctrl | trip[9:0] | in | fast-mode code at which hot sets |
+| therm_ctrl | hyst[5:0] | in | hysteresis in fast-mode codes, hot clears below trip - hyst |
+| therm_ctrl | count[12:0] | out | oscillator pulses counted in the window of the last host conversion, held until the next one |
 | therm_ctrl | done | out | one-cycle pulse when count is valid |
 | therm_ctrl | busy | out | high from start to done |
 | therm_ctrl | error | out | high with done when the oscillator did not answer, held until the next start |
+| therm_ctrl | hot | out | thermal-shutdown flag |
 
-All outputs of therm_ctrl change on the rising edge of clk_ref.
+All outputs of therm_ctrl change on the rising edge of clk_ref. start, fine, watch, trip and hyst must come from logic clocked by clk_ref.
 
 ## Conversion
 
-You assert start for one clk_ref cycle while busy is low, with fine set to the mode you want. busy rises on the next clk_ref edge. The window opens once the oscillator domain has answered the previous conversion, and stays open for exactly 128 or 1024 clk_ref cycles. The first oscillator edge that sees the window open clears the counter and counts itself. After the window closes and the oscillator domain has acknowledged it, count is loaded, done pulses for one cycle and busy falls. A start while busy is ignored.
+You assert start for one clk_ref cycle while busy is low, with fine set to the mode you want. busy rises on the next clk_ref edge. The window opens once the oscillator domain has answered the previous conversion, and stays open for exactly 128 or 1024 clk_ref cycles. The first oscillator edge that sees the window open clears the counter and counts itself. After the window closes and the oscillator domain has acknowledged it, count is loaded, done pulses for one cycle and busy falls. A start while busy is ignored. If a watch conversion is running when you assert start, busy still rises on the next edge, and your conversion begins as soon as the watch conversion ends, which adds up to 138 cycles to the times below.
 
 | Mode | Window | Start to done | Count at 27 C (tt) | Count range over -40 C to 125 C and corners |
 |---|---|---|---|---|
@@ -38,6 +42,69 @@ You assert start for one clk_ref cycle while busy is low, with fine set to the m
 The start-to-done times come from the logic testbench with oscillators of 0.7 MHz to 4 MHz in many phases. The counts come from the model (model bench of the same clean-clone run as the electrical characteristics) and can read one higher or lower by the phase of the oscillator.
 
 If the oscillator does not acknowledge the window's opening or closing within 16 clk_ref cycles, the conversion ends early with done, error high and count 0, about 20 cycles after start for a stopped oscillator. A stopped or late oscillator therefore never reads as a cold die. The counter saturates at 8191.
+
+Until the oscillator has first answered after reset, the control allows 64 cycles instead of 16, because the oscillator can take up to 50 us to start after the supply ramp. A window whose opening was acknowledged after more than 16 cycles is closed and opened again, so its count still covers the whole window and the conversion takes that much longer. An oscillator that never starts gives error about 68 cycles after the first start.
+
+## Thermal shutdown
+
+With watch high, therm_ctrl runs fast conversions back to back on its own, one every 134 to 138 clk_ref cycles, and compares each count with trip. hot sets when a count reaches trip and clears when a count falls below trip - hyst, so the power-management chip can act on hot with no host in the loop. Watch conversions change hot and nothing else. count, done, busy and error keep the values of the last host conversion, so a code that you have not read yet is never overwritten. Host conversions update hot too, and a fine conversion compares its count with 8·trip and 8·(trip - hyst), so hot keeps working while you read telemetry.
+
+| Port | Direction | Description |
+|---|---|---|
+| watch | in | 1 runs fast conversions back to back while no host conversion runs |
+| trip[9:0] | in | fast-mode code at which hot sets |
+| hyst[5:0] | in | hysteresis in fast-mode codes |
+| hot | out | 1 from a conversion with count ≥ trip until one with count < trip - hyst |
+
+The control takes trip and hyst at the start of each conversion, so a change applies from the next conversion on. A watch conversion that is running when watch falls runs to its end.
+
+### Computing trip and hyst
+
+trip is the fast-mode code at the trip temperature, N = round(128 us / P(T)), with P(T) = A·ρ(T)/T_K + B from the part's own A and B (Trim). hyst is trip minus the code at the release temperature. `python3 -m model.trim` computes both from the part's trim codes. For the part of the Trim section's example, with a trip at 110 C and a release at 100 C:
+
+```
+python3 -m model.trim --alpha 3.0702e-4 --beta 6.4022e-7 --code0 1743 --code100 2288 --window 1024e-6 --trip 110 --release 100
+```
+
+| Step | Value |
+|---|---|
+| P(110 C) | 437.867 ns |
+| 128 us / P(110 C) | 292.33 |
+| trip | 292 |
+| P(100 C) | 447.552 ns |
+| 128 us / P(100 C) | 286.00 |
+| hyst = 292 - 286 | 6 |
+
+hot then sets at a fast count of 292 or more and clears at a count of 285 or less. The command refuses a temperature outside -40 C to 125 C, a trip code outside 1 to 1023 and a hysteresis outside 0 to 63.
+
+### Trip-point accuracy
+
+A fast count can read one above or below f·128 us, and trip is a rounded code, so hot sets between 1.5 counts below and 0.5 counts above the trip temperature's own code. The model bench gives the trip point at 110 C for a part trimmed from its own 0 C and 100 C frequencies (model, from the model bench of the sign-off run named in Electrical characteristics):
+
+| Corner | trip | Trim error at 110 C (C) | hot sets between (C) | Trip-point error (C) |
+|---|---|---|---|---|
+| tt | 292 | 0.22 | 107.6 and 109.2 | 2.37 |
+| ss_cold | 238 | 0.06 | 108.5 and 110.4 | 1.49 |
+| ff_hot | 370 | 0.43 | 108.5 and 109.7 | 1.48 |
+
+On transistors, the convert bench programs trip at the code that its own corner's trim predicts at the bench temperature and reads hot one clk_ref cycle after done. hot equals count ≥ trip at tt, ss_cold and ff_hot (hot_matches, extracted core).
+
+### Response time
+
+hot follows a step in die temperature within two fast conversions, at most 276 us. When a host conversion is waiting, the comparison after the running watch conversion comes from the host conversion, so a fine one can delay hot by up to 1.2 ms.
+
+### Errors, reset and power-up
+
+A conversion that ends in error sets hot, because a stopped sensor must never hide a hot die. hot then stays set until a good conversion reads below trip - hyst. Reset clears hot. Because of the 64-cycle allowance after reset (Conversion), an oscillator that starts within the 50 us of the start-up specification never raises hot at power-up. An oscillator that never starts raises hot 70 us after reset.
+
+| Setting | Effect |
+|---|---|
+| hyst ≥ trip | the release level is 0, so hot stays set once it has set, until reset |
+| hyst = 0 | hot clears at the first count below trip |
+| trip = 0 | hot sets on every conversion |
+| trip above 512 | the oscillator's 4 MHz top (512 fast counts) never reaches it, so only an error sets hot |
+
+The start-to-done, conversion-interval and power-up times come from the logic testbench, with oscillators of 0.7 MHz to 4 MHz.
 
 ## Electrical characteristics
 
@@ -99,6 +166,8 @@ For example, a part at tt reads N0 = 1743 and N100 = 2288 in fine mode.
 The command `python3 -m model.trim --alpha 3.0702e-4 --beta 6.4022e-7 --code0 1743 --code100 2288 --code 1896 --window 1024e-6` prints the same reading. The gain-and-offset trim takes out the resistor's spread and any constant loop delay exactly. What it leaves is the curvature of the core's current and of the loop delay, which reaches its largest error at 125 C (see the curves below). A linear trim on the count, instead of the period, would leave about 5 C at -40 C.
 
 A fast-mode code carries up to one LSB of quantisation (1.1 C to 1.7 C), so take both trim codes in fine mode. You can then read in either mode with the same A and B.
+
+The specification asks for a degeneration resistor of res_high_po and res_generic_po in series whose first-order temperature coefficients cancel near 27 C. In this kit's ngspice models both have a positive first-order coefficient, +514 ppm/K for res_high_po and +892 ppm/K for res_generic_po, so no series mix of the two cancels. R is built for a low slope instead. Its nine short res_high_po segments hold 45% of R in their heads, which have no temperature coefficient, and the whole resistor has α = 3.07e-4 /K. This is a departure from the specification. The trim takes ρ(T) as a known curve, with the same α and β for every part.
 
 ## Curves
 

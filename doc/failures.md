@@ -1,10 +1,10 @@
 # Design failures
 
-Each entry is a failure met while the circuit, its benches or its measurements were built, with its cause and the fix that is now in the sources.
+Each entry is a failure met while the circuit, its benches or its measurements were built, with its cause and the fix that is now in the sources. Where a later change replaced a fix, the entry ends with what replaced it and where.
 
 ## Kit parameters shadowed by deck parameters
 
-A scratch deck with top-level `.param wc=... lc=...` stopped with "Undefined parameter swx_nrds". The kit's subcircuits use names such as `wc`, `lc`, `w`, `l` and `nf` for their own parameters, and a global parameter of the same name breaks their evaluation. Deck parameters now carry prefixed names (`vsupply`, `core_current`).
+A scratch deck with top-level `.param wc=... lc=...` stopped with "Undefined parameter swx_nrds". The kit's subcircuits use names such as `wc`, `lc`, `w`, `l` and `nf` for their own parameters, and a global parameter of the same name breaks their evaluation. Deck parameters now carry prefixed names (`vsupply`, `core_current`). The comparator_delay bench has since dropped `core_current` and takes its current from a copy of the degeneration resistor, and the parameters in use (`vsupply`, `ramped`, `ramp_start`, `pg_start`) follow the same rule.
 
 ## Q8 built with `mult=8`
 
@@ -12,7 +12,7 @@ The first core used one `sky130_fd_pr__pnp_05v5_W3p40L3p40` instance with `mult=
 
 ## MN1 in triode
 
-With MN1 at W/L = 200/4 and the cascode MN3 at 200/0.5, MN1 had only 25 mV across it at tt. Short nfet_01v8_lvt devices have a higher threshold in this kit, so a short wide cascode does not drop VGS as far as its W/L suggests. MN1 and MN2 are now 100/8 (800 um²) and MN3 and MN4 are 400/1, which gives MN1 about 90 mV at tt.
+With MN1 at W/L = 200/4 and the cascode MN3 at 200/0.5, MN1 had only 25 mV across it at tt. Short nfet_01v8_lvt devices have a higher threshold in this kit, so a short wide cascode does not drop VGS as far as its W/L suggests. MN1 and MN2 are now 100/8 (800 um²) and MN3 and MN4 are 400/1, which gives MN1 about 90 mV at tt. MN3 and MN4 were later resized to 800/2 with the resized mirror (Core mirror out of its operating window, attempt 2), where L = 2 um gives a lower threshold than 1 um and less DIBL from pc. MN1 and MN2 are still 100/8.
 
 ## Start-up released during the supply ramp
 
@@ -20,7 +20,7 @@ The first start-up sensed ng with an inverter. It switched off when ng passed 0.
 
 The second start-up compared a one-tenth copy of the mirror current with a weak pull-up. Pulling pg down raised that copy at once, so the start-up let go before ng had charged. In the whole loop at ss_cold, where pg and pc also drive the comparator tail, it pulsed every 6 us and the oscillator first ran 16 us after the supply ramp.
 
-The start-up now senses a one-eighth replica of the MN1 branch (MS2 on ng with its own pnp). ng integrates the forced current, so the start-up lets go only when the loop holds a real current. Its pull-down returns to that pnp's emitter, so it is fully off once the core runs. The oscillator now runs 7 us after the ramp at ss_cold, and the start-up's leakage into pg is 1.7 pA at ff and 125 C.
+The start-up now senses a one-eighth replica of the MN1 branch (MS2 on ng with its own pnp). ng integrates the forced current, so the start-up lets go only when the loop holds a real current. Its pull-down returns to that pnp's emitter, so it is fully off once the core runs. The oscillator now runs 7 us after the ramp at ss_cold, and the start-up's leakage into pg is 1.7 pA at ff and 125 C. With the larger mirror gates of the resized core the loop no longer started in time at ss_cold, and MS3 was then made 2/0.5 with its body on es (Start-up slow at ss and -40 C). The replica sensing and the pull-down's return to es are unchanged.
 
 ## Core loop read through an unloaded break
 
@@ -28,7 +28,7 @@ The first core_loop bench broke the loop with a 1 TH inductor and a 1 TF capacit
 
 ## Reset latch resolving back to set
 
-The timer that clears the reset latch was discharged directly from the latch output. The clear pulse therefore ended while q was half way down, and the latch settled back to the set state with trip low, which gave a second osc pulse 50 ns later. The timer reset is now taken from a copy of the latch output delayed by two slow inverters, so the clear input stays high until the latch has settled.
+The timer that clears the reset latch was discharged directly from the latch output. The clear pulse therefore ended while q was half way down, and the latch settled back to the set state with trip low, which gave a second osc pulse 50 ns later. The timer reset is now taken from a copy of the latch output delayed by two slow inverters, so the clear input stays high until the latch has settled. The timer reset later became three NMOS in series, driven by the inverse of q, its delayed copy and the inverse of trip (Loop delay, attempt 1, in analog/reset_switch.spice). The timer is still emptied only after the delayed copy shows the latch cleared, and it is now released as soon as q rises and emptied only once trip is low.
 
 ## Trapezoidal ringing on the latch
 
@@ -40,7 +40,7 @@ A double pulse added one edge to a 15 us window, and the frequency read 1.72 MHz
 
 ## Time step bias
 
-With a 2 ns step limit the loop frequency read up to 0.4% high, and the error moved from one temperature to the next. At 1 ns with Gear integration the first cut read 0.3% above a 0.25 ns run, which was taken for a gain that the trim removes. It was not a pure gain: at ngspice's default tolerances the periods wandered by up to 2 ns from one period to the next, and the trim error against temperature was not a smooth curve. The runs that feed a trim or the supply shift now use reltol 1e-4 and trtol 1, start from the core-only point and read 8 whole periods, and agree with a run at half the step within 0.007% (Frequency accuracy, Results). The osc deck, which the osc, power and mc_error benches share, still runs at the default tolerances, so their frequencies can read a few tenths of a percent high.
+With a 2 ns step limit the loop frequency read up to 0.4% high, and the error moved from one temperature to the next. At 1 ns with Gear integration the first cut read 0.3% above a 0.25 ns run, which was taken for a gain that the trim removes. It was not a pure gain: at ngspice's default tolerances the periods wandered by up to 2 ns from one period to the next, and the trim error against temperature was not a smooth curve. The runs that feed a trim or the supply shift now use reltol 1e-4 and trtol 1, start from the core-only point and read 8 whole periods, and agree with a run at half the step within 0.007% (Frequency accuracy, Results). The osc deck, which the osc, power and mc_error benches share, still runs at the default tolerances, so their frequencies can read a few tenths of a percent high. The mc_error bench has since moved to a loop run from the sample's own operating point at the tighter tolerances (benches/mc_error.py), so the osc deck now serves only the osc and power benches.
 
 ## Comparator output threshold against supply
 
@@ -48,7 +48,7 @@ A CMOS inverter after the five-transistor stage moved its threshold by about 50 
 
 ## Comparator resting level at ff and hot
 
-With the input pair's n-well on the tail, the stage output rested at 0.82 V at ff and 125 C, too close to the output threshold, and the loop ran at a wrong period. The pair's n-well is now on vdd, and the body effect lifts the resting level to about 1 V.
+With the input pair's n-well on the tail, the stage output rested at 0.82 V at ff and 125 C, too close to the output threshold, and the loop ran at a wrong period. The pair's n-well is now on vdd, and the body effect lifts the resting level to about 1 V. This fix was later replaced in analog/comparator.spice. The pair's n-well went back to the tail, because on vdd its body term moved f by 0.36% from 1.7 V to 1.95 V (Ramp capacitance against the supply), and the stage output moved to the reference side, where it rests low while the ramp is below vref (Loop delay, attempt 1). The resting level therefore no longer has to stay clear of the output threshold.
 
 ## Ramp capacitance
 
