@@ -45,7 +45,7 @@ vref is an input of the analog top. The benches drive it with 0.5 V through 10 k
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of the commit that added the model bench, the OpenROAD flow of the conversion control and the datasheet (`signoff run signoff/therm.toml` and `signoff run signoff/therm_core.toml`), with therm_core extracted from its layout (capacitance only) and the comparator and the reset switch as schematics with junction areas and estimated wire loads. Both sign-offs end in SIGNOFF PASS. A row marked open is a stretch row, printed and gating nothing, and is on the list in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with the trim procedure and the main curves.
+Every figure below comes from one run of `.ci/run` on a clean clone of the commit that added the thermal-shutdown mode (`signoff run signoff/therm.toml` and `signoff run signoff/therm_core.toml`), with therm_core extracted from its layout (capacitance only) and the comparator and the reset switch as schematics with junction areas and estimated wire loads. Both sign-offs end in SIGNOFF PASS. A row marked open is a stretch row, printed and gating nothing, and is on the list in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with the trim procedure and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
@@ -63,8 +63,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of the commi
 | resolution_fast (C) | at most 2 | 1.43 | 1.74 | 1.13 | model | met |
 | model_agreement (%) | at most 1 | 0.025 | 0.023 | 0.020 | model against the extracted core | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL in Icarus | met |
-| flow_setup_slack (ns, worst of slow and fast) | at least 0 | 243.157 | | | routed netlist, OpenSTA | met |
-| flow_hold_slack (ns, worst of slow and fast) | at least 0 | 0.149 | | | routed netlist, OpenSTA | met |
+| hot_matches (project row) | 1 | 1 | 1 | 1 | extracted core, counter in d_cosim | met |
+| flow_setup_slack (ns, worst of slow and fast) | at least 0 | 243.346 | | | routed netlist, OpenSTA | met |
+| flow_hold_slack (ns, worst of slow and fast) | at least 0 | 0.148 | | | routed netlist, OpenSTA | met |
 | flow_route_violations | 0 | 0 | | | routed database | met |
 | mismatch_untrimmed (C, stretch) | 3 sigma within ±10 | -33.2 to 34.4 | | | extracted core | open |
 | trim_fine_model (C, stretch) | at most 1 | 1.00 | 0.55 | 1.59 | model | open (met at ss_cold) |
@@ -75,9 +76,11 @@ The model bench takes the core current, its offset and the out-leg ratio from op
 
 The drawn core's own sign-off, `signoff run signoff/therm_core.toml`, passes: no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match, a supply current of 11.7, 8.2 and 17.1 uA and a mirror ratio within 0.39% of unity at tt, ss_cold and ff_hot, and both planted faults caught. The layout is 151 x 374 um.
 
-The conversion control goes through the kit's stock OpenROAD flow on sky130hd (flow/, 348 cells) with CORNERS = slow fast, and the flow bench times the routed netlist with its extracted wires in OpenSTA at each corner alone (ss, 100 C, 1.60 V and ff, -40 C, 1.95 V), with a 5% derate on cells and wires. The worst setup slack is 243.157 ns (slow) and the worst hold slack 0.149 ns (fast). The flow's `make lvs` target fails as installed and is not run, so the routed block has no LVS of its own.
+hot_matches is a row of the project's own, outside the locked limits. The convert bench programs trip at the fast code that its corner's own 0 C and 100 C trim predicts at the bench temperature (237, 153 and 382 at tt, ss_cold and ff_hot) and reads hot one clk_ref cycle after done. The counts were 237, 152 and 383, and hot was 1, 0 and 1, as count ≥ trip gives. The logic bench checks the shutdown mode against a reference model of hot, including the power-up cases and a host code left unread while watch conversions run. The model bench puts the trip point at 110 C within 2.37, 1.49 and 1.48 C at tt, ss_cold and ff_hot (datasheet, Thermal shutdown).
 
-Four planted faults are caught by `signoff run`, each a patch in tests/faults/ applied to a copy of the project:
+The conversion control goes through the kit's stock OpenROAD flow on sky130hd (flow/, 685 cells) with CORNERS = slow fast, and the flow bench times the routed netlist with its extracted wires in OpenSTA at each corner alone (ss, 100 C, 1.60 V and ff, -40 C, 1.95 V), with a 5% derate on cells and wires. The worst setup slack is 243.346 ns (slow) and the worst hold slack 0.148 ns (fast). The flow's `make lvs` target fails as installed and is not run, so the routed block has no LVS of its own.
+
+Five planted faults are caught by `signoff run`, each a patch in tests/faults/ applied to a copy of the project:
 
 | Fault | Configuration | Caught by |
 |---|---|---|
@@ -85,6 +88,7 @@ Four planted faults are caught by `signoff run`, each a patch in tests/faults/ a
 | MN1 to MN4 drawn in one isolated p-well | therm_core | lvs |
 | C_ramp drawn 60 x 60 um instead of 43 x 43 um | therm | spec:resolution_fine (model bench) |
 | The first osc edge in the window clears the counter without counting | therm | spec:logic_bench |
+| hot's release level taken at trip instead of trip - hyst | therm | spec:logic_bench |
 
 | Bench | Runs | CPU time |
 |---|---|---|

@@ -133,7 +133,7 @@ Every figure below comes from the clean-clone run of `.ci/run` that the README's
 
 Every one of 40 mismatch samples at ss_cold and -40 C starts and oscillates. The jitter and count noise are estimates: ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the model takes the comparator's noise from a `.noise` run at its threshold (the stage output's RMS noise from 1 kHz to 10 GHz over its gain, divided by the ramp slope) and treats the crossings of successive periods as independent.
 
-The conversion control was placed and routed with the PDK's stock OpenROAD flow on sky130hd (348 cells). With a 1 MHz clk_ref, a 4 MHz osc and a 5% derate, the worst setup slack is 243.2 ns and the worst hold slack 0.149 ns over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, with no routing violation. The flow's own LVS target does not run as installed and was not used.
+The conversion control was placed and routed with the PDK's stock OpenROAD flow on sky130hd (685 cells). With a 1 MHz clk_ref, a 4 MHz osc and a 5% derate, the worst setup slack is 243.3 ns and the worst hold slack 0.148 ns over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, with no routing violation. The flow's own LVS target does not run as installed and was not used.
 
 ## Trim
 
