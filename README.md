@@ -92,15 +92,15 @@ Five planted faults are caught by `signoff run`, each a patch in tests/faults/ a
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| mc_start | 40 samples at ss_cold | 74.0 min |
+| mc_start | 40 samples at ss_cold | 73.7 min |
 | convert | 3 corners | 29.3 min |
-| mc_error | 30 samples at tt | 12.6 min |
-| trim | 3 corners | 9.6 min |
-| supply | 3 corners | 4.9 min |
-| model | 3 corners | 3.3 min |
-| flow | 1 run | 2.2 min |
+| mc_error | 30 samples at tt | 13.2 min |
+| trim | 3 corners | 9.9 min |
+| supply | 3 corners | 4.7 min |
+| model | 3 corners | 3.4 min |
+| flow | 1 run | 2.9 min |
 
-The whole of CI on the clean clone, with an empty HOME, took 25 minutes on eight cores, within the 30 minutes planned. The planted faults took 96 s of it. The startup, osc, power, core_loop and logic runs print no CPU time of their own.
+The whole of CI on the clean clone, with an empty HOME, took 26 minutes on eight cores, within the 30 minutes planned. The planted faults took 156 s of it. The startup, osc, power, core_loop and logic runs print no CPU time of their own.
 
 ## Open items
 
