@@ -352,10 +352,12 @@ module therm_ctrl_tb;
         int unsigned first;
         int          dp;
         bit          raised;
+        bit          host_moved;
         osc_stop();
         set_threshold(300, 4);
-        watch  = 1'b1;
-        raised = 1'b0;
+        watch      = 1'b1;
+        raised     = 1'b0;
+        host_moved = 1'b0;
         pulse_reset();
         first = ends;
         dp    = done_pulses;
@@ -369,13 +371,13 @@ module therm_ctrl_tb;
             repeat (700) begin
                 @(negedge clk_ref);
                 if (hot !== 1'b0) raised = 1'b1;
-                if (busy !== 1'b0 || error !== 1'b0) dp = -1;
+                if (busy !== 1'b0 || error !== 1'b0) host_moved = 1'b1;
             end
         join
         $display("case %-36s %0d watch conversions, hot raised = %b", name, ends - first, raised);
         check(!raised, {name, ": hot stays clear"});
         check(ends - first >= 3, {name, ": watch conversions run"});
-        check(dp == done_pulses, {name, ": no done, busy or error"});
+        check(!host_moved && dp == done_pulses, {name, ": no done, busy or error"});
     endtask
 
     task automatic shutdown_cases();
