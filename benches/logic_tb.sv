@@ -138,6 +138,7 @@ module therm_ctrl_tb;
     int unsigned window_count = 0;
     int          window_cycles = 0;
     int unsigned ends = 0;
+    realtime     end_t = 0;
     int unsigned hot_mismatches = 0;
     int unsigned outcome_mismatches = 0;
 
@@ -191,6 +192,7 @@ module therm_ctrl_tb;
                 end
                 window_open = 1'b0;
                 ends++;
+                end_t = $realtime;
             end
         end
     end
@@ -387,7 +389,32 @@ module therm_ctrl_tb;
         int unsigned first;
         bit          quiet;
         realtime     released;
+        realtime     previous;
+        real         interval;
+        real         shortest;
+        real         longest;
+        real         periods[3] = '{1.0e3 / 0.7, 500.0, 250.0};
         logic [12:0] held;
+
+        // Interval between watch conversions from 0.7 MHz to 4 MHz
+        set_threshold(300, 4);
+        watch = 1'b1;
+        foreach (periods[i]) begin
+            osc_start(periods[i], PHASE);
+            wait_ends(2);
+            shortest = 1.0e9;
+            longest  = 0.0;
+            repeat (4) begin
+                previous = end_t;
+                wait_ends(1);
+                interval = (end_t - previous) / TREF;
+                if (interval < shortest) shortest = interval;
+                if (interval > longest)  longest  = interval;
+            end
+            $display("case %-36s a conversion every %0.0f to %0.0f cycles",
+                     $sformatf("watching at %0.1f MHz", 1.0e3 / periods[i]), shortest, longest);
+            check(shortest >= 128.0 && longest <= 140.0, "watch conversions follow each other within 140 cycles");
+        end
 
         // Counts crossing trip up and down with one count of dither
         osc_start(period_for(255), PHASE);

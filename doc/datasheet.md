@@ -32,7 +32,7 @@ All outputs of therm_ctrl change on the rising edge of clk_ref. start, fine, wat
 
 ## Conversion
 
-You assert start for one clk_ref cycle while busy is low, with fine set to the mode you want. busy rises on the next clk_ref edge. The window opens once the oscillator domain has answered the previous conversion, and stays open for exactly 128 or 1024 clk_ref cycles. The first oscillator edge that sees the window open clears the counter and counts itself. After the window closes and the oscillator domain has acknowledged it, count is loaded, done pulses for one cycle and busy falls. A start while busy is ignored. If a watch conversion is running when you assert start, busy still rises on the next edge, and your conversion begins as soon as the watch conversion ends, which adds up to 138 cycles to the times below.
+You assert start for one clk_ref cycle while busy is low, with fine set to the mode you want. busy rises on the next clk_ref edge. The window opens once the oscillator domain has answered the previous conversion, and stays open for exactly 128 or 1024 clk_ref cycles. The first oscillator edge that sees the window open clears the counter and counts itself. After the window closes and the oscillator domain has acknowledged it, count is loaded, done pulses for one cycle and busy falls. A start while busy is ignored. If a watch conversion is running when you assert start, busy still rises on the next edge, and your conversion begins as soon as the watch conversion ends, which adds up to one watch conversion, 137 cycles, to the times below.
 
 | Mode | Window | Start to done | Count at 27 C (tt) | Count range over -40 C to 125 C and corners |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ Until the oscillator has first answered after reset, the control allows 64 cycle
 
 ## Thermal shutdown
 
-With watch high, therm_ctrl runs fast conversions back to back on its own, one every 134 to 138 clk_ref cycles, and compares each count with trip. hot sets when a count reaches trip and clears when a count falls below trip - hyst, so the power-management chip can act on hot with no host in the loop. Watch conversions change hot and nothing else. count, done, busy and error keep the values of the last host conversion, so a code that you have not read yet is never overwritten. Host conversions update hot too, and a fine conversion compares its count with 8·trip and 8·(trip - hyst), so hot keeps working while you read telemetry.
+With watch high, therm_ctrl runs fast conversions back to back on its own, one every 134 to 137 clk_ref cycles, and compares each count with trip. hot sets when a count reaches trip and clears when a count falls below trip - hyst, so the power-management chip can act on hot with no host in the loop. Watch conversions change hot and nothing else. count, done, busy and error keep the values of the last host conversion, so a code that you have not read yet is never overwritten. Host conversions update hot too, and a fine conversion compares its count with 8·trip and 8·(trip - hyst), so hot keeps working while you read telemetry.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -91,7 +91,7 @@ On transistors, the convert bench programs trip at the code that its own corner'
 
 ### Response time
 
-hot follows a step in die temperature within two fast conversions, at most 276 us. When a host conversion is waiting, the comparison after the running watch conversion comes from the host conversion, so a fine one can delay hot by up to 1.2 ms.
+hot follows a step in die temperature within two fast conversions, at most 274 us. When a host conversion is waiting, the comparison after the running watch conversion comes from the host conversion, so a fine one can delay hot by up to 1.2 ms.
 
 ### Errors, reset and power-up
 

@@ -129,3 +129,11 @@ Attempt 2: MP3, MP4 and MP6 at L = 8 um and twice the width. The core share fell
 Attempt 3: Rb as three units instead of two, which moves MP1 and MP2 further from their knee. The core share fell only to 0.221% (shift 1.26 C), and both MN4 (2.09 VT) and MP3 (4.58 VT) lost margin.
 
 None reached 0.15%. The best share, attempt 1's, takes the cold window further from the plan, and attempt 2 needs the widest devices of the layout redrawn for a row that is already met. Neither was kept, and the budget stays listed as open at 0.23% (0.168% best reached, on the schematic).
+
+## Reference model of hot out of step with the controller
+
+The first logic testbench with the shutdown cases reported five conversions as errors that the controller had ended well, and hot then disagreed with the model for thousands of cycles. The model read the window's length in its own block on the gate's fall, alongside the block that records the fall time, and Icarus ran them in either order, so it sometimes used the previous window's fall. The model now takes the length from the current time at the fall. A second mismatch came from trip changed a cycle before the gate rose, which the controller had already taken at the conversion's start while the model took it at the gate's rise. The testbench now changes trip and hyst inside a window while watching.
+
+## Planted fault lost with a comment
+
+The whole sign-off stopped with an error in its faults check after the comment above C_ramp in analog/therm_analog.spice was corrected: the ramp-capacitor fault patch carried the old comment as context and no longer applied. The patch was made again against the corrected file. After an edit to a file that a patch touches, run `git apply --check` on every patch in tests/faults/.
