@@ -11,6 +11,8 @@ COSIM_TOP := rtl/therm_ctrl_cosim.sv
 COSIM_VVP := $(BUILD)/rtl/therm_ctrl_cosim.vvp
 LAYOUT_PY := layout/therm_core.py
 CORE_GDS  := $(BUILD)/layout/therm_core.gds
+BLOCK_GDS := $(BUILD)/layout/comparator.gds $(BUILD)/layout/reset_switch.gds
+TOP_GDS   := $(BUILD)/layout/therm_analog.gds
 CONFIG    := signoff/therm.toml
 CONVERT   := $(BUILD)/convert
 
@@ -33,7 +35,7 @@ setup:
 # signoff sim prints a command bench's output only at its end, so the bench's
 # stderr, which signoff copies into command.log as it comes, is followed here.
 # The simulation runs in its own session so that an interrupt stops all of it.
-convert: setup rtl $(CORE_GDS)
+convert: setup rtl $(TOP_GDS)
 	@rm -rf $(CONVERT) $(CONVERT).log
 	@mkdir -p $(BUILD)
 	@echo "signoff sim $(CONFIG) convert --corner tt --out $(CONVERT)"
@@ -46,14 +48,17 @@ convert: setup rtl $(CORE_GDS)
 pytest: setup rtl
 	$(PYTHON) -m pytest -v tests
 
-# Whole sign-off, then the list of open items. therm_core's checks run beside the
-# loop's benches, and their report follows the loop's.
-signoff: setup rtl $(CORE_GDS)
+# Whole sign-off, then the list of open items. The drawn blocks' own checks run beside the
+# loop's benches, and their reports follow the loop's.
+signoff: setup rtl $(TOP_GDS)
 	@mkdir -p $(BUILD)
-	signoff run signoff/therm_core.toml > $(BUILD)/therm_core_signoff.log 2>&1 & core=$$!; \
+	(signoff run signoff/therm_core.toml > $(BUILD)/therm_core_signoff.log 2>&1; core=$$?; \
+	 signoff run signoff/therm_analog.toml > $(BUILD)/therm_analog_signoff.log 2>&1 || exit 1; \
+	 exit $$core) & blocks=$$!; \
 	signoff run $(CONFIG); status=$$?; \
-	wait $$core || status=1; \
+	wait $$blocks || status=1; \
 	echo "---- signoff run signoff/therm_core.toml ----"; cat $(BUILD)/therm_core_signoff.log; \
+	echo "---- signoff run signoff/therm_analog.toml ----"; cat $(BUILD)/therm_analog_signoff.log; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 test: pytest signoff
@@ -62,17 +67,24 @@ clean:
 	rm -rf $(BUILD)
 
 # Each block's shortest bench at the crossing corners, outside CI
-crossings: setup $(CORE_GDS)
+crossings: setup $(TOP_GDS)
 	$(PYTHON) crossings/run.py
 
-# therm_core drawn with klayout.db, and its picture for the documents
-layout: $(CORE_GDS)
+# The analog top and its blocks drawn with klayout.db, and their pictures for the documents.
+# Every script draws with the core script's functions, and the top places the other three.
+layout: $(TOP_GDS)
 
 $(CORE_GDS): $(LAYOUT_PY)
 	$(PYTHON_EXE) $(LAYOUT_PY)
 
-layout-png: $(CORE_GDS)
-	$(PYTHON_EXE) layout/render.py
+$(BUILD)/layout/%.gds: layout/%.py $(LAYOUT_PY)
+	$(PYTHON_EXE) $<
+
+$(TOP_GDS): $(CORE_GDS) $(BLOCK_GDS)
+
+layout-png: $(TOP_GDS)
+	$(PYTHON_EXE) layout/render.py $(CORE_GDS) doc/therm_core_layout.png
+	$(PYTHON_EXE) layout/render.py $(TOP_GDS) doc/therm_analog_layout.png
 
 # Place and route the conversion control, then time it at the slow and fast corners
 flow:
@@ -85,7 +97,7 @@ plots: setup
 # Trim temperatures at tt at the bench's time step and at half of it, outside CI.
 # The trim run's own verdict is not the check here, so an open trim_error row
 # does not stop it; the script fails on a missing run or a moved frequency.
-step-check: setup $(CORE_GDS)
+step-check: setup $(TOP_GDS)
 	rm -rf $(BUILD)/step_check
 	-signoff sim $(CONFIG) trim --corner tt --out $(BUILD)/step_check
 	$(PYTHON) benches/step_check.py $(BUILD)/step_check/spec/trim/tt

@@ -42,9 +42,4 @@ xpull outb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218
 xout_p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives trip and its wire
 xout_n out outb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS
 
-* Add estimated wiring
-cw_stage stage vss 2f
-cw_outb outb vss 1f
-cw_out out vss 2f
-
 .ends comparator

@@ -42,7 +42,7 @@ xosc_n osc idle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xtimer_on timer_supply idle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the timer current between pulses, wide so the sources reach vdd quickly
 xtimer_source1 timer pg timer_supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near 0.48 I each, within 6% over the corners and temperatures
 xtimer_source2 timer pg timer_supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtimer_source1
-xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ with the node's own capacitance, 2.8 ns at ff, 125 C and 1.7 V
+xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the smallest MIM; with the drawn timer wiring, 3.0 ns at ff, 125 C and 1.7 V
 
 * Hold the timer empty between pulses
 * The reset lets go as soon as q rises. It closes again only when the late copy of q has
@@ -76,10 +76,5 @@ xdetect_p running timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.203 as=
 xdetect_n running timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ratio sets the supply slope of the threshold
 xexpire_p expired running vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
 xexpire_n expired running vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-
-* Add estimated wiring
-cw_gate gate vss 3f
-cw_gate_b gate_b vss 1f
-cw_timer timer vss 1f
 
 .ends reset_switch

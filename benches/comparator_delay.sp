@@ -62,11 +62,12 @@ meas tran clear_1v7 when v(osc)=0.85 fall=1 td=$&set_1v7
 let settled = clear_1v7 + 0.5n
 meas tran start_1v7 find v(dummy_ramp) at=$&settled
 let delay_ns_1v7 = 1e9 * (trip_1v7 - cross_1v7)
+let delay_pct_1v7 = 100 * (trip_1v7 - cross_1v7) / clear_1v7
 let pulse_ns_1v7 = 1e9 * (clear_1v7 - set_1v7)
 let period_ns_1v7 = 1e9 * clear_1v7
 let loop_delay_pct_1v7 = 100 * (clear_1v7 - cross_1v7) / clear_1v7
 let reset_offset_mv_1v7 = 1e3 * start_1v7
-print delay_ns_1v7 pulse_ns_1v7 period_ns_1v7 loop_delay_pct_1v7 reset_offset_mv_1v7
+print delay_ns_1v7 delay_pct_1v7 pulse_ns_1v7 period_ns_1v7 loop_delay_pct_1v7 reset_offset_mv_1v7
 set delay_low = "$&delay_ns_1v7"
 set pulse_low = "$&pulse_ns_1v7"
 set period_low = "$&period_ns_1v7"

@@ -13,13 +13,13 @@ from benches.loop import (
     ROOT,
     VREF,
     Run,
-    analog_top,
     core_points,
     cpu_seconds,
     environment,
     loop_runs,
     ngspice,
     printed_values,
+    top_body,
 )
 from model.design import ALPHA, BETA
 from model.trim import FAST_WINDOW, HYST_BITS, TRIP_BITS, Trim
@@ -54,10 +54,10 @@ def conversion_deck(header, netlist, temp, vdd, point, trip, hysteresis):
     trip_nodes, trip_lines = levels("trip", trip, TRIP_BITS)
     hyst_nodes, hyst_lines = levels("hyst", hysteresis, HYST_BITS)
     registers = "\n".join(trip_lines + hyst_lines)
+    top_body(netlist)
     return f"""Fast conversion with the counter in d_cosim
 .include {header}
 .include {netlist}
-{analog_top()}
 vsup vdd 0 {vdd}
 
 * Reference, {VREF} V through 10 kOhm

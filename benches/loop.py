@@ -157,13 +157,33 @@ def environment():
     return paths
 
 
-def analog_top():
-    """Return the therm_analog subcircuit without its includes."""
-    text = (ROOT / "analog" / "therm_analog.spice").read_text().splitlines()
-    body = [line for line in text[1:] if not line.lower().startswith(".include")]
-    if not any(line.lower().startswith(".subckt therm_analog") for line in body):
-        raise RuntimeError("analog/therm_analog.spice holds no therm_analog subcircuit")
-    return "\n".join(body)
+def top_body(netlist):
+    """Lines of the therm_analog subcircuit in the sign-off netlist.
+
+    The analog top must come from the netlist, where it is the drawn top's
+    extraction, so a netlist without it is refused.
+    """
+    body, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "therm_analog"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return body
+        elif inside:
+            body.append(line)
+    raise RuntimeError(f"{netlist} holds no therm_analog subcircuit: list therm_analog in the bench's cell key")
+
+
+def latch_nets(netlist):
+    """Names of the reset latch's q and qb below the top's instance.
+
+    The drawn top is extracted flat, where xrst/q becomes xrst_q. A schematic
+    top keeps the hierarchy.
+    """
+    instances = [line.split()[0].lower() for line in top_body(netlist) if line.split()]
+    joint = "." if "xrst" in instances else "_"
+    return f"xrst{joint}q", f"xrst{joint}qb"
 
 
 def cpu_seconds():
@@ -275,6 +295,7 @@ def loop_deck(header, netlist, runs, points=None, title="Whole loop", step=MAX_S
     """
     if not runs:
         raise ValueError("no runs")
+    top_body(netlist)
     points = points or {}
     ramped = any(run.ramp for run in runs)
     supply = "vsup vdd 0 pwl(0 {vsupply*(1-ramped)} {ramp_time} {vsupply})" if ramped else "vsup vdd 0 {vsupply}"
@@ -282,7 +303,6 @@ def loop_deck(header, netlist, runs, points=None, title="Whole loop", step=MAX_S
         title,
         f".include {header}",
         f".include {netlist}",
-        analog_top(),
         f".param vsupply={runs[0].vdd} ramped=0 ramp_time=1u ramp_start={MID_RAMP}",
         ".param pg_start=0 pc_start=0 ng_start=0",
         supply,

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.loop import NoOscillation, Run, cpu_seconds, environment, loop_deck, ngspice, read_run
+from benches.loop import PERIODS, SETTLE_PERIODS, NoOscillation, Run, cpu_seconds, environment, loop_deck, ngspice, read_run
 from benches.measure import read_wrdata
 from model.design import ALPHA, BETA
 from model.trim import Trim
@@ -18,13 +18,17 @@ from model.trim import Trim
 # 2 us after the ramp: about 0.8% short at 20 us and 0.015% at 28 us.
 RAMP = 10e-6
 COUNT_FROM = 28e-6
-LIMIT = 40e-6
 
 # Maximum time step. This bench runs at ss_cold only, where the reset pulse is 4.6 ns or
 # longer, so 1.5 ns still gives it three steps; a shorter pulse fails the run. Two samples
 # read within 0.004% of a 1 ns run, and the run costs 5 to 15% less.
 STEP = 1.5e-9
 FREQUENCY_RANGE = (0.7e6, 4e6)
+
+# Leave room for the whole window at the slowest frequency that the counter takes. The run
+# halts at its last edge, so only a slow sample runs longer. A stop at 40 us refused a
+# sample that oscillated at 1.07 MHz.
+LIMIT = COUNT_FROM + (SETTLE_PERIODS + PERIODS + 2) / FREQUENCY_RANGE[0]
 SUPPLY_SPAN = 2e-6
 
 

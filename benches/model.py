@@ -13,10 +13,10 @@ from benches.loop import (  # noqa: E402
     OPTIONS,
     VREF,
     Run,
-    analog_top,
     core_points,
     cpu_seconds,
     environment,
+    latch_nets,
     loop_runs,
     ngspice,
     printed_values,
@@ -133,11 +133,11 @@ def cycle_deck(header, netlist, runs, points):
     Each run starts from the core-only point with the ramp empty and the reset
     latch cleared, and halts on the falling osc edge that ends its last reset.
     """
+    q, qb = latch_nets(netlist)
     lines = [
         "Ramp charge, comparator delay and reset pulse",
         f".include {header}",
         f".include {netlist}",
-        analog_top(),
         f".param vsupply={runs[0].vdd} pg_start=0 pc_start=0 ng_start=0 q_start=0",
         "vsup vdd 0 {vsupply}",
         f"vrefsource vrefs 0 {VREF}",
@@ -147,7 +147,7 @@ def cycle_deck(header, netlist, runs, points):
         "",
         "* Start empty, with the latch cleared",
         ".ic v(xdut.ramp)=0 v(xdut.pg)={pg_start} v(xdut.pc)={pc_start} v(xdut.ng)={ng_start}",
-        ".ic v(xdut.xrst.q)=0 v(xdut.xrst.qb)={q_start}",
+        f".ic v(xdut.{q})=0 v(xdut.{qb})={{q_start}}",
         f".options {OPTIONS}",
         ".options noinit",
         ".save v(osc) v(xdut.ramp) v(vref)",

@@ -29,7 +29,8 @@ LAYERS = {
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "met3_text": (70, 5), "met3_pin": (70, 16), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20), "capm": (89, 44),
+    "met4_pin": (71, 16),
 }
 
 # Drawing constants, in um
@@ -49,14 +50,25 @@ TRUNKS = ["vdd", "vss", "pg", "pc", "ng", "ngb", "iramp", "x1", "x2", "x5", "x6"
           "d1", "d2", "e1", "s2", "e8", "sx", "es"]
 PORTS = ["vdd", "vss", "pg", "pc", "ng", "ngb", "iramp"]
 PROBES = ["e1", "e8", "d1", "d2", "x1", "x2", "s2", "x5", "x6"]
-TRUNK_X = {net: 0.5 + i * TRUNK_PITCH for i, net in enumerate(TRUNKS)}
-X0 = TRUNK_X[TRUNKS[-1]] + 2.0
 
+# The comparator, reset switch and top scripts draw into this layout too
 layout = db.Layout()
 layout.dbu = 0.001
-top = layout.create_cell("therm_core")
 index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+top = None
 tracks, rings, taps, lanes = [], [], [], []
+TRUNK_X = {}
+
+
+def begin(name, trunks):
+    # Start a cell with one met3 trunk for each net, and return the x where devices start
+    global top
+    top = layout.create_cell(name)
+    for found in (tracks, rings, taps, lanes):
+        found.clear()
+    TRUNK_X.clear()
+    TRUNK_X.update({net: 0.5 + i * TRUNK_PITCH for i, net in enumerate(trunks)})
+    return TRUNK_X[trunks[-1]] + 2.0
 
 
 def nm(value):
@@ -202,6 +214,18 @@ def generic_po(xc, yb, length, bottom, top_net):
     box("met1", xc - 0.16, yb - 2.13, xc + 0.16, yb - 0.025)
     box("met1", xc - 0.16, yb + length + 0.025, xc + 0.16, yb + length + 2.13)
     return [("below", bottom, xc, yb - 1.0), ("above", top_net, xc, yb + length + 1.0)]
+
+
+# Capacitors
+
+def mim(x, y, w, l):
+    # Draw a cap_mim_m3_1 cornered at (x, y) with its bottom plate on met3. The top plate is
+    # met4 inset by 0.195 um and tied to the capm through via3 across its whole area, as in
+    # the kit's cell.
+    box("capm", x, y, x + w, y + l)
+    box("met3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+    box("met4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
+    cuts("via3", x + 0.285, y + 0.26, x + w - 0.285, y + l - 0.26, 0.2, 0.2)
 
 
 # Wiring
@@ -443,42 +467,52 @@ def pmos_block(x, y):
     return x_right + 0.3, y_top + 0.3
 
 
-# Place resistors, pnp and pull-ups side by side at the bottom, then the NMOS in deep
-# n-well, 5 um clear of other n-wells, and the PMOS on top
-x, y_res = res_block(X0, 0.5)
-x, y_pnp = pnp_block(x + 2.0, 0.5, remote=True)
-x, y_up = pullup_block(x + 2.0, 0.5, remote=True)
-x, y = dnw_block(X0, max(y_res, y_pnp, y_up) + 5.0)
-x, y = pmos_block(X0, y + 5.0)
+def finish(ports, probes, out):
+    # Connect every ring to the tracks of its net that cross its left side
+    for net, x1, y1, x2, y2 in rings:
+        for name, y_track, t1, t2 in tracks:
+            if name == net and t1 <= x1 and t2 >= x1 + RT and y1 < y_track < y2:
+                via("via1", x1 + RT / 2, y_track)
 
-# Connect every ring to the tracks of its net that cross its left side
-for net, x1, y1, x2, y2 in rings:
-    for name, y_track, t1, t2 in tracks:
-        if name == net and t1 <= x1 and t2 >= x1 + RT and y1 < y_track < y2:
-            via("via1", x1 + RT / 2, y_track)
+    # Draw the lanes, which must not meet another net's
+    for i, (net, y, x1, x2) in enumerate(lanes):
+        for other, y_other, o1, o2 in lanes[i + 1:]:
+            assert other == net or nm(abs(y - y_other)) >= nm(LANE_W + 0.3) or x2 < o1 or o2 < x1, f"{net} and {other} lanes meet"
+        box("met4", x1, y - LANE_W / 2, x2, y + LANE_W / 2)
+        via("via3", TRUNK_X[net], y)
 
-# Draw the lanes, which must not meet another net's
-for i, (net, y, x1, x2) in enumerate(lanes):
-    for other, y_other, o1, o2 in lanes[i + 1:]:
-        assert other == net or nm(abs(y - y_other)) >= nm(LANE_W + 0.3) or x2 < o1 or o2 < x1, f"{net} and {other} lanes meet"
-    box("met4", x1, y - LANE_W / 2, x2, y + LANE_W / 2)
-    via("via3", TRUNK_X[net], y)
+    # Draw one met3 trunk a net, with the port and probe labels at its top
+    for net in TRUNK_X:
+        ys = [y_tap for name, y_tap in taps if name == net]
+        for y_tap in ys:
+            via("via2", TRUNK_X[net], y_tap)
+        ys += [y_lane for name, y_lane, _, _ in lanes if name == net]
+        x, y1, y2 = TRUNK_X[net], min(ys) - 0.3, max(ys) + 0.3
+        box("met3", x - TRUNK_W / 2, y1, x + TRUNK_W / 2, y2)
+        if net in ports:
+            box("met3_pin", x - TRUNK_W / 2, y2 - 1.0, x + TRUNK_W / 2, y2)
+        if net in ports + probes:
+            layer = index["met3_pin" if net in ports else "met3_text"]
+            top.shapes(layer).insert(db.Text(net, db.Trans(db.Point(nm(x), nm(y2 - 0.5)))))
 
-# Draw one met3 trunk a net, with the port and probe labels at its top
-for net in TRUNKS:
-    ys = [y_tap for name, y_tap in taps if name == net]
-    for y_tap in ys:
-        via("via2", TRUNK_X[net], y_tap)
-    ys += [y_lane for name, y_lane, _, _ in lanes if name == net]
-    x, y1, y2 = TRUNK_X[net], min(ys) - 0.3, max(ys) + 0.3
-    box("met3", x - TRUNK_W / 2, y1, x + TRUNK_W / 2, y2)
-    if net in PORTS:
-        box("met3_pin", x - TRUNK_W / 2, y2 - 1.0, x + TRUNK_W / 2, y2)
-    if net in PORTS + PROBES:
-        layer = index["met3_pin" if net in PORTS else "met3_text"]
-        top.shapes(layer).insert(db.Text(net, db.Trans(db.Point(nm(x), nm(y2 - 0.5)))))
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    layout.write(out)
+    size = top.dbbox()
+    print(f"wrote {out}: {size.width():.2f} x {size.height():.2f} um, {size.area():.0f} um2")
 
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-layout.write(OUT)
-size = top.dbbox()
-print(f"wrote {OUT}: {size.width():.2f} x {size.height():.2f} um, {size.area():.0f} um2")
+
+def main():
+    x0 = begin("therm_core", TRUNKS)
+
+    # Place resistors, pnp and pull-ups side by side at the bottom, then the NMOS in deep
+    # n-well, 5 um clear of other n-wells, and the PMOS on top
+    x, y_res = res_block(x0, 0.5)
+    x, y_pnp = pnp_block(x + 2.0, 0.5, remote=True)
+    x, y_up = pullup_block(x + 2.0, 0.5, remote=True)
+    x, y = dnw_block(x0, max(y_res, y_pnp, y_up) + 5.0)
+    x, y = pmos_block(x0, y + 5.0)
+    finish(PORTS, PROBES, OUT)
+
+
+if __name__ == "__main__":
+    main()

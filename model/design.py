@@ -62,10 +62,7 @@ def composite(segments=DEGENERATION):
 RESISTANCE_30C, ALPHA, BETA = composite()
 
 # Typical trim constants, for readings before a part's own trim
-# From the trim bench at tt on the extracted core, with MN4's body on its own source and
-# the comparator's NMOS load at W/L 4 (signoff sim of the trim bench at tt, drawn with the
-# former, narrower fingers): f = 1.702485 MHz at 0 C and 2.235429 MHz at 100 C, fitted with
-# ALPHA and BETA. The current layout reads 1.702539 and 2.235271 MHz, which moves a reading
-# at 27 C by less than 0.01 C.
-TYPICAL_A = 1.585017e-4         # s K
-TYPICAL_B = 12.114e-9           # s
+# From the trim bench at tt on the extracted analog top (signoff sim of the trim bench at
+# tt): f = 1.630568 MHz at 0 C and 2.140882 MHz at 100 C, fitted with ALPHA and BETA.
+TYPICAL_A = 1.654635e-4         # s K
+TYPICAL_B = 12.753e-9           # s

@@ -240,6 +240,33 @@ def test_edge_count_ends_at_its_stop_time(tmp_path):
     assert time[-1] == pytest.approx(5e-6)
 
 
+# A flat extracted top, as the sign-off netlist holds it, and the schematic top
+FLAT_TOP = """* therm_analog
+.subckt therm_analog vdd vss vref osc
+X0 xrst_q xrst_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+C0 ramp vss 3.7p
+.ends
+"""
+SCHEMATIC_TOP = """.subckt therm_analog vdd vss vref osc
+xcore vdd vss pg pc ng ng ramp therm_core
+xcmp vdd vss pg pc ramp vref trip comparator
+xrst vdd vss pg trip ramp osc reset_switch
+.ends therm_analog
+"""
+CORE_ONLY = """* therm_core
+.subckt therm_core vdd vss pg pc ng ngb iramp
+X0 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.5 l=5
+.ends
+"""
+
+
+@pytest.fixture
+def cells(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE_ONLY + FLAT_TOP)
+    return str(path)
+
+
 def loop_runs_for_deck():
     from benches.loop import CorePoint, Run
     runs = [Run("cold", -40.0, 1.7, ramp=10e-6, count_from=28e-6, limit=40e-6), Run("zero", 0.0, 1.7)]
@@ -247,11 +274,11 @@ def loop_runs_for_deck():
     return runs, points
 
 
-def test_loop_deck_starts_each_run_as_asked():
+def test_loop_deck_starts_each_run_as_asked(cells):
     print("case: a ramped run starts discharged with uic, a run from its point holds pg, pc, ng and the ramp")
     from benches.loop import MAX_STEP, MID_RAMP, loop_deck
     runs, points = loop_runs_for_deck()
-    deck = loop_deck("header.spice", "cells.spice", runs, points)
+    deck = loop_deck("header.spice", cells, runs, points)
     control = deck[deck.index(".control"):]
     cold, zero = control.split("alterparam vsupply=")[1:]
     assert "ramped=1" in cold and "ramp_time=1e-05" in cold and "ramp_start=0\n" in cold
@@ -266,20 +293,64 @@ def test_loop_deck_starts_each_run_as_asked():
     assert ".options method=gear reltol=1e-4 trtol=1 klu" in deck
 
 
-def test_loop_deck_half_step_and_refusals():
+def test_loop_deck_half_step_and_refusals(cells):
     print("case: the half step reaches every tran line; a run with no point and no runs are refused")
     from benches.loop import MAX_STEP, Run, loop_deck
     runs, points = loop_runs_for_deck()
-    deck = loop_deck("header.spice", "cells.spice", runs, points, step=MAX_STEP / 2)
+    deck = loop_deck("header.spice", cells, runs, points, step=MAX_STEP / 2)
     trans = [line for line in deck.splitlines() if line.startswith("tran ")]
     assert len(trans) == 2
     assert trans[0] == f"tran {MAX_STEP / 20:g} 4e-05 0 {MAX_STEP / 2:g} uic"
     assert trans[1] == f"tran {MAX_STEP / 20:g} {runs[1].stop:.9g} 0 {MAX_STEP / 2:g}"
-    assert "vsup vdd 0 {vsupply}" in loop_deck("header.spice", "cells.spice", runs[1:], points)
+    assert "vsup vdd 0 {vsupply}" in loop_deck("header.spice", cells, runs[1:], points)
     with pytest.raises(ValueError, match="no core-only point"):
-        loop_deck("header.spice", "cells.spice", [runs[1], Run("hot", 100.0, 1.7)], points)
+        loop_deck("header.spice", cells, [runs[1], Run("hot", 100.0, 1.7)], points)
     with pytest.raises(ValueError, match="no runs"):
-        loop_deck("header.spice", "cells.spice", [], points)
+        loop_deck("header.spice", cells, [], points)
+
+
+def test_whole_loop_decks_take_the_top_from_the_netlist(cells, tmp_path):
+    print("case: every whole-loop deck includes the netlist and no schematic, and one without therm_analog fails")
+    from benches.convert import conversion_deck
+    from benches.loop import loop_deck
+    from benches.model import cycle_deck
+    runs, points = loop_runs_for_deck()
+    zero = {"zero": points["zero"]}
+    decks = {
+        "loop": loop_deck("header.spice", cells, runs, points),
+        "conversion": conversion_deck("header.spice", cells, 27.0, 1.8, points["zero"], 237, 4),
+        "cycle": cycle_deck("header.spice", cells, runs[1:], zero),
+    }
+    for label, deck in decks.items():
+        print(f"  {label} deck: {len(deck.splitlines())} lines")
+        assert f".include {cells}" in deck
+        assert ".subckt" not in deck.lower() and "analog/" not in deck
+        assert "xdut vdd 0 vref osc therm_analog" in deck
+
+    # Refuse a netlist that holds the blocks but not the top
+    core_only = tmp_path / "core_only.spice"
+    core_only.write_text(CORE_ONLY)
+    for build in (lambda: loop_deck("header.spice", core_only, runs, points),
+                  lambda: conversion_deck("header.spice", core_only, 27.0, 1.8, points["zero"], 237, 4),
+                  lambda: cycle_deck("header.spice", core_only, runs[1:], zero)):
+        with pytest.raises(RuntimeError, match="holds no therm_analog subcircuit"):
+            build()
+    with pytest.raises(FileNotFoundError):
+        loop_deck("header.spice", tmp_path / "missing.spice", runs, points)
+
+
+def test_latch_probes_follow_the_flat_extraction(tmp_path):
+    print("case: the latch's q is xrst_q in the flat extraction and xrst.q in a schematic top")
+    from benches.loop import latch_nets
+    from benches.model import cycle_deck
+    runs, points = loop_runs_for_deck()
+    flat, schematic = tmp_path / "flat.spice", tmp_path / "schematic.spice"
+    flat.write_text(FLAT_TOP)
+    schematic.write_text(SCHEMATIC_TOP)
+    assert latch_nets(flat) == ("xrst_q", "xrst_qb")
+    assert latch_nets(schematic) == ("xrst.q", "xrst.qb")
+    deck = cycle_deck("header.spice", flat, runs[1:], {"zero": points["zero"]})
+    assert ".ic v(xdut.xrst_q)=0 v(xdut.xrst_qb)={q_start}" in deck
 
 
 def test_core_points_from_log():
@@ -403,13 +474,13 @@ def test_run_window_refuses_a_pulse_too_short_for_the_step():
         run_window(run, wave, step=3e-9)
 
 
-def test_mc_start_judges_the_start_and_trims(monkeypatch, tmp_path, capsys):
+def test_mc_start_judges_the_start_and_trims(monkeypatch, tmp_path, capsys, cells):
     print("case: mc_start prints a trimmed error when the cold run oscillates, 0 when it does not")
     from benches import loop, mc_start
     from model.trim import period_at
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")
     monkeypatch.setenv("SIGNOFF_VDD", "1.7")
-    monkeypatch.setattr(mc_start, "environment", lambda: (tmp_path, tmp_path, tmp_path))
+    monkeypatch.setattr(mc_start, "environment", lambda: (tmp_path, Path(cells), tmp_path))
     monkeypatch.setattr(mc_start, "ngspice", lambda deck, folder, name: "")
     monkeypatch.setattr(mc_start, "supply_current", lambda path: 30e-6)
 
@@ -449,13 +520,13 @@ def test_mc_start_judges_the_start_and_trims(monkeypatch, tmp_path, capsys):
         mc_start.main()
 
 
-def test_mc_error_reads_untrimmed_with_sign(monkeypatch, tmp_path, capsys):
+def test_mc_error_reads_untrimmed_with_sign(monkeypatch, tmp_path, capsys, cells):
     print("case: mc_error reads the typical constants' temperature, 1 C warm and 2 C cold, and fails without a run")
     from benches import loop, mc_error
     from model.trim import period_at
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(loop, "environment", lambda: (tmp_path, tmp_path, tmp_path))
+    monkeypatch.setattr(loop, "environment", lambda: (tmp_path, Path(cells), tmp_path))
     monkeypatch.setattr(loop, "ngspice", lambda deck, folder, name: "")
 
     class Result:
@@ -481,7 +552,7 @@ def test_mc_error_reads_untrimmed_with_sign(monkeypatch, tmp_path, capsys):
     monkeypatch.undo()
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(loop, "environment", lambda: (tmp_path, tmp_path, tmp_path))
+    monkeypatch.setattr(loop, "environment", lambda: (tmp_path, Path(cells), tmp_path))
     monkeypatch.setattr(loop, "ngspice", lambda deck, folder, name: "")
     with pytest.raises((FileNotFoundError, RuntimeError, OSError)):
         mc_error.main()
@@ -543,7 +614,7 @@ def test_progress_waits_its_interval():
     assert stream.getvalue().splitlines()[-1].endswith("run 1 at 100 C, 3.0 us simulated")
 
 
-def test_progress_of_a_sweep_reads_its_reference_value():
+def test_progress_of_a_sweep_reads_its_reference_value(cells):
     print("case: a sweep deck prints its reference value, a loop deck its simulated time")
     from benches.loop import SWEEP, Progress, loop_deck
     stream = io.StringIO()
@@ -555,7 +626,7 @@ def test_progress_of_a_sweep_reads_its_reference_value():
     for line in ("ac dec 20 1 1G", ".dc vin 0 1.8 0.01", "noise v(xcmp.stage) vin dec 20 1 1G", " .AC lin 10 1 10"):
         assert SWEEP.search(f"Sweep\nvin in 0 dc 1.8\n.control\n{line}\n.endc\n"), line
     runs, points = loop_runs_for_deck()
-    assert not SWEEP.search(loop_deck("header.spice", "cells.spice", runs, points))
+    assert not SWEEP.search(loop_deck("header.spice", cells, runs, points))
     assert not SWEEP.search("Divider\nvin in 0 dc 1.8\nr1 in 0 1k\n.control\nop\n.endc\n")
 
 
@@ -671,3 +742,14 @@ def test_run_ngspice_stops_at_its_timeout(tmp_path):
     print(f"  raised after {elapsed:.2f} s")
     assert elapsed < 4
     assert not processes_in(tmp_path.resolve())
+
+
+def test_mc_start_window_fits_the_slowest_oscillation():
+    print("case: the cold run of mc_start leaves room for its whole window at 0.7 MHz, and not at 0.6 MHz")
+    from benches.loop import PERIODS, SETTLE_PERIODS
+    from benches.mc_start import COUNT_FROM, FREQUENCY_RANGE, LIMIT
+    needed = SETTLE_PERIODS + PERIODS + 1
+    print(f"  window {(LIMIT - COUNT_FROM) * 1e6:.1f} us for {needed} edges")
+    assert FREQUENCY_RANGE[0] == 0.7e6
+    assert (LIMIT - COUNT_FROM) * FREQUENCY_RANGE[0] >= needed
+    assert (LIMIT - COUNT_FROM) * 0.6e6 < needed + 1

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-LAYOUT = "layout/therm_core.py"
+LAYOUTS = ["layout/therm_core.py", "layout/comparator.py", "layout/reset_switch.py", "layout/therm_analog.py"]
 SIMULATION = {
     "convert": "signoff sim signoff/therm.toml convert",
     "crossings": "crossings/run.py",
@@ -58,17 +58,25 @@ def test_readme_commands_are_make_targets():
 
 
 @pytest.mark.parametrize("target", ["convert", "crossings", "step-check"])
-def test_simulating_target_draws_the_core_first(checkout, target):
-    print(f"case: make -n {target} on a fresh checkout draws the core before it simulates")
+def test_simulating_target_draws_the_top_first(checkout, target):
+    print(f"case: make -n {target} on a fresh checkout draws the core, the comparator, the reset switch and the top before it simulates")
     output = dry_run(checkout, target)
     lines = output.splitlines()
-    drawn = [number for number, line in enumerate(lines) if LAYOUT in line]
     simulated = [number for number, line in enumerate(lines) if SIMULATION[target] in line]
-    print(f"  layout step on line {drawn[:1]}, simulation on line {simulated[:1]}")
-    assert drawn and simulated, output
-    assert drawn[0] < simulated[0]
+    assert simulated, output
+    for script in LAYOUTS:
+        drawn = [number for number, line in enumerate(lines) if script in line]
+        print(f"  {script} on line {drawn[:1]}, simulation on line {simulated[:1]}")
+        assert drawn and drawn[0] < simulated[0], f"{script} is not run before the simulation"
     assert "requirements.txt" in output
     assert not (checkout / "build").exists()
+
+
+def test_top_is_drawn_after_its_blocks(checkout):
+    print("case: make -n layout draws the top's three cells before the top")
+    lines = dry_run(checkout, "layout").splitlines()
+    order = [next(number for number, line in enumerate(lines) if script in line) for script in LAYOUTS]
+    assert order[3] > max(order[:3]), lines
 
 
 def test_convert_builds_the_counter_first(checkout):
@@ -83,8 +91,9 @@ def test_convert_builds_the_counter_first(checkout):
 
 @pytest.mark.parametrize("target, drawn", [("signoff", True), ("pytest", False)])
 def test_signoff_and_tests_build_what_they_need(checkout, target, drawn):
-    print(f"case: make -n {target} on a fresh checkout compiles the counter and draws {'the' if drawn else 'no'} core")
+    print(f"case: make -n {target} on a fresh checkout compiles the counter and draws {'the' if drawn else 'no'} layout")
     output = dry_run(checkout, target)
     assert re.search(r"^iverilog .*therm_ctrl_cosim\.vvp", output, re.MULTILINE), output
-    assert (LAYOUT in output) == drawn
+    for script in LAYOUTS:
+        assert (script in output) == drawn, script
     assert not (checkout / "build").exists()

@@ -1,0 +1,226 @@
+# Comparator layout
+
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import therm_core as core  # noqa: E402
+
+# Device sizes in um, as the schematic gives them
+PAIR_W, PAIR_L = 20, 5  # xinp, xinn, two fingers each
+LOAD_W, LOAD_L = 4, 1  # xdiode, xload, two fingers each
+TAIL_W, TAIL_L, CASCODE_L, TAIL_FINGERS = 112, 2, 0.5, 5  # xtail, xtail_cascode
+SINK_W, SINK_L = 2, 0.5  # xsink
+PULL_W, PULL_L = 0.42, 1  # xpull
+OUT_P_W, OUT_N_W, OUT_L = 1, 0.5, 0.15  # xout_p, xout_n
+
+# stage, diode, outb and out have no trunk, because their wire capacitance adds to the
+# delay. stage and diode run on short met3 risers through their devices, outb on one met2
+# track and out on a stub between the inverter's drains. The trunk of inp is the one
+# nearest the devices, so no track crosses it and its own crosses no trunk.
+TRUNKS = ["vdd", "vss", "pg", "pc", "tail", "inn", "inp"]
+PORTS = ["vdd", "vss", "pg", "pc", "inp", "inn", "out"]
+PROBES = ["stage", "diode"]
+OUT = "build/layout/comparator.gds"
+
+DRAIN_CONTACT = 1.0  # contacted length of the high-impedance drains
+PART_GAP = 1.0  # between devices of different sizes in one ring
+WELL_GAP = 1.5  # between n-wells of different nets
+TAP_GAP = 0.6  # between a p tap ring and an n-well
+RING_GAP = 0.7  # between two p tap rings, whose implants keep 0.38 um apart
+
+
+def span(l, islands):
+    # Measure a row of islands as fet_row draws it
+    return sum(len(gates) * (l + core.SD) + core.SD for _, gates in islands) + core.GAP * (len(islands) - 1)
+
+
+def short_head(xc, y_head):
+    # Widen the contact head of a gate too short to enclose its licon
+    core.box("poly", xc - 0.135, y_head - 0.08, xc + 0.135, y_head + 0.25)
+    core.box("li", xc - 0.17, y_head, xc + 0.17, y_head + 0.17)
+    core.box("met1", xc - 0.145, y_head - 0.03, xc + 0.145, y_head + 0.2)
+    core.box("npc", xc - 0.185, y_head - 0.1, xc + 0.185, y_head + 0.27)
+
+
+def drain_row(x, y, w, l, islands, kind, drains=(), flip=False):
+    # Draw islands as core.fet_row does, with the strips of the nets in drains contacted
+    # at their lower end only. A contact along the whole strip couples to the gates on
+    # either side of it, which on the pair's 10 um drains put about 2 fF on the stage.
+    # A flipped row has its gate heads below and takes its strips to the tracks above.
+    head, pins, x2 = 0.19 if kind[0] == "n" else 0.235, [], x
+    strips, gates = ("above", "below") if flip else ("below", "above")
+    y_head = y - head - 0.17 if flip else y + w + head
+    for sd_nets, gate_nets in islands:
+        x_end = x2 + len(gate_nets) * (l + core.SD) + core.SD
+        core.box("diff", x2, y, x_end, y + w)
+        for i, net in enumerate(sd_nets):
+            xc = x2 + i * (l + core.SD) + core.SD / 2
+            core.sd_strip(xc, y, DRAIN_CONTACT if net in drains else w)
+            pins.append((strips, net, xc, y + w - 0.1 if flip else y + 0.1))
+        for i, net in enumerate(gate_nets):
+            xg = x2 + core.SD + i * (l + core.SD)
+            core.box("poly", xg, min(y - 0.13, y_head - 0.08), xg + l, max(y + w + 0.13, y_head + 0.25))
+            core.gate_head(xg, y_head, l)
+            if l < 0.33:
+                short_head(xg + l / 2, y_head)
+            pins.append((gates, net, xg + l / 2, y_head + 0.17 if flip else y_head))
+        core.box("npc", x2 + core.SD - 0.1, y_head - 0.1, x_end - core.SD + 0.1, y_head + 0.27)
+        x2 = x_end + core.GAP
+    x2 -= core.GAP
+    core.box("nsdm" if kind[0] == "n" else "psdm", x - 0.125, y - 0.125, x2 + 0.125, y + w + 0.125)
+    if kind.endswith("lvt"):
+        core.box("lvtn", x - 0.18, y - 0.18, x2 + 0.18, y + w + 0.18)
+    return pins, x2
+
+
+def ringed_parts(x, y, parts, below, above, body, tap, drains=(), lift=(), flipped=()):
+    # Draw devices of different sizes side by side in one tap ring, on one set of tracks.
+    # The implants are bridged across the gaps between them, which are narrower than the
+    # implant spacing. The strips of nets in lift take no track, only a pad for a riser,
+    # and the parts in flipped have their gate heads below.
+    width = max(part[0] for part in parts)
+    same = len({part[0] for part in parts}) == 1
+    over = width if same and not drains and len(below) * core.PITCH + 0.6 <= width else 0
+    y_dev = y + core.RT + (0.8 if over else core.PAD + core.BAND + len(below) * core.PITCH)
+    x_dev, pins, last = x + core.RT + 0.6, [], None
+    for part in parts:
+        w, l, islands, kind = part
+        found, x_end = drain_row(x_dev, y_dev, w, l, islands, kind, drains, part in flipped)
+        pins += found
+        if last:
+            x_last, w_last, kind_last = last
+            low = min(w, w_last)
+            core.box("nsdm" if kind[0] == "n" else "psdm", x_last, y_dev - 0.125, x_dev, y_dev + low + 0.125)
+            if kind.endswith("lvt") and kind_last.endswith("lvt"):
+                core.box("lvtn", x_last, y_dev - 0.18, x_dev, y_dev + low + 0.18)
+        last = (x_end, w, kind)
+        x_dev = x_end + PART_GAP
+    y_low, y_high = core.wire(pins, x, y_dev, y_dev + width + 0.5, below, above, over)
+    for side, net, xc, _ in pins:
+        if side == "below" and net in lift:
+            core.via("via1", xc, y_dev + DRAIN_CONTACT / 2)
+            core.tracks.append((net, y_dev + DRAIN_CONTACT / 2, xc - 0.25, xc + 0.25))
+    x_end, y_end = last[0] + 0.6 + core.RT, y_high + core.PAD + core.RT
+    core.tap_ring(x, y, x_end, y_end, body, tap)
+    return x_end, y_end
+
+
+def nwell(x, y, draw):
+    # Put one block in an n-well of its own
+    x_end, y_end = draw(x + 0.3, y + 0.3)
+    core.box("nwell", x, y, x_end + 0.3, y_end + 0.3)
+    return x_end + 0.3, y_end + 0.3
+
+
+def riser(net, x, port=False):
+    # Join every track of a net without a trunk on a met3 riser at x, with its label at the
+    # top. Tracks that touch share one via, and a riser is at least 1.2 um long to hold a pin.
+    ys = []
+    for name, y, x1, x2 in core.tracks:
+        if name == net:
+            core.box("met2", min(x1, x - 0.25), y - core.TRACK_W / 2, max(x2, x + 0.25), y + core.TRACK_W / 2)
+            if all(abs(y - other) >= 0.4 for other in ys):
+                core.via("via2", x, y)
+            ys.append(y)
+    y2 = max(ys) + 0.3
+    y1 = min(min(ys) - 0.3, y2 - 1.2)
+    core.box("met3", x - core.TRUNK_W / 2, y1, x + core.TRUNK_W / 2, y2)
+    if port:
+        core.box("met3_pin", x - core.TRUNK_W / 2, y2 - 1.0, x + core.TRUNK_W / 2, y2)
+    if port or net in PROBES:
+        layer = core.index["met3_pin" if port else "met3_text"]
+        core.top.shapes(layer).insert(db.Text(net, db.Trans(db.Point(core.nm(x), core.nm(y2 - 0.5)))))
+
+
+def bridge(net):
+    # Join the tracks of a net that run at one height into one
+    spans = {}
+    for name, y, x1, x2 in core.tracks:
+        if name == net:
+            low, high = spans.get(core.nm(y), (x1, x2))
+            spans[core.nm(y)] = (min(low, x1), max(high, x2))
+    for y, (x1, x2) in spans.items():
+        core.box("met2", x1, y / 1000 - core.TRACK_W / 2, x2, y / 1000 + core.TRACK_W / 2)
+
+
+def main():
+    x0 = core.begin("comparator", TRUNKS)
+    x_ring = x0 + core.RT + TAP_GAP + 0.3
+    rights = []
+
+    # List the devices, the pair and the loads mirror-symmetric about their stage strips
+    pair = [(["tail", "tail"], ["tail"]),
+            (["diode", "tail", "stage", "tail", "diode"], ["inp", "inn", "inn", "inp"]),
+            (["tail", "tail"], ["tail"])]
+    loads = [(["vss", "vss"], ["vss"]),
+             (["diode", "vss", "stage", "vss", "diode"], ["diode"] * 4),
+             (["vss", "vss"], ["vss"])]
+    out_n = (OUT_N_W, OUT_L, [(["out", "vss"], ["outb"])], "n")
+    sink = (SINK_W, SINK_L, [(["outb", "vss"], ["stage"])], "nlvt")
+    out_p = (OUT_P_W, OUT_L, [(["vdd", "out"], ["outb"])], "p")
+    pull = (PULL_W, PULL_L, [(["vdd", "outb"], ["pg"])], "plvt")
+
+    # Line up the stage strips of the pair and the loads at x_stage, with xsink and the
+    # inverter NMOS left of the loads
+    x_stage = x_ring + core.RT + 0.6 + span(PAIR_L, pair) / 2
+    x_small = x_stage - span(LOAD_L, loads) / 2 - 2 * PART_GAP - span(SINK_L, sink[2]) - span(OUT_L, out_n[2])
+    x_low, y_low = x_small - 0.6 - core.RT, 0.5 + core.RT + RING_GAP
+
+    # Ring the inverter NMOS, xsink and the loads, interleaved as xdiode, xload, xload,
+    # xdiode with a dummy at each end, at vss. The inverter's gate heads are below, so the
+    # whole of outb runs on one track along the bottom, a pitch clear of the vss track.
+    x_end, y_nmos = ringed_parts(x_low, y_low, [out_n, sink, (LOAD_W / 2, LOAD_L, loads, "nlvt")],
+                                 ["outb", "diode", "vss"], [("out", "stage"), "diode", "vss"], "vss", "p",
+                                 drains=("stage", "outb"), lift=("stage",), flipped=(out_n,))
+    rights.append(x_end)
+
+    # Place the pull-up and the inverter PMOS beside it, in a well at vdd. The ring sits two
+    # pitches higher, so that its outb track runs on in line with the NMOS ring's and both vss
+    # tracks of the NMOS ring pass above and below its own tracks.
+    def pmos(x, y):
+        return ringed_parts(x, y, [pull, out_p], ["vdd", "outb"], [("pg", "out"), "vdd"], "vdd", "n",
+                            flipped=(out_p,))
+
+    width = 2 * (core.RT + 0.6) + span(PULL_L, pull[2]) + PART_GAP + span(OUT_L, out_p[2]) + 0.6
+    x_well = x_low - TAP_GAP - width
+    _, y_pmos = nwell(x_well, y_low + 2 * core.PITCH - 0.3, pmos)
+
+    # Interleave the pair as xinp, xinn, xinn, xinp in a well at tail
+    def pair_row(x, y):
+        return ringed_parts(x, y, [(PAIR_W / 2, PAIR_L, pair, "plvt")], ["stage", "diode", "tail"],
+                            ["tail", "inn", "inp"], "tail", "n", drains=("stage", "diode"))
+
+    x_end, y_end = nwell(x_ring - 0.3, max(y_nmos + TAP_GAP, y_pmos + WELL_GAP), pair_row)
+    rights.append(x_end)
+
+    # Put the tail and its cascode side by side in one ring above the pair, in a well at vdd
+    def tail_row(x, y):
+        w = core.finger_w(TAIL_W, TAIL_FINGERS)
+        cascode = [("tail", "tail_mid")[i % 2] for i in range(TAIL_FINGERS + 1)]
+        primary = [("tail_mid", "vdd")[i % 2] for i in range(TAIL_FINGERS + 1)]
+        return ringed_parts(x, y, [(w, CASCODE_L, [(cascode, ["pc"] * TAIL_FINGERS)], "plvt"),
+                                   (w, TAIL_L, [(primary, ["pg"] * TAIL_FINGERS)], "plvt")],
+                            ["tail", "tail_mid", "vdd"], ["pc", "pg"], "vdd", "n")
+
+    x_end, y_end = nwell(x_ring - 0.3, y_end + WELL_GAP, tail_row)
+    rights.append(x_end)
+
+    # Join the nets without trunks. The diode riser sits on the right-hand diode strip of
+    # the loads, clear of the stage track that runs left to xsink. The out riser sits
+    # between the inverter's drains, with nothing below it on met3.
+    riser("stage", x_stage)
+    riser("diode", x_stage + 2 * (LOAD_L + core.SD))
+    bridge("outb")
+    x_out_p = x_low - TAP_GAP - 0.3 - core.RT - 0.6 - core.SD / 2
+    riser("out", (x_out_p + x_small + core.SD / 2) / 2, port=True)
+
+    # Close the cell with a ring at vss
+    core.tap_ring(x0, 0.5, max(rights) + TAP_GAP + core.RT, y_end + TAP_GAP + core.RT, "vss", "p")
+    core.finish(PORTS, PROBES, OUT)
+
+
+if __name__ == "__main__":
+    main()

@@ -137,3 +137,21 @@ The first logic testbench with the shutdown cases reported five conversions as e
 ## Planted fault lost with a comment
 
 The whole sign-off stopped with an error in its faults check after the comment above C_ramp in analog/therm_analog.spice was corrected: the ramp-capacitor fault patch carried the old comment as context and no longer applied. The patch was made again against the corrected file. After an edit to a file that a patch touches, run `git apply --check` on every patch in tests/faults/.
+
+## Comparator delay on the drawn cell
+
+The first drawn comparator took every net to a met3 trunk at the cell's edge, and the comparator_delay bench read 19.4 ns at tt against 13.7 ns on the schematic with its estimated loads (4.0% of the bench's period). stage carried 10.5 fF and outb 9 fF, and each fF cost about 0.55 ns on stage and 0.4 ns on outb (hand-edited copies of the extraction). stage, diode, outb and out now run on short local risers, and the pair's and the loads' drain strips are contacted over their lowest 1 um only, because a contact along a 10 um drain put about 2 fF between stage and inn. That gave 14.5 ns at tt with the reset switch drawn. xpull and xout_p then moved beside the NMOS ring, level with xsink, so that outb became one met2 track of about 7 um, which took outb from 3.80 to 1.90 fF and the delay to 13.7 ns at tt, 17.6 ns at ss_cold and 9.1 ns at ff_hot (comparator_delay bench, both blocks extracted; 12.7, 16.5 and 8.0 ns with the comparator as a schematic without wire loads).
+
+## Reset pulse on the drawn timer
+
+The first drawn reset switch gave a 4.9 ns pulse at tt against 4.0 ns on the schematic, 23% longer at every corner. The timer node extracted at 3.7 fF against the 1 fF estimate, at about 0.25 ns per fF, and the running and expired nets, taken to trunks, at 8.6 and 8.8 fF, which the weak detector turned into another 0.8 ns. running, expired and idle became short local links and the timer's track moved beside its devices (4.9 ns), and the timer capacitor went from 1.5 x 1.5 um to 1.0 x 1.0 um, the smallest MIM, which gave 4.2, 6.1 and 3.1 ns at tt, ss_cold and ff_hot (comparator_delay bench, both blocks extracted). The pulse still holds 9·Ron·C_ramp at ff_hot (2.3 ns), and the project's reset_pulse row holds it there.
+
+## Mismatch start judged on a short window
+
+On the first sign-off run with the drawn top, mismatch sample 27 at ss_cold was reported as not oscillating. It oscillated at 1.066 MHz, steadily, but the cold run stopped at 40 us and needed 13 edges after 28 us, which only a loop faster than 1.08 MHz gives. The drawn top runs about 4% slower than the schematic top (ramp wiring and the extraction's count over C_ramp), so the slowest samples fell below that. The stop time now follows the counter's slowest frequency, 0.7 MHz (48 us), and the run still halts at its last edge, so only a slow sample runs longer. A test holds the window against the frequency range.
+
+## Supply shift on the drawn top
+
+With the top drawn, supply_shift rose from 1.35, 1.33 and 1.24 C at tt, ss_cold and ff_hot (schematic top with estimated loads) to 1.42, 1.44 and 1.40 C (supply bench, extracted top), against 1.5 C. The core, out-leg and ramp-capacitance shares hardly moved. The loop delay's share of the frequency change rose from 0.02 to 0.06% at tt, because the delay now fell by 0.29 ns from 1.7 V to 1.95 V, against 0.10 ns on the schematic top without wire loads. Hand-edited copies of the extracted netlist found the cause at tt. Without trip's 23 fF the shift read 1.32 C, without idle's 13 fF 1.40 C, without the comparator's own wiring 1.41 C, and without the reset switch's, trip's and osc's together 1.17 C. trip is driven by the comparator's small output inverter, and the time that it takes to reach the latch's set threshold falls with the supply.
+
+Attempt 1 (supply bench at each corner, extracted top): trip lost its full-height trunk in the reset switch for a short strap where xset and xtrip meet it, and the reset switch moved beside the comparator, so that trip crosses from the comparator's output on 27 um of met4 instead of climbing over both cells. trip went from 23.2 to 11.4 fF, and the shift to 1.38, 1.42 and 1.37 C, with the loop delay's share at 0.056, 0.080 and 0.034% against the plan's 0.1%. The ramp's couplings did not change. Kept.
