@@ -52,7 +52,7 @@ LATCH = ([(0.42, 0.15, "n", [(["vss", "q", "vss"], ["expired", "qb"], True), (["
          [(1, 0.15, "p", [(["idle", "vdd"], ["q"], False)]),
           (0.84, 0.15, "p", [(["expired", "vdd"], ["running"], False), (["vdd", "set_mid", "qb"], ["trip", "q"], False),
                              (["q", "clear_mid", "vdd"], ["qb", "expired"], True)])],
-         ["qb", "expired", "idle"], ["q", "running", "trip"], False)
+         ["qb", "idle", "expired"], ["q", "running", "trip"], False)
 TIMER = ([(0.42, 0.15, "n", [(["vss", "timer_idle", "timer_late", "timer"], ["trip_b", "idle_late", "idle"], True)]),
           (0.42, 0.3, "n", [(["vss", "running"], ["timer"], False)])],
          [(0.7, 0.5, "p", [(["running", "vdd"], ["timer"], False)]),

@@ -155,3 +155,7 @@ On the first sign-off run with the drawn top, mismatch sample 27 at ss_cold was 
 With the top drawn, supply_shift rose from 1.35, 1.33 and 1.24 C at tt, ss_cold and ff_hot (schematic top with estimated loads) to 1.42, 1.44 and 1.40 C (supply bench, extracted top), against 1.5 C. The core, out-leg and ramp-capacitance shares hardly moved. The loop delay's share of the frequency change rose from 0.02 to 0.06% at tt, because the delay now fell by 0.29 ns from 1.7 V to 1.95 V, against 0.10 ns on the schematic top without wire loads. Hand-edited copies of the extracted netlist found the cause at tt. Without trip's 23 fF the shift read 1.32 C, without idle's 13 fF 1.40 C, without the comparator's own wiring 1.41 C, and without the reset switch's, trip's and osc's together 1.17 C. trip is driven by the comparator's small output inverter, and the time that it takes to reach the latch's set threshold falls with the supply.
 
 Attempt 1 (supply bench at each corner, extracted top): trip lost its full-height trunk in the reset switch for a short strap where xset and xtrip meet it, and the reset switch moved beside the comparator, so that trip crosses from the comparator's output on 27 um of met4 instead of climbing over both cells. trip went from 23.2 to 11.4 fF, and the shift to 1.38, 1.42 and 1.37 C, with the loop delay's share at 0.056, 0.080 and 0.034% against the plan's 0.1%. The ramp's couplings did not change. Kept.
+
+## Second reset pulse at ff and -40 C
+
+After trip was shortened, the osc bench at the crossing corner ff, 1.95 V and -40 C (make crossings) refused the loop's pulse train: every sixth or seventh period a second pulse followed 22 ns after the first. trip stays high for about 17 ns after a pulse there, while outb recovers, and when it falls the timer re-arms and expired falls. qb's track ran beside expired's, with 1.41 fF between them, and that edge pulled qb down far enough to set the latch again with trip already low. A copy of the extraction without that capacitor ran clean, and one without q's 0.71 fF to running did not. The latch row's lower tracks now run qb, idle, expired, so that idle, which is still at that moment, lies between them. qb's coupling to expired fell to 0.83 fF, and the crossing runs at 1.385 MHz with no second pulse (scratch signoff sim runs of the osc bench on the extracted top).
