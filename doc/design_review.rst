@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan, and a second reading added five cases. The first cut was then reviewed against its sign-off run, which added DR10 to DR16. Each finding below names its failing case, its severity, the fix taken, the test or run that covers it and its result so far. The results of the first two tables are those of the first cut, on the schematic with estimated wire loads. The results of the third table come from the sign-off run recorded in the README, on the extracted therm_core, unless a ``signoff sim`` run is named. With every row of the specification met, a third review read the plan's sections on thermal shutdown and on the whole analog top drawn, which added DR17 to DR21. Its results come from the same sign-off run, unless a run is named, and DR17 and DR18 stay open until the analog top is drawn.
+The plan was reviewed before design work by readers who had only the specification and the plan, and a second reading added five cases. The first cut was then reviewed against its sign-off run, which added DR10 to DR16. Each finding below names its failing case, its severity, the fix taken, the test or run that covers it and its result so far. The results of the first two tables are those of the first cut, on the schematic with estimated wire loads. The results of the third table come from the sign-off run recorded in the README, on the extracted therm_core, unless a ``signoff sim`` run is named. With every row of the specification met, a third review read the plan's sections on thermal shutdown and on the whole analog top drawn, which added DR17 to DR21. Its results come from the same sign-off run, unless a run is named. That run has the comparator, the reset switch and the analog top drawn and extracted as well, so that every whole-loop row is judged on the extracted top.
 
 Findings of the first review
 ----------------------------
@@ -183,13 +183,13 @@ Findings of the third review
      - high
      - The benches list therm_analog in their cells and take it from the configured netlist, a deck whose netlist lacks therm_analog fails, and inner-net probes use the flat extraction's names. The structure test also scans the Python that writes decks.
      - Every locked row on the extracted top; a test that fails when a whole-loop deck is built without therm_analog from the netlist.
-     - Open. The analog top is not drawn yet, and the benches still paste its schematic body.
+     - Met. trim, supply, convert, model, mc_start and mc_error list therm_analog in their cells, and every whole-loop deck takes it from the configured netlist, which holds the flat extraction of the drawn top. The paste is gone, a deck built from a netlist without therm_analog stops with "holds no therm_analog subcircuit" (test of the whole-loop decks), and the latch's initial conditions name xrst_q and xrst_qb. The structure test reads the bench modules that the commands import and finds the former paste. Every locked row is met on the extracted top.
    * - DR18
      - Once drawn, the comparator and the reset switch must drop their estimated wire capacitors, and the benches that use them alone would then run a schematic with no wire loads. The structure test would also refuse the core-only benches, since therm_core becomes a child of a drawn cell.
      - medium
      - The comparator and the reset switch are drawn as cells of their own, each with its layout, DRC, LVS and row. The structure test accepts a child that is itself a drawn, listed cell.
      - comparator and reset switch rows on their extractions; the structure test on the core-only benches.
-     - Open, with DR17.
+     - Met. The comparator (46.3 x 59.4 um) and the reset switch (26.6 x 49.6 um) are drawn as cells of their own, their schematics carry no wire loads, and signoff/therm_analog.toml passes DRC, LVS and extraction for both and for the top. On their extractions the comparator's delay is 2.33, 1.97 and 2.37% of the bench's period (at most 3%) and the reset pulse 4.23, 6.13 and 3.11 ns (2.3 to 8 ns) at tt, ss_cold and ff_hot. The structure test accepts therm_core, the comparator and the reset switch below the drawn top, still refuses their own children, and passes on core_loop, headroom and startup.
    * - DR19
      - Watch conversions would overwrite the host's telemetry, pulse done and clear error, and a host reading a fine code byte by byte could read about +24 C.
      - medium

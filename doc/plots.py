@@ -15,7 +15,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 TEMPERATURES = (-40, -20, 0, 27, 50, 75, 100, 125)
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)$")
-PROGRESS = re.compile(r"^running \S+ in \S+$")
+# Progress lines of the benches' runs, which the command logs hold between the figures
+PROGRESS = re.compile(r"^running \S+ in \S+$|^ngspice: \S+, run \d+(?: at \S+ C)?, (?:[-+0-9.]+ us simulated|reference value \S+)$")
 
 
 def tag(temp):
@@ -84,14 +85,14 @@ def main(argv=None):
     # Draw the frequency against temperature
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for corner in CORNERS:
-        curve(axes, trim[corner], "f_{}_mhz", "o", f"{corner}, extracted core", corner)
+        curve(axes, trim[corner], "f_{}_mhz", "o", f"{corner}, extracted top", corner)
         curve(axes, model[corner], "t_{}_model_mhz", "-", f"{corner}, model", corner)
     save(figure, [axes], "Oscillator frequency (MHz)", out / "frequency.png", args.label)
 
     # Draw the error after the two-point trim
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for corner in CORNERS:
-        curve(axes, trim[corner], "error_{}_c", "o", f"{corner}, extracted core", corner)
+        curve(axes, trim[corner], "error_{}_c", "o", f"{corner}, extracted top", corner)
         curve(axes, model[corner], "error_t_{}_c", "-", f"{corner}, model", corner)
         curve(axes, model[corner], "error_fine_t_{}_c", ":", f"{corner}, model, fine codes (worst quantisation)", corner)
     axes.axhspan(-2, 2, color="grey", alpha=0.08)

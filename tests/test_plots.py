@@ -14,7 +14,8 @@ SPEC.loader.exec_module(plots)
 def test_reads_figures_and_progress(tmp_path):
     print("case: figure lines are read, progress lines skipped")
     log = tmp_path / "command.log"
-    log.write_text("running core.sp in /tmp/run\nf_m40_mhz = 1.474\nerror_m40_c = -0.25\nslope = 5.4e+03\n")
+    log.write_text("running core.sp in /tmp/run\nf_m40_mhz = 1.474\nngspice: loop.sp, run 1 at -40 C, 3.7 us simulated\n"
+                   "error_m40_c = -0.25\nngspice: noise.sp, run 1 at 27 C, reference value 131.5\nslope = 5.4e+03\n")
     assert plots.read_figures(log) == {"f_m40_mhz": 1.474, "error_m40_c": -0.25, "slope": 5.4e3}
 
 
@@ -22,6 +23,9 @@ def test_refuses_garbled_and_missing(tmp_path):
     print("case: an unparsed line, a missing log and a missing temperature fail")
     log = tmp_path / "command.log"
     log.write_text("f_m40_mhz = 1.474\nf_0_mhz = oops\n")
+    with pytest.raises(SystemExit):
+        plots.read_figures(log)
+    log.write_text("f_m40_mhz = 1.474\nngspice: the run stopped\n")
     with pytest.raises(SystemExit):
         plots.read_figures(log)
     with pytest.raises(SystemExit):

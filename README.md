@@ -36,75 +36,86 @@ The comparator's output net is also called trip. It is internal to the analog to
 | PTAT core | analog/ptat_core.spice | vdd vss pg pc ng ngb |
 | Output leg | analog/out_leg.spice | vdd vss pg pc iout |
 | Drawn core | analog/therm_core.spice, layout/therm_core.py | vdd vss pg pc ng ngb iramp |
-| Comparator | analog/comparator.spice | vdd vss pg pc inp inn out |
-| Reset switch | analog/reset_switch.spice | vdd vss pg trip ramp osc |
-| Analog top | analog/therm_analog.spice | vdd vss vref osc |
+| Comparator | analog/comparator.spice, layout/comparator.py | vdd vss pg pc inp inn out |
+| Reset switch | analog/reset_switch.spice, layout/reset_switch.py | vdd vss pg trip ramp osc |
+| Analog top | analog/therm_analog.spice, layout/therm_analog.py | vdd vss vref osc |
 | Conversion control | rtl/therm_ctrl.sv | clk_ref rst_n osc start fine watch trip[9:0] hyst[5:0] count[12:0] done busy error hot |
 
 vref is an input of the analog top. The benches drive it with 0.5 V through 10 kOhm. ngb is the gate net of MN2 and MN4, drawn as its own pin so that the core loop can be broken on the extracted core, and therm_analog joins it to ng.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of the commit that added the thermal-shutdown mode (`signoff run signoff/therm.toml` and `signoff run signoff/therm_core.toml`), with therm_core extracted from its layout (capacitance only) and the comparator and the reset switch as schematics with junction areas and estimated wire loads. Both sign-offs end in SIGNOFF PASS. A row marked open is a stretch row, printed and gating nothing, and is on the list in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with the trim procedure and the main curves.
+Every figure below comes from one run of `.ci/run` on a clean clone of the commit that drew the analog top (`signoff run` on signoff/therm.toml, signoff/therm_core.toml and signoff/therm_analog.toml). therm_core, the comparator, the reset switch and the analog top are each extracted from their layouts with capacitance only. The whole-loop benches simulate the flat extraction of the drawn top, and the benches of one block simulate that block's extraction. All three sign-offs end in SIGNOFF PASS. A row marked open is a stretch row, printed and gating nothing, and is on the list in signoff/pending with its reason. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with the trim procedure and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| osc_typical (MHz) | 1.5 to 2.1 | 1.855 | | | extracted core | met |
-| osc_range (MHz) | 0.7 to 4 | 1.855 | 1.194 | 3.001 | extracted core | met |
+| osc_typical (MHz) | 1.5 to 2.1 | 1.776 | | | extracted top | met |
+| osc_range (MHz) | 0.7 to 4 | 1.776 | 1.147 | 2.855 | extracted top | met |
 | startup_settle (us, worst of four) | at most 50 | 3.39 | 4.50 | 2.69 | extracted core | met |
-| core_loop_gain (dB) | at most -3 | -5.60 | -5.44 | -5.76 | extracted core | met |
-| analog_power (uW) | at most 65 | 49.3 | | | extracted core | met |
-| mismatch_start (40 samples) | all start | | 40 of 40 | | extracted core | met |
-| mismatch_accuracy (C, worst of 40) | at most 2 | | 0.88 | | extracted core | met |
-| trim_error (C) | at most 2 | 0.72 | 0.31 | 1.45 | extracted core | met |
-| supply_shift (C) | at most 1.5 | 1.35 | 1.33 | 1.24 | extracted core | met |
-| fast_conversion (C) | at most 4 | 0.24 | 1.34 | 1.39 | extracted core | met |
-| resolution_fine (C) | at most 0.25 | 0.179 | 0.218 | 0.142 | model | met |
-| resolution_fast (C) | at most 2 | 1.43 | 1.74 | 1.13 | model | met |
-| model_agreement (%) | at most 1 | 0.025 | 0.023 | 0.020 | model against the extracted core | met |
+| core_loop_gain (dB) | at most -3 | -5.60 | -5.44 | -5.76 | extracted core, comparator and reset switch | met |
+| analog_power (uW) | at most 65 | 49.7 | | | extracted top | met |
+| mismatch_start (40 samples) | all start | | 40 of 40 | | extracted top | met |
+| mismatch_accuracy (C, worst of 40) | at most 2 | | 0.87 | | extracted top | met |
+| trim_error (C) | at most 2 | 0.47 | 0.18 | 1.28 | extracted top | met |
+| supply_shift (C) | at most 1.5 | 1.38 | 1.42 | 1.37 | extracted top | met |
+| fast_conversion (C) | at most 4 | 0.22 | 0.28 | 1.20 | extracted top | met |
+| resolution_fine (C) | at most 0.25 | 0.186 | 0.226 | 0.149 | model | met |
+| resolution_fast (C) | at most 2 | 1.49 | 1.81 | 1.20 | model | met |
+| model_agreement (%) | at most 1 | 0.053 | 0.051 | 0.046 | model against the extracted top | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL in Icarus | met |
-| hot_matches (project row) | 1 | 1 | 1 | 1 | extracted core, counter in d_cosim | met |
+| hot_matches (project row) | 1 | 1 | 1 | 1 | extracted top, counter in d_cosim | met |
 | flow_setup_slack (ns, worst of slow and fast) | at least 0 | 243.346 | | | routed netlist, OpenSTA | met |
 | flow_hold_slack (ns, worst of slow and fast) | at least 0 | 0.148 | | | routed netlist, OpenSTA | met |
 | flow_route_violations | 0 | 0 | | | routed database | met |
-| mismatch_untrimmed (C, stretch) | 3 sigma within ±10 | -33.2 to 34.4 | | | extracted core | open |
-| trim_fine_model (C, stretch) | at most 1 | 1.00 | 0.55 | 1.59 | model | open (met at ss_cold) |
+| mismatch_untrimmed (C, stretch) | 3 sigma within ±10 | -32.0 to 30.4 | | | extracted top | open |
+| trim_fine_model (C, stretch) | at most 1 | 0.68 | 0.47 | 1.37 | model | open (met at tt and ss_cold) |
 
-The trimmed error from -40 C to 125 C reads +0.28, +0.12, 0, -0.11, -0.22, -0.25, 0 and +0.72 C at tt, -0.31, -0.04, 0, +0.06, +0.02, -0.04, 0 and +0.23 C at ss_cold, and +0.91, +0.45, 0, -0.45, -0.62, -0.53, 0 and +1.45 C at ff_hot (at -40, -20, 0, 27, 50, 75, 100 and 125 C). The model, built from block runs only, reads +0.29, +0.12, 0, -0.11, -0.23, -0.25, 0 and +0.71 C at tt, and within 0.05 C of the transistors at every temperature of ss_cold and ff_hot.
+The trimmed error from -40 C to 125 C reads +0.00, +0.04, 0, -0.07, -0.11, -0.15, 0 and +0.47 C at tt, -0.18, +0.03, 0, +0.02, +0.06, +0.03, 0 and +0.13 C at ss_cold, and +0.52, +0.29, 0, -0.37, -0.53, -0.47, 0 and +1.28 C at ff_hot (at -40, -20, 0, 27, 50, 75, 100 and 125 C). The model, built from block runs only, reads within 0.03 C of the transistors at every temperature of the three corners.
 
-The model bench takes the core current, its offset and the out-leg ratio from operating points of therm_core, the resistances from copies of R and Rb, and the ramp node's charge capacitance, the comparator delay and the reset pulse from two cycles of the analog top that start from an empty ramp (doc/datasheet.md, Error and noise model). Its jitter estimate from `.noise` of the comparator is 231, 264 and 198 ps RMS for one crossing at tt, ss_cold and ff_hot, about 0.02 LSB RMS in fine mode. The trim_fine_model figure takes the worst quantisation of the three fine codes and adds three sigma of that estimate. At tt and ff_hot it is the loop's own curve above 100 C that leaves it above 1 C.
+The model bench takes the core current, its offset and the out-leg ratio from operating points of therm_core, the resistances from copies of R and Rb, and the ramp node's charge capacitance, the comparator delay and the reset pulse from two cycles of the analog top that start from an empty ramp (datasheet, Error and noise model). Its jitter estimate from `.noise` of the comparator is 251, 289 and 215 ps RMS for one crossing at tt, ss_cold and ff_hot, about 0.02 LSB RMS in fine mode. The trim_fine_model figure takes the worst quantisation of the three fine codes and adds three sigma of that estimate. At ff_hot it is the loop's own curve above 100 C that leaves it above 1 C.
+
+The frequencies are about 4% lower than on the schematic top. Part of that is real wiring on the ramp (about 12 fF in the top, 11 fF in the comparator and 6 fF in the reset switch), but most is 157 fF that the extraction counts between met4 and met3 inside C_ramp, where the capacitor's top plate lies between the two metals. signoff/pending lists this as a finding against the extraction. With those 157 fF taken off a copy of the extracted top, the osc bench reads 1.844 MHz at tt instead of 1.776 MHz. Every row is judged with them, which is the slower and for the resolution rows the harder case.
 
 The drawn core's own sign-off, `signoff run signoff/therm_core.toml`, passes: no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match, a supply current of 11.7, 8.2 and 17.1 uA and a mirror ratio within 0.39% of unity at tt, ss_cold and ff_hot, and both planted faults caught. The layout is 151 x 374 um.
 
-hot_matches is a row of the project's own, outside the locked limits. The convert bench programs trip at the fast code that its corner's own 0 C and 100 C trim predicts at the bench temperature (237, 153 and 382 at tt, ss_cold and ff_hot) and reads hot one clk_ref cycle after done. The counts were 237, 152 and 383, and hot was 1, 0 and 1, as count ≥ trip gives. The logic bench checks the shutdown mode against a reference model of hot, including the power-up cases and a host code left unread while watch conversions run. The model bench puts the trip point at 110 C within 2.37, 1.49 and 1.48 C at tt, ss_cold and ff_hot (datasheet, Thermal shutdown).
+The sign-off of the comparator, the reset switch and the top, `signoff run signoff/therm_analog.toml`, passes with no DRC error in either deck and an LVS match for each of the three cells. Its rows, of the project's own, are judged on each cell's extraction:
+
+| Row | Limit | tt | ss_cold | ff_hot | Cell |
+|---|---|---|---|---|---|
+| comparator_share (% of the bench's period) | at most 3 | 2.33 | 1.97 | 2.37 | comparator |
+| reset_pulse (ns) | 2.3 to 8 | 4.23 | 6.13 | 3.11 | reset_switch |
+| top_frequency (MHz) | 0.7 to 4 | 1.776 | 1.147 | 2.855 | therm_analog |
+
+hot_matches is a row of the project's own, outside the locked limits. The convert bench programs trip at the fast code that its corner's own 0 C and 100 C trim predicts at the bench temperature (227, 147 and 363 at tt, ss_cold and ff_hot) and reads hot one clk_ref cycle after done. The counts were 227, 147 and 364, and hot was 1 at each corner, as count ≥ trip gives. The logic bench checks the shutdown mode against a reference model of hot, including the power-up cases and a host code left unread while watch conversions run. The model bench puts the trip point at 110 C within 1.74, 1.29 and 1.33 C at tt, ss_cold and ff_hot (datasheet, Thermal shutdown).
 
 The conversion control goes through the kit's stock OpenROAD flow on sky130hd (flow/, 685 cells) with CORNERS = slow fast, and the flow bench times the routed netlist with its extracted wires in OpenSTA at each corner alone (ss, 100 C, 1.60 V and ff, -40 C, 1.95 V), with a 5% derate on cells and wires. The worst setup slack is 243.346 ns (slow) and the worst hold slack 0.148 ns (fast). The flow's `make lvs` target fails as installed and is not run, so the routed block has no LVS of its own.
 
-Five planted faults are caught by `signoff run`, each a patch in tests/faults/ applied to a copy of the project:
+Six planted faults are caught by `signoff run`, each a patch in tests/faults/ applied to a copy of the project:
 
 | Fault | Configuration | Caught by |
 |---|---|---|
 | The start-up's pg pull-down returns to vss | therm_core | spec:core_mirror |
 | MN1 to MN4 drawn in one isolated p-well | therm_core | lvs |
-| C_ramp drawn 60 x 60 um instead of 43 x 43 um | therm | spec:resolution_fine (model bench) |
+| One drain strip of the comparator's xinp drawn on stage | therm_analog | lvs |
+| C_ramp drawn 60 x 60 um instead of 43 x 43 um, in the layout and the schematic | therm | spec:resolution_fine (model bench) |
 | The first osc edge in the window clears the counter without counting | therm | spec:logic_bench |
 | hot's release level taken at trip instead of trip - hyst | therm | spec:logic_bench |
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| mc_start | 40 samples at ss_cold | 73.7 min |
-| convert | 3 corners | 29.3 min |
-| mc_error | 30 samples at tt | 13.2 min |
-| trim | 3 corners | 9.9 min |
-| supply | 3 corners | 4.7 min |
-| model | 3 corners | 3.4 min |
-| flow | 1 run | 2.9 min |
+| mc_start | 40 samples at ss_cold | 74.1 min |
+| convert | 3 corners | 26.4 min |
+| mc_error | 30 samples at tt | 11.6 min |
+| trim | 3 corners | 9.4 min |
+| supply | 3 corners | 4.9 min |
+| model | 3 corners | 3.0 min |
+| flow | 1 run | 2.8 min |
 
-The whole of CI on the clean clone, with an empty HOME, took 26 minutes on eight cores, within the 30 minutes planned. The planted faults took 156 s of it. The startup, osc, power, core_loop and logic runs print no CPU time of their own.
+The whole of CI on the clean clone, with an empty HOME, took 25 minutes on eight cores, within the 30 minutes planned. The planted faults took 160 s of the main sign-off. The startup, osc, power, core_loop, comparator_delay and logic runs print no CPU time of their own.
 
 ## Open items
 
-signoff/pending lists what is not met. Two stretch rows stay unmet: the untrimmed 3-sigma error over mismatch (about 34 C against 10 C) and the model's fine-mode error after trim (1.00 C at tt and 1.59 C at ff_hot against 1 C). Three budgets of the design plan are not reached, although every row that they serve is met, and each has at least three attempts recorded in doc/failures.md: the core mirror's operating window (MN4 at 2.2 VT against 4.5 VT at ss, -40 C and 1.7 V), the core current's share of the supply shift (0.23% against 0.15%) and the loop delay (3.30%, 3.20% and 3.50% of the period against 3%).
+signoff/pending lists what is not met. Two stretch rows stay unmet: the untrimmed 3-sigma error over mismatch (about 32 C against 10 C) and the model's fine-mode error after trim at ff_hot (1.37 C against 1 C, met at tt and ss_cold). Three budgets of the design plan are not reached, although every row that they serve is met, and each has at least three attempts recorded in the design failures: the core mirror's operating window (MN4 at 2.2 VT against 4.5 VT at ss, -40 C and 1.7 V), the core current's share of the supply shift (0.23% against 0.15%) and the loop delay (3.25%, 3.14% and 3.46% of the period against 3%). The list also holds one finding against the extraction, the 157 fF that it counts inside C_ramp (Results).
 
 ## Tools
 
@@ -124,7 +135,7 @@ Run the tests, then the whole sign-off and the list of open items:
 make test
 ```
 
-`make convert` takes about nine minutes on the extracted core and prints, every few seconds, which deck is simulating and the simulated time it has reached. `make test` takes about 25 minutes on eight cores. `make layout` draws therm_core into build/layout/therm_core.gds, and every target that simulates builds it first. `make flow` places and routes the conversion control and times it, as the flow bench does, in build/flow. `make plots` draws the datasheet's curves from the last whole sign-off in build/signoff/therm. `make crossings` runs each block's shortest bench at the crossing corners (Crossing corners, in doc/), and `make step-check` reruns the trim temperatures at half the time step (Frequency accuracy, in doc/). Neither of the last three is part of CI.
+`make convert` takes about nine minutes on the extracted top and prints, every few seconds, which deck is simulating and the simulated time it has reached. `make test` takes about 25 minutes on eight cores. `make layout` draws therm_core, the comparator, the reset switch and the analog top into build/layout/, and every target that simulates builds them first. `make layout-png` renders the pictures of the core and the top in doc/. `make flow` places and routes the conversion control and times it, as the flow bench does, in build/flow. `make plots` draws the datasheet's curves from the last whole sign-off in build/signoff/therm. `make crossings` runs each block's shortest bench at the crossing corners (Crossing corners, in doc/), and `make step-check` reruns the trim temperatures at half the time step (Frequency accuracy, in doc/). Neither of the last three is part of CI.
 
 ## Trim
 
@@ -139,8 +150,8 @@ The period P = 1/f follows P = A·ρ(T)/T_K + B, where ρ(T) = 1 + α(T - 30) + 
 | flow/ | the conversion control's configuration, constraints and hooks for the stock OpenROAD flow, and its timing script |
 | benches/ | ngspice decks, command benches and their measurement code, the logic testbench |
 | model/ | the trim, the design constants and the error and noise model |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configurations (the sensor, the drawn core, and the comparator, reset switch and top), the locked limits and the open items |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
-| layout/ | the klayout.db script of therm_core and the script that renders its picture |
+| layout/ | one klayout.db script a drawn cell (therm_core, comparator, reset_switch, therm_analog) and the script that renders the pictures |
 | crossings/ | the crossing corners and the script that runs them, outside CI |
-| doc/ | the datasheet and its curves with their generator (plots.py), the design review table, the design failures met so far, the crossings, the frequency accuracy and the layout picture |
+| doc/ | the datasheet and its curves with their generator (plots.py), the design review table, the design failures met so far, the crossings, the frequency accuracy and the layout pictures |

@@ -1,8 +1,8 @@
 # labrum-therm datasheet
 
-labrum-therm measures the die temperature of a power-management chip on SKY130 (sky130A). A PTAT current from a ΔVBE core charges a 3.7 pF MIM capacitor in a relaxation oscillator, so the oscillator frequency rises with temperature, from 1.47 MHz at -40 C to 2.36 MHz at 125 C at typical process (trim bench, extracted core). The conversion control counts the oscillator pulses in a window of 128 cycles (fast mode, for thermal-shutdown polling) or 1024 cycles (fine mode, for telemetry) of a 1 MHz reference clock. You trim each part once from its codes at 0 C and 100 C, and then read the temperature from any code with the formula in the Trim section.
+labrum-therm measures the die temperature of a power-management chip on SKY130 (sky130A). A PTAT current from a ΔVBE core charges a 3.7 pF MIM capacitor in a relaxation oscillator, so the oscillator frequency rises with temperature, from 1.41 MHz at -40 C to 2.26 MHz at 125 C at typical process (trim bench, extracted top). The conversion control counts the oscillator pulses in a window of 128 cycles (fast mode, for thermal-shutdown polling) or 1024 cycles (fine mode, for telemetry) of a 1 MHz reference clock. You trim each part once from its codes at 0 C and 100 C, and then read the temperature from any code with the formula in the Trim section.
 
-The IP runs from 1.7 V to 1.95 V over a die temperature of -40 C to 125 C. The analog part draws about 49 uW at 1.8 V.
+The IP runs from 1.7 V to 1.95 V over a die temperature of -40 C to 125 C. The analog part draws about 50 uW at 1.8 V.
 
 ## Ports
 
@@ -36,8 +36,8 @@ You assert start for one clk_ref cycle while busy is low, with fine set to the m
 
 | Mode | Window | Start to done | Count at 27 C (tt) | Count range over -40 C to 125 C and corners |
 |---|---|---|---|---|
-| fast (fine = 0) | 128 us | 135 to 138 clk_ref cycles | 237 | 153 to 383 |
-| fine (fine = 1) | 1024 us | 1030 to 1033 clk_ref cycles | 1896 | 1221 to 3064 |
+| fast (fine = 0) | 128 us | 135 to 138 clk_ref cycles | 227 | 147 to 364 |
+| fine (fine = 1) | 1024 us | 1030 to 1033 clk_ref cycles | 1816 | 1173 to 2912 |
 
 The start-to-done times come from the logic testbench with oscillators of 0.7 MHz to 4 MHz in many phases. The counts come from the model (model bench of the same clean-clone run as the electrical characteristics) and can read one higher or lower by the phase of the oscillator.
 
@@ -63,19 +63,19 @@ The control takes trip and hyst at the start of each conversion, so a change app
 trip is the fast-mode code at the trip temperature, N = round(128 us / P(T)), with P(T) = A·ρ(T)/T_K + B from the part's own A and B (Trim). hyst is trip minus the code at the release temperature. `python3 -m model.trim` computes both from the part's trim codes. For the part of the Trim section's example, with a trip at 110 C and a release at 100 C:
 
 ```
-python3 -m model.trim --alpha 3.0702e-4 --beta 6.4022e-7 --code0 1743 --code100 2288 --window 1024e-6 --trip 110 --release 100
+python3 -m model.trim --alpha 3.0702e-4 --beta 6.4022e-7 --code0 1670 --code100 2192 --window 1024e-6 --trip 110 --release 100
 ```
 
 | Step | Value |
 |---|---|
-| P(110 C) | 437.867 ns |
-| 128 us / P(110 C) | 292.33 |
-| trip | 292 |
-| P(100 C) | 447.552 ns |
-| 128 us / P(100 C) | 286.00 |
-| hyst = 292 - 286 | 6 |
+| P(110 C) | 457.047 ns |
+| 128 us / P(110 C) | 280.06 |
+| trip | 280 |
+| P(100 C) | 467.153 ns |
+| 128 us / P(100 C) | 274.00 |
+| hyst = 280 - 274 | 6 |
 
-hot then sets at a fast count of 292 or more and clears at a count of 285 or less. The command refuses a temperature outside -40 C to 125 C, a trip code outside 1 to 1023 and a hysteresis outside 0 to 63.
+hot then sets at a fast count of 280 or more and clears at a count of 273 or less. The command refuses a temperature outside -40 C to 125 C, a trip code outside 1 to 1023 and a hysteresis outside 0 to 63.
 
 ### Trip-point accuracy
 
@@ -83,11 +83,11 @@ A fast count can read one above or below f·128 us, and trip is a rounded code, 
 
 | Corner | trip | Trim error at 110 C (C) | hot sets between (C) | Trip-point error (C) |
 |---|---|---|---|---|
-| tt | 292 | 0.22 | 107.6 and 109.2 | 2.37 |
-| ss_cold | 238 | 0.06 | 108.5 and 110.4 | 1.49 |
-| ff_hot | 370 | 0.43 | 108.5 and 109.7 | 1.48 |
+| tt | 280 | 0.14 | 108.3 and 109.9 | 1.74 |
+| ss_cold | 229 | 0.02 | 108.7 and 110.7 | 1.29 |
+| ff_hot | 352 | 0.38 | 108.7 and 109.9 | 1.33 |
 
-On transistors, the convert bench programs trip at the code that its own corner's trim predicts at the bench temperature and reads hot one clk_ref cycle after done. hot equals count ≥ trip at tt, ss_cold and ff_hot (hot_matches, extracted core).
+On transistors, the convert bench programs trip at the code that its own corner's trim predicts at the bench temperature and reads hot one clk_ref cycle after done. hot equals count ≥ trip at tt, ss_cold and ff_hot (hot_matches, extracted top).
 
 ### Response time
 
@@ -108,28 +108,28 @@ The start-to-done, conversion-interval and power-up times come from the logic te
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone run of `.ci/run` that the README's Results name (`signoff run signoff/therm.toml` and `signoff run signoff/therm_core.toml`). therm_core was extracted from its layout with its capacitance, and the comparator and the reset switch were schematics with junction areas and estimated wire loads. The View column says where each figure comes from. The corners are tt (1.8 V, 27 C), ss_cold (slow process and passives, 1.7 V, -40 C) and ff_hot (fast process and passives, 1.95 V, 125 C). A bench that sweeps temperature or supply does so at the corner's process and passives.
+Every figure below comes from the clean-clone run of `.ci/run` that the README's Results name (`signoff run` on signoff/therm.toml, signoff/therm_core.toml and signoff/therm_analog.toml). therm_core, the comparator, the reset switch and the analog top were each extracted from their layouts with their capacitance, and the whole loop ran on the flat extraction of the drawn top. The View column says where each figure comes from. The corners are tt (1.8 V, 27 C), ss_cold (slow process and passives, 1.7 V, -40 C) and ff_hot (fast process and passives, 1.95 V, 125 C). A bench that sweeps temperature or supply does so at the corner's process and passives.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | View |
 |---|---|---|---|---|---|---|
-| Oscillator frequency (MHz) | at the corner's supply and temperature | 1.855 | 1.194 | 3.001 | 0.7 to 4 (1.5 to 2.1 at tt) | extracted core |
-| Frequency at 27 C (MHz) | corner's supply | 1.852 | 1.505 | 2.336 | | extracted core |
-| Slope at 27 C (kHz/C) | corner's supply | 5.46 | 4.48 | 6.90 | | model |
-| Resolution, fine mode (C/LSB) | 27 C | 0.179 | 0.218 | 0.142 | at most 0.25 | model |
-| Resolution, fast mode (C/LSB) | 27 C | 1.43 | 1.74 | 1.13 | at most 2 | model |
-| Error after trim (C) | -40 C to 125 C, trimmed at 0 C and 100 C | 0.72 | 0.31 | 1.45 | at most 2 | extracted core |
-| Error after trim, fine codes (C) | as above, worst quantisation and 3 sigma of the jitter estimate | 1.00 | 0.55 | 1.59 | at most 1 (stretch) | model |
-| Fast conversion error (C) | trimmed at the corner's own 0 C and 100 C frequencies, counter in d_cosim | 0.24 | 1.34 | 1.39 | at most 4 | extracted core |
-| Supply shift of the reading (C) | 1.7 V to 1.95 V, 27 C, before trim | 1.35 | 1.33 | 1.24 | at most 1.5 | extracted core |
-| Model frequency against the loop (%) | 27 C | 0.025 | 0.023 | 0.020 | at most 1 | model and extracted core |
-| Comparator jitter (ps RMS) | one ramp crossing, 27 C | 231 | 264 | 198 | | model, estimate |
+| Oscillator frequency (MHz) | at the corner's supply and temperature | 1.776 | 1.147 | 2.855 | 0.7 to 4 (1.5 to 2.1 at tt) | extracted top |
+| Frequency at 27 C (MHz) | corner's supply | 1.774 | 1.447 | 2.226 | | extracted top |
+| Slope at 27 C (kHz/C) | corner's supply | 5.24 | 4.32 | 6.54 | | model |
+| Resolution, fine mode (C/LSB) | 27 C | 0.186 | 0.226 | 0.149 | at most 0.25 | model |
+| Resolution, fast mode (C/LSB) | 27 C | 1.49 | 1.81 | 1.20 | at most 2 | model |
+| Error after trim (C) | -40 C to 125 C, trimmed at 0 C and 100 C | 0.47 | 0.18 | 1.28 | at most 2 | extracted top |
+| Error after trim, fine codes (C) | as above, worst quantisation and 3 sigma of the jitter estimate | 0.68 | 0.47 | 1.37 | at most 1 (stretch) | model |
+| Fast conversion error (C) | trimmed at the corner's own 0 C and 100 C frequencies, counter in d_cosim | 0.22 | 0.28 | 1.20 | at most 4 | extracted top |
+| Supply shift of the reading (C) | 1.7 V to 1.95 V, 27 C, before trim | 1.38 | 1.42 | 1.37 | at most 1.5 | extracted top |
+| Model frequency against the loop (%) | 27 C | 0.053 | 0.051 | 0.046 | at most 1 | model and extracted top |
+| Comparator jitter (ps RMS) | one ramp crossing, 27 C | 251 | 289 | 215 | | model, estimate |
 | Count noise, fine mode (LSB RMS) | 27 C | 0.019 | 0.016 | 0.023 | | model, estimate |
-| Loop delay (% of the period) | comparator delay and reset pulse, 27 C | 3.30 | 3.20 | 3.50 | | extracted core |
-| Analog power (uW) | 1.8 V, 27 C, converting | 49.3 | | | at most 65 | extracted core |
+| Loop delay (% of the period) | comparator delay and reset pulse, 27 C | 3.25 | 3.14 | 3.46 | | extracted top |
+| Analog power (uW) | 1.8 V, 27 C, converting | 49.7 | | | at most 65 | extracted top |
 | Start-up settling (us) | core current within 5% after a 10 us supply ramp, worst of 1.7 V, 1.95 V, -40 C and 125 C | 3.39 | 4.50 | 2.69 | at most 50 | extracted core |
-| Core loop gain (dB) | largest magnitude, 1 Hz to 1 GHz | -5.60 | -5.44 | -5.76 | at most -3 | extracted core |
-| Error after each part's own trim (C) | 40 mismatch samples, -40 C, 1.7 V | | 0.88 | | at most 2 | extracted core |
-| Untrimmed error, 3 sigma (C) | 30 mismatch samples, 27 C, typical constants | -33.2 to 34.4 | | | within ±10 (stretch) | extracted core |
+| Core loop gain (dB) | largest magnitude, 1 Hz to 1 GHz | -5.60 | -5.44 | -5.76 | at most -3 | extracted core, comparator and reset switch |
+| Error after each part's own trim (C) | 40 mismatch samples, -40 C, 1.7 V | | 0.87 | | at most 2 | extracted top |
+| Untrimmed error, 3 sigma (C) | 30 mismatch samples, 27 C, typical constants | -32.0 to 30.4 | | | within ±10 (stretch) | extracted top |
 
 Every one of 40 mismatch samples at ss_cold and -40 C starts and oscillates. The jitter and count noise are estimates: ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the model takes the comparator's noise from a `.noise` run at its threshold (the stage output's RMS noise from 1 kHz to 10 GHz over its gain, divided by the ramp slope) and treats the crossings of successive periods as independent.
 
@@ -150,22 +150,22 @@ where T is in C, T_K = T + 273.15, and ρ is the temperature coefficient of the 
 
 You store A and B for each part. model/trim.py holds this computation, and `python3 -m model.trim` runs it from the command line.
 
-For example, a part at tt reads N0 = 1743 and N100 = 2288 in fine mode.
+For example, a part at tt reads N0 = 1670 and N100 = 2192 in fine mode.
 
 | Step | Value |
 |---|---|
 | ρ(0), ρ(100) | 0.991366, 1.024628 |
 | g0, g100 | 3.629382e-3, 2.745888e-3 /K |
-| P0, P100 | 587.493 ns, 447.552 ns |
-| A, B | 1.58394e-4 s·K, 12.619 ns |
-| A code N = 1896 gives P | 540.084 ns |
-| Quadratic in u | 1.0141e-10·u² - 4.7884e-7·u - 1.5067e-6 = 0 |
-| Roots | u = -3.14 and u = 4725 |
-| Temperature | 30 - 3.14 = 26.86 C |
+| P0, P100 | 613.174 ns, 467.153 ns |
+| A, B | 1.65276e-4 s·K, 13.323 ns |
+| A code N = 1817 gives P | 563.566 ns |
+| Quadratic in u | 1.0581e-10·u² - 4.9950e-7·u - 1.5300e-6 = 0 |
+| Roots | u = -3.06 and u = 4724 |
+| Temperature | 30 - 3.06 = 26.94 C |
 
-The command `python3 -m model.trim --alpha 3.0702e-4 --beta 6.4022e-7 --code0 1743 --code100 2288 --code 1896 --window 1024e-6` prints the same reading. The gain-and-offset trim takes out the resistor's spread and any constant loop delay exactly. What it leaves is the curvature of the core's current and of the loop delay, which reaches its largest error at 125 C (see the curves below). A linear trim on the count, instead of the period, would leave about 5 C at -40 C.
+The command `python3 -m model.trim --alpha 3.0702e-4 --beta 6.4022e-7 --code0 1670 --code100 2192 --code 1817 --window 1024e-6` prints the same reading. The gain-and-offset trim takes out the resistor's spread and any constant loop delay exactly. What it leaves is the curvature of the core's current and of the loop delay, which reaches its largest error at 125 C (see the curves below). A linear trim on the count, instead of the period, would leave about 5 C at -40 C.
 
-A fast-mode code carries up to one LSB of quantisation (1.1 C to 1.7 C), so take both trim codes in fine mode. You can then read in either mode with the same A and B.
+A fast-mode code carries up to one LSB of quantisation (1.2 C to 1.8 C), so take both trim codes in fine mode. You can then read in either mode with the same A and B.
 
 The specification asks for a degeneration resistor of res_high_po and res_generic_po in series whose first-order temperature coefficients cancel near 27 C. In this kit's ngspice models both have a positive first-order coefficient, +514 ppm/K for res_high_po and +892 ppm/K for res_generic_po, so no series mix of the two cancels. R is built for a low slope instead. Its nine short res_high_po segments hold 45% of R in their heads, which have no temperature coefficient, and the whole resistor has α = 3.07e-4 /K. This is a departure from the specification. The trim takes ρ(T) as a known curve, with the same α and β for every part.
 
@@ -173,11 +173,11 @@ The specification asks for a degeneration resistor of res_high_po and res_generi
 
 Each plot is drawn by doc/plots.py from the trim and model benches of the sign-off run named above.
 
-The frequency against temperature at each corner, from the trim bench (points, extracted core) and the model (lines):
+The frequency against temperature at each corner, from the trim bench (points, extracted top) and the model (lines):
 
 ![Frequency against temperature](frequency.png)
 
-The error after the two-point trim at each corner, from the trim bench (points, extracted core), the model from frequencies (lines) and the model from fine-mode codes with their worst quantisation (dotted):
+The error after the two-point trim at each corner, from the trim bench (points, extracted top), the model from frequencies (lines) and the model from fine-mode codes with their worst quantisation (dotted):
 
 ![Error after trim](trim_error.png)
 
@@ -191,10 +191,23 @@ The model (model/error.py) computes the period as P = C·vref/I_leg(T) + t_d(T),
 
 ## Layout
 
-therm_core (start-up, PTAT core and out leg) is drawn in 151 x 374 um by layout/therm_core.py. The pnp array is a 3 x 3 common centroid with Q1 in the centre, the resistors are interleaved unit segments with dummies, and the NMOS pairs sit in isolated p-wells in deep n-well. The comparator, the reset switch and C_ramp are not drawn yet.
+The analog top is drawn in 152.6 x 477.3 um by layout/therm_analog.py. It places therm_core, the comparator and the reset switch as cells of their own, and draws C_ramp and every wire between them. therm_core fills the lower part. Above it run the supply tracks and the pg, pc and vref tracks, and above those sits C_ramp, with the comparator to its right and the reset switch on top of it. The core's out leg rises through the track channel onto C_ramp's top plate, and the comparator's input and the reset switch's drain drop onto the same plate within a few um, so that the ramp wire is short and crosses no switching net. trip crosses from the comparator's output to the reset switch on 27 um of met4, clear of the ramp and of osc. vdd, vss, vref and osc are pins on the cell's left edge.
+
+| Cell | Size (um) | Script | Matching |
+|---|---|---|---|
+| therm_analog | 152.6 x 477.3 | layout/therm_analog.py | C_ramp, 43 x 43 um MIM, top plate on the ramp and bottom plate on vss |
+| therm_core | 151.4 x 373.6 | layout/therm_core.py | pnp units in a 3 x 3 common centroid with Q1 in the centre; R and Rb as interleaved unit segments with dummies; each PMOS mirror array and each NMOS pair in a common-centroid order with dummies, the NMOS pairs in isolated p-wells in deep n-well |
+| comparator | 46.3 x 59.4 | layout/comparator.py | input pair as four 10 um fingers in the order xinp, xinn, xinn, xinp with a dummy at each end, in an n-well of its own on the tail; loads as four 2 um fingers in the order xdiode, xload, xload, xdiode with dummies; every row in its own tap ring and the cell closed by a ring at vss |
+| reset_switch | 26.6 x 49.6 | layout/reset_switch.py | switch in two halves on either side of its charge-compensating dummy, in a ring of its own; the 1 x 1 um timer capacitor inside the cell |
+
+Each cell passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in LVS, and each is extracted with its capacitance for every bench that uses it (the README's Results name the run). The pictures are generated by layout/render.py (`make layout-png`) from the GDS that `make layout` writes.
+
+The extraction counts 157 fF between met4 and met3 inside C_ramp, although the capacitor's top plate lies between the two metals and the device model already holds the capacitance between the plates. The simulated loop therefore runs about 4% slower than the drawn circuit would, 1.776 MHz at tt against 1.844 MHz with those 157 fF taken off a copy of the extraction. The gain-and-offset trim takes out any constant ramp capacitance, and the resolution rows are judged on the slower loop.
+
+![Analog top layout](therm_analog_layout.png)
 
 ![therm_core layout](therm_core_layout.png)
 
 ## Open items
 
-The stretch rows are not met: the untrimmed 3-sigma error over mismatch is about 34 C against 10 C, and the fine-mode error after trim is 1.00 C at tt and 1.59 C at ff_hot against 1 C. Three budgets of the design plan are not reached, although the rows they serve are met: the core mirror's operating window, the core current's share of the supply shift and the loop delay. signoff/pending lists each with its figures.
+The stretch rows are not met: the untrimmed 3-sigma error over mismatch is about 32 C against 10 C, and the fine-mode error after trim is 1.37 C at ff_hot against 1 C (0.68 C at tt and 0.47 C at ss_cold). Three budgets of the design plan are not reached, although the rows they serve are met: the core mirror's operating window, the core current's share of the supply shift and the loop delay. signoff/pending lists each with its figures, and the extraction's count inside C_ramp.

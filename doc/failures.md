@@ -159,3 +159,7 @@ Attempt 1 (supply bench at each corner, extracted top): trip lost its full-heigh
 ## Second reset pulse at ff and -40 C
 
 After trip was shortened, the osc bench at the crossing corner ff, 1.95 V and -40 C (make crossings) refused the loop's pulse train: every sixth or seventh period a second pulse followed 22 ns after the first. trip stays high for about 17 ns after a pulse there, while outb recovers, and when it falls the timer re-arms and expired falls. qb's track ran beside expired's, with 1.41 fF between them, and that edge pulled qb down far enough to set the latch again with trip already low. A copy of the extraction without that capacitor ran clean, and one without q's 0.71 fF to running did not. The latch row's lower tracks now run qb, idle, expired, so that idle, which is still at that moment, lies between them. qb's coupling to expired fell to 0.83 fF, and the crossing runs at 1.385 MHz with no second pulse (scratch signoff sim runs of the osc bench on the extracted top).
+
+## Curves refused the progress lines
+
+`make plots` stopped on the first sign-off run with the drawn top, at an unparsed line "ngspice: loop.sp, run 1 at -40 C, 3.7 us simulated" in the trim bench's log. The whole-loop benches print such progress lines while ngspice runs, and the command logs keep them between the figures. doc/plots.py now skips them as it skips the "running" lines, and still refuses any other line, and its test holds both kinds.

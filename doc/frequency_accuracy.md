@@ -49,32 +49,32 @@ A run from the core-only point settles to the loop's own load within a few perio
 
 ## Results
 
-`make step-check` runs the trim bench at tt and then reruns its eight temperatures at half the time step, from the same core-only points. The run below is on the extracted therm_core of the current layout (MN4's body on its own source, fingers of 20 to 25 um) with the schematic comparator and reset switch; its bench run read the same frequencies as the trim bench of the clean-clone CI run recorded in the README. The error columns are the reading after the two-point trim at 0 C and 100 C, each column trimmed with its own frequencies.
+`make step-check` runs the trim bench at tt and then reruns its eight temperatures at half the time step, from the same core-only points. The run below is on the flat extraction of the drawn top, and its bench run read the same frequencies as the trim bench of the clean-clone CI run recorded in the README. The error columns are the reading after the two-point trim at 0 C and 100 C, each column trimmed with its own frequencies.
 
 | T (C) | f at 1 ns (MHz) | f at 0.5 ns (MHz) | Difference (%) | Difference (C) | Error at 1 ns (C) | Error at 0.5 ns (C) |
 |---|---|---|---|---|---|---|
-| -40 | 1.473496 | 1.473460 | -0.0024 | -0.0062 | 0.2779 | 0.2771 |
-| -20 | 1.589012 | 1.588966 | -0.0029 | -0.0080 | 0.1165 | 0.1161 |
-| 0 | 1.702539 | 1.702482 | -0.0033 | -0.0101 | 0 | 0 |
-| 27 | 1.852276 | 1.852197 | -0.0043 | -0.0145 | -0.1081 | -0.1085 |
-| 50 | 1.976094 | 1.975996 | -0.0049 | -0.0184 | -0.2181 | -0.2185 |
-| 75 | 2.107129 | 2.107004 | -0.0059 | -0.0242 | -0.2543 | -0.2560 |
-| 100 | 2.235271 | 2.235132 | -0.0062 | -0.0275 | 0 | 0 |
-| 125 | 2.361048 | 2.360884 | -0.0069 | -0.0325 | 0.7183 | 0.7183 |
+| -40 | 1.409645 | 1.409621 | -0.0017 | -0.0042 | 0.0039 | 0.0037 |
+| -20 | 1.521409 | 1.521372 | -0.0024 | -0.0066 | 0.0392 | 0.0389 |
+| 0 | 1.630581 | 1.630533 | -0.0030 | -0.0090 | 0 | 0 |
+| 27 | 1.774242 | 1.774173 | -0.0039 | -0.0132 | -0.0650 | -0.0651 |
+| 50 | 1.893198 | 1.893108 | -0.0048 | -0.0177 | -0.1058 | -0.1064 |
+| 75 | 2.018690 | 2.018577 | -0.0056 | -0.0227 | -0.1452 | -0.1459 |
+| 100 | 2.140907 | 2.140776 | -0.0062 | -0.0273 | 0 | 0 |
+| 125 | 2.260263 | 2.260114 | -0.0066 | -0.0312 | 0.4706 | 0.4721 |
 
-The difference in C is the frequency difference over the local slope df/dT. Every trim frequency holds to 0.0069% (0.033 C), within the 0.05% (0.15 C) rule. On an earlier extracted netlist the former trim bench, at the default tolerances, read 0.02 C at 75 C between -0.89 C at 50 C and 0 at 100 C. A rerun of an earlier trim run at half the step and at reltol = 1e-5 differed by at most 0.0045% (0.019 C) at any temperature, and at ff_hot the trim temperatures at 2 ns and at 1 ns differed by at most 0.0021% (0.011 C).
+The difference in C is the frequency difference over the local slope df/dT. Every trim frequency holds to 0.0066% (0.031 C), within the 0.05% (0.15 C) rule. On the extracted core with the schematic comparator and reset switch the same check gave 0.0069% (0.033 C). On an earlier extracted netlist the former trim bench, at the default tolerances, read 0.02 C at 75 C between -0.89 C at 50 C and 0 at 100 C. A rerun of an earlier trim run at half the step and at reltol = 1e-5 differed by at most 0.0045% (0.019 C) at any temperature, and at ff_hot the trim temperatures at 2 ns and at 1 ns differed by at most 0.0021% (0.011 C).
 
 ## Cost
 
-Each of these benches prints its CPU time, the simulator included, as `cpu_s`. The figures below come from the clean-clone CI run recorded in the README, on the extracted therm_core with the schematic comparator and reset switch, at tt except for mc_start, which runs at ss_cold.
+Each of these benches prints its CPU time, the simulator included, as `cpu_s`. The figures below come from the clean-clone CI run recorded in the README, on the flat extraction of the drawn top, at tt except for mc_start, which runs at ss_cold.
 
 | Bench | Runs | CPU time (s) |
 |---|---|---|
-| trim | core-only points, 8 loop runs | 171 |
-| supply | core-only points, 4 loop runs | 86 |
-| convert | core-only points, 2 loop runs, one fast conversion of 128 us | 513 |
-| mc_start, each sample | a 40 us run from a supply ramp, 2 loop runs, at a 1.5 ns step | 98 to 111 |
-| mc_error, each sample | one loop run from the sample's initial solution | 20 to 28 |
+| trim | core-only points, 8 loop runs | 185 |
+| supply | core-only points, 4 loop runs | 96 |
+| convert | core-only points, 2 loop runs, one fast conversion of 128 us | 515 |
+| mc_start, each sample | a run from a supply ramp that stops at its last edge after 28 us (48 us at most), 2 loop runs, at a 1.5 ns step | 103 to 121 |
+| mc_error, each sample | one loop run from the sample's initial solution | 21 to 26 |
 
 The extracted core's transistors set the cost: every finger is one device that each time point evaluates. With the wide devices redrawn in fingers of 20 to 25 um instead of 12.5 to 20 um, a trim run at ff_hot took 26% less CPU time and read every frequency within 0.009% of the former layout. Before that, on the former layout, a trim run at tt took 247 s, convert 789 s and an mc_start sample 174 to 207 s, and mc_error ran the osc deck for 28 us from a supply ramp at the default tolerances (about 87 s a sample).
 
