@@ -74,9 +74,6 @@ crossings: setup $(TOP_GDS)
 # Every script draws with the core script's functions, and the top places the other three.
 layout: $(TOP_GDS)
 
-$(CORE_GDS): $(LAYOUT_PY)
-	$(PYTHON_EXE) $(LAYOUT_PY)
-
 $(BUILD)/layout/%.gds: layout/%.py $(LAYOUT_PY)
 	$(PYTHON_EXE) $<
 

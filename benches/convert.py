@@ -54,6 +54,8 @@ def conversion_deck(header, netlist, temp, vdd, point, trip, hysteresis):
     trip_nodes, trip_lines = levels("trip", trip, TRIP_BITS)
     hyst_nodes, hyst_lines = levels("hyst", hysteresis, HYST_BITS)
     registers = "\n".join(trip_lines + hyst_lines)
+
+    # Refuse a netlist without the analog top
     top_body(netlist)
     return f"""Fast conversion with the counter in d_cosim
 .include {header}

@@ -80,6 +80,10 @@ ANALYSIS = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 RESET = re.compile(r"^Reset re-loads circuit")
 SWEEP = re.compile(r"^\s*\.?(ac|noise|dc)\s", re.IGNORECASE | re.MULTILINE)
 
+# Lines that the benches print to stderr while they run, which command logs keep among the
+# figures: each deck's start, and the progress that Progress reports
+LOG_PROGRESS = re.compile(r"^running \S+ in \S+$|^ngspice: \S+, run \d+(?: at \S+ C)?, (?:[-+0-9.]+ us simulated|reference value \S+)$")
+
 VECTORS = ("osc", "ramp", "reference", "supply")
 SAVED = "v(osc) v(xdut.ramp) v(vref) i(vsup)"
 
@@ -295,6 +299,8 @@ def loop_deck(header, netlist, runs, points=None, title="Whole loop", step=MAX_S
     """
     if not runs:
         raise ValueError("no runs")
+
+    # Refuse a netlist without the analog top
     top_body(netlist)
     points = points or {}
     ramped = any(run.ramp for run in runs)

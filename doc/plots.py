@@ -11,12 +11,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.loop import LOG_PROGRESS  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 TEMPERATURES = (-40, -20, 0, 27, 50, 75, 100, 125)
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)$")
-# Progress lines of the benches' runs, which the command logs hold between the figures
-PROGRESS = re.compile(r"^running \S+ in \S+$|^ngspice: \S+, run \d+(?: at \S+ C)?, (?:[-+0-9.]+ us simulated|reference value \S+)$")
 
 
 def tag(temp):
@@ -30,7 +32,7 @@ def read_figures(path):
     figures = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         line = line.strip()
-        if not line or PROGRESS.match(line):
+        if not line or LOG_PROGRESS.match(line):
             continue
         match = FIGURE.match(line)
         if not match:

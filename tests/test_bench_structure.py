@@ -113,9 +113,9 @@ def test_no_bench_includes_a_child_of_a_drawn_cell(config):
         cells |= drawn_cells(listed)
     assert cells, "no drawn cell"
     files, names = reached_children(cells)
+    drawn_files = {Path(schematic).name for schematic in cells.values()}
     for source in bench_sources(config):
         assert source.is_file(), f"{source} is missing"
-        drawn_files = {Path(schematic).name for schematic in cells.values()}
         found = offending_lines(source.read_text(), files, names, source.suffix == ".py", drawn_files)
         print(f"  {source.relative_to(ROOT)}: {len(found)} lines reach below a drawn cell")
         assert not found, f"{source.relative_to(ROOT)} reaches a child of a drawn cell: {found[0]}"

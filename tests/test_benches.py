@@ -614,6 +614,18 @@ def test_progress_waits_its_interval():
     assert stream.getvalue().splitlines()[-1].endswith("run 1 at 100 C, 3.0 us simulated")
 
 
+def test_log_progress_matches_what_the_benches_print():
+    print("case: the progress lines that Progress and ngspice() print are those that logs may hold beside figures")
+    from benches.loop import LOG_PROGRESS, Progress
+    for timed, value in ((True, 3.7e-6), (False, 131.548)):
+        progress = Progress("loop.sp", timed=timed, every=0, stream=io.StringIO())
+        progress.feed(analysis(-40.0) + status(value))
+        assert LOG_PROGRESS.match(progress.line()), progress.line()
+    assert LOG_PROGRESS.match("running loop.sp in /tmp/run")
+    assert not LOG_PROGRESS.match("error_c = 0.47")
+    assert not LOG_PROGRESS.match("ngspice: the run stopped")
+
+
 def test_progress_of_a_sweep_reads_its_reference_value(cells):
     print("case: a sweep deck prints its reference value, a loop deck its simulated time")
     from benches.loop import SWEEP, Progress, loop_deck
