@@ -74,7 +74,7 @@ The trimmed error from -40 C to 125 C reads +0.00, +0.04, 0, -0.07, -0.11, -0.15
 
 The model bench takes the core current, its offset and the out-leg ratio from operating points of therm_core, the resistances from copies of R and Rb, and the ramp node's charge capacitance, the comparator delay and the reset pulse from two cycles of the analog top that start from an empty ramp (datasheet, Error and noise model). Its jitter estimate from `.noise` of the comparator is 251, 289 and 215 ps RMS for one crossing at tt, ss_cold and ff_hot, about 0.02 LSB RMS in fine mode. The trim_fine_model figure takes the worst quantisation of the three fine codes and adds three sigma of that estimate. At ff_hot it is the loop's own curve above 100 C that leaves it above 1 C.
 
-The frequencies are about 4% lower than on the schematic top without wire loads (1.869 MHz at tt, a scratch `signoff sim` run of the osc bench). Part of that is real wiring on the ramp (about 12 fF in the top, 11 fF in the comparator and 6 fF in the reset switch), but most is 157 fF that the extraction counts between met4 and met3 inside C_ramp, where the capacitor's top plate lies between the two metals. signoff/pending lists this as a finding against the extraction. With those 157 fF taken off a copy of the extracted top, the osc bench reads 1.844 MHz at tt instead of 1.776 MHz (scratch `signoff sim` run on the layout of this run). Every row is judged with them, which is the slower and for the resolution rows the harder case.
+The frequencies are about 5% lower than on the schematic top without wire loads (1.870 MHz at tt, a scratch `signoff sim --schematic` run of the osc bench). Part of that is real wiring on the ramp (about 12 fF in the top, 11 fF in the comparator and 6 fF in the reset switch), but most is 157 fF that the extraction counts between met4 and met3 inside C_ramp, where the capacitor's top plate lies between the two metals. signoff/pending lists this as a finding against the extraction. With those 157 fF taken off a copy of the extracted top, the osc bench reads 1.844 MHz at tt instead of 1.776 MHz (scratch `signoff sim` run on the layout of this run). Every row is judged with them, which is the slower and for the resolution rows the harder case.
 
 The drawn core's own sign-off, `signoff run signoff/therm_core.toml`, passes: no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match, a supply current of 11.7, 8.2 and 17.1 uA and a mirror ratio within 0.39% of unity at tt, ss_cold and ff_hot, and both planted faults caught. The layout is 151 x 374 um.
 
