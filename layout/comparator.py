@@ -32,63 +32,19 @@ TAP_GAP = 0.6  # between a p tap ring and an n-well
 RING_GAP = 0.7  # between two p tap rings, whose implants keep 0.38 um apart
 
 
-def span(l, islands):
-    # Measure a row of islands as fet_row draws it
-    return sum(len(gates) * (l + core.SD) + core.SD for _, gates in islands) + core.GAP * (len(islands) - 1)
-
-
-def short_head(xc, y_head):
-    # Widen the contact head of a gate too short to enclose its licon
-    core.box("poly", xc - 0.135, y_head - 0.08, xc + 0.135, y_head + 0.25)
-    core.box("li", xc - 0.17, y_head, xc + 0.17, y_head + 0.17)
-    core.box("met1", xc - 0.145, y_head - 0.03, xc + 0.145, y_head + 0.2)
-    core.box("npc", xc - 0.185, y_head - 0.1, xc + 0.185, y_head + 0.27)
-
-
-def drain_row(x, y, w, l, islands, kind, drains=(), flip=False):
-    # Draw islands as core.fet_row does, with the strips of the nets in drains contacted
-    # at their lower end only. A contact along the whole strip couples to the gates on
-    # either side of it, which on the pair's 10 um drains put about 2 fF on the stage.
-    # A flipped row has its gate heads below and takes its strips to the tracks above.
-    head, pins, x2 = 0.19 if kind[0] == "n" else 0.235, [], x
-    strips, gates = ("above", "below") if flip else ("below", "above")
-    y_head = y - head - 0.17 if flip else y + w + head
-    for sd_nets, gate_nets in islands:
-        x_end = x2 + len(gate_nets) * (l + core.SD) + core.SD
-        core.box("diff", x2, y, x_end, y + w)
-        for i, net in enumerate(sd_nets):
-            xc = x2 + i * (l + core.SD) + core.SD / 2
-            core.sd_strip(xc, y, DRAIN_CONTACT if net in drains else w)
-            pins.append((strips, net, xc, y + w - 0.1 if flip else y + 0.1))
-        for i, net in enumerate(gate_nets):
-            xg = x2 + core.SD + i * (l + core.SD)
-            core.box("poly", xg, min(y - 0.13, y_head - 0.08), xg + l, max(y + w + 0.13, y_head + 0.25))
-            core.gate_head(xg, y_head, l)
-            if l < 0.33:
-                short_head(xg + l / 2, y_head)
-            pins.append((gates, net, xg + l / 2, y_head + 0.17 if flip else y_head))
-        core.box("npc", x2 + core.SD - 0.1, y_head - 0.1, x_end - core.SD + 0.1, y_head + 0.27)
-        x2 = x_end + core.GAP
-    x2 -= core.GAP
-    core.box("nsdm" if kind[0] == "n" else "psdm", x - 0.125, y - 0.125, x2 + 0.125, y + w + 0.125)
-    if kind.endswith("lvt"):
-        core.box("lvtn", x - 0.18, y - 0.18, x2 + 0.18, y + w + 0.18)
-    return pins, x2
-
-
-def ringed_parts(x, y, parts, below, above, body, tap, drains=(), lift=(), flipped=()):
+def ringed_parts(x, y, parts, below, above, body, tap, drains=(), lift=()):
     # Draw devices of different sizes side by side in one tap ring, on one set of tracks.
     # The implants are bridged across the gaps between them, which are narrower than the
-    # implant spacing. The strips of nets in lift take no track, only a pad for a riser,
-    # and the parts in flipped have their gate heads below.
+    # implant spacing. The strips of nets in drains are contacted over their lowest
+    # DRAIN_CONTACT only, because a contact along the pair's 10 um drains put about 2 fF on
+    # the stage. The strips of nets in lift take no track, only a pad for a riser.
     width = max(part[0] for part in parts)
     same = len({part[0] for part in parts}) == 1
     over = width if same and not drains and len(below) * core.PITCH + 0.6 <= width else 0
     y_dev = y + core.RT + (0.8 if over else core.PAD + core.BAND + len(below) * core.PITCH)
     x_dev, pins, last = x + core.RT + 0.6, [], None
-    for part in parts:
-        w, l, islands, kind = part
-        found, x_end = drain_row(x_dev, y_dev, w, l, islands, kind, drains, part in flipped)
+    for w, l, islands, kind in parts:
+        found, x_end = core.fet_row(x_dev, y_dev, w, l, islands, kind, drains, DRAIN_CONTACT)
         pins += found
         if last:
             x_last, w_last, kind_last = last
@@ -158,15 +114,16 @@ def main():
     loads = [(["vss", "vss"], ["vss"]),
              (["diode", "vss", "stage", "vss", "diode"], ["diode"] * 4),
              (["vss", "vss"], ["vss"])]
-    out_n = (OUT_N_W, OUT_L, [(["out", "vss"], ["outb"])], "n")
+    out_n = (OUT_N_W, OUT_L, [(["out", "vss"], ["outb"], True)], "n")
     sink = (SINK_W, SINK_L, [(["outb", "vss"], ["stage"])], "nlvt")
-    out_p = (OUT_P_W, OUT_L, [(["vdd", "out"], ["outb"])], "p")
+    out_p = (OUT_P_W, OUT_L, [(["vdd", "out"], ["outb"], True)], "p")
     pull = (PULL_W, PULL_L, [(["vdd", "outb"], ["pg"])], "plvt")
 
     # Line up the stage strips of the pair and the loads at x_stage, with xsink and the
     # inverter NMOS left of the loads
-    x_stage = x_ring + core.RT + 0.6 + span(PAIR_L, pair) / 2
-    x_small = x_stage - span(LOAD_L, loads) / 2 - 2 * PART_GAP - span(SINK_L, sink[2]) - span(OUT_L, out_n[2])
+    x_stage = x_ring + core.RT + 0.6 + core.row_span(PAIR_L, pair) / 2
+    x_small = (x_stage - core.row_span(LOAD_L, loads) / 2 - 2 * PART_GAP - core.row_span(SINK_L, sink[2])
+               - core.row_span(OUT_L, out_n[2]))
     x_low, y_low = x_small - 0.6 - core.RT, 0.5 + core.RT + RING_GAP
 
     # Ring the inverter NMOS, xsink and the loads, interleaved as xdiode, xload, xload,
@@ -174,17 +131,16 @@ def main():
     # whole of outb runs on one track along the bottom, a pitch clear of the vss track.
     x_end, y_nmos = ringed_parts(x_low, y_low, [out_n, sink, (LOAD_W / 2, LOAD_L, loads, "nlvt")],
                                  ["outb", "diode", "vss"], [("out", "stage"), "diode", "vss"], "vss", "p",
-                                 drains=("stage", "outb"), lift=("stage",), flipped=(out_n,))
+                                 drains=("stage", "outb"), lift=("stage",))
     rights.append(x_end)
 
     # Place the pull-up and the inverter PMOS beside it, in a well at vdd. The ring sits two
     # pitches higher, so that its outb track runs on in line with the NMOS ring's and both vss
     # tracks of the NMOS ring pass above and below its own tracks.
     def pmos(x, y):
-        return ringed_parts(x, y, [pull, out_p], ["vdd", "outb"], [("pg", "out"), "vdd"], "vdd", "n",
-                            flipped=(out_p,))
+        return ringed_parts(x, y, [pull, out_p], ["vdd", "outb"], [("pg", "out"), "vdd"], "vdd", "n")
 
-    width = 2 * (core.RT + 0.6) + span(PULL_L, pull[2]) + PART_GAP + span(OUT_L, out_p[2]) + 0.6
+    width = 2 * (core.RT + 0.6) + core.row_span(PULL_L, pull[2]) + PART_GAP + core.row_span(OUT_L, out_p[2]) + 0.6
     x_well = x_low - TAP_GAP - width
     _, y_pmos = nwell(x_well, y_low + 2 * core.PITCH - 0.3, pmos)
 
@@ -214,8 +170,9 @@ def main():
     riser("stage", x_stage)
     riser("diode", x_stage + 2 * (LOAD_L + core.SD))
     bridge("outb")
-    x_out_p = x_low - TAP_GAP - 0.3 - core.RT - 0.6 - core.SD / 2
-    riser("out", (x_out_p + x_small + core.SD / 2) / 2, port=True)
+    out_strip = core.strip_width(OUT_L) / 2
+    x_out_p = x_low - TAP_GAP - 0.3 - core.RT - 0.6 - out_strip
+    riser("out", (x_out_p + x_small + out_strip) / 2, port=True)
 
     # Close the cell with a ring at vss
     core.tap_ring(x0, 0.5, max(rights) + TAP_GAP + core.RT, y_end + TAP_GAP + core.RT, "vss", "p")

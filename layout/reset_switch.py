@@ -17,7 +17,6 @@ TRUNKS = ["vdd", "pg", "osc", "idle_late", "trip_b", "vss", "ramp"]
 PORTS = ["vdd", "vss", "pg", "trip", "ramp", "osc"]
 
 # Drawing constants, in um
-SHORT_SD = 0.33  # strip between gates under 0.5 um, so that their contact pads keep 0.21 um apart
 HEAD_ROOM = 0.5  # diffusion edge to the band on a side with gate contacts
 WELL_GAP = 0.6  # NMOS ring to PMOS ring, with the n-well edge between
 MIM_SIDE = 1.0  # xtimer_cap
@@ -64,73 +63,23 @@ TIMER = ([(0.42, 0.15, "n", [(["vss", "timer_idle", "timer_late", "timer"], ["tr
 ROWS = [SWITCH, DRIVERS, DELAY, LATCH, TIMER]
 
 
-def strip(l):
-    return core.SD if l >= 0.5 else SHORT_SD
-
-
 def span(groups):
-    widths = [len(gates) * (l + strip(l)) + strip(l) for _, l, _, islands in groups for _, gates, _ in islands]
-    return sum(widths) + core.GAP * (len(widths) - 1)
-
-
-def contact(xc, y, l):
-    # Contact a gate, on a pad of poly, li and met1 where the gate is too short for one
-    if l >= 0.5:
-        core.gate_head(xc - l / 2, y, l)
-        return
-    half = max(l, 0.27) / 2
-    core.box("poly", xc - half, y - 0.08, xc + half, y + 0.25)
-    core.box("licon", xc - 0.085, y, xc + 0.085, y + 0.17)
-    core.box("li", xc - 0.085, y - 0.085, xc + 0.085, y + 0.255)
-    core.box("mcon", xc - 0.085, y, xc + 0.085, y + 0.17)
-    core.box("met1", xc - 0.13, y - 0.06, xc + 0.13, y + 0.23)
-
-
-def island(x, y, w, l, strips, gates, kind, flipped):
-    # Draw one diffusion with strips and gates in turn, gate contacts above or, flipped, below
-    # Keep poly contacts 0.235 um from p diffusion and 0.19 um from n diffusion, and a pad's li
-    # 0.17 um from the strips' li
-    sd = strip(l)
-    head = (0.19 if kind[0] == "n" else 0.235) + (0.09 if l < 0.5 else 0)
-    x2 = x + len(gates) * (l + sd) + sd
-    core.box("diff", x, y, x2, y + w)
-    pins = []
-    for i, net in enumerate(strips):
-        xc = x + i * (l + sd) + sd / 2
-        core.sd_strip(xc, y, w)
-        pins.append(("above", net, xc, y + w - 0.1) if flipped else ("below", net, xc, y + 0.1))
-    y_head = y - head - 0.17 if flipped else y + w + head
-    centres = [x + sd + i * (l + sd) + l / 2 for i in range(len(gates))]
-    for xc, net in zip(centres, gates):
-        if flipped:
-            core.box("poly", xc - l / 2, y_head - 0.08, xc + l / 2, y + w + 0.13)
-        else:
-            core.box("poly", xc - l / 2, y - 0.13, xc + l / 2, y_head + 0.25)
-        contact(xc, y_head, l)
-        pins.append(("below", net, xc, y_head + 0.17) if flipped else ("above", net, xc, y_head))
-    reach = max(l / 2 + 0.1, 0.185)
-    core.box("npc", centres[0] - reach, y_head - 0.1, centres[-1] + reach, y_head + 0.27)
-    return pins, x2
+    return sum(core.row_span(l, islands) for _, l, _, islands in groups) + core.GAP * (len(groups) - 1)
 
 
 def devices(x, y, groups, tall, top):
     # Place the groups left to right from x, bottoms at y or tops at y + tall. The implant
-    # steps with the islands, because PMOS gate contacts must stay 0.11 um clear of p implant.
+    # steps between groups, because PMOS gate contacts must stay 0.11 um clear of p implant.
     pins, placed = [], []
     for w, l, kind, islands in groups:
-        start, y1 = x, y + tall - w if top else y
-        for strips, gates, flipped in islands:
-            found, x2 = island(x, y1, w, l, strips, gates, kind, flipped)
-            pins += found
-            placed.append((x, x2, y1, y1 + w))
-            x = x2 + core.GAP
-        if kind.endswith("lvt"):
-            core.box("lvtn", start - 0.18, y1 - 0.18, x - core.GAP + 0.18, y1 + w + 0.18)
+        y1 = y + tall - w if top else y
+        found, x2 = core.fet_row(x, y1, w, l, islands, kind)
+        pins += found
+        placed.append((x, x2, y1, y1 + w))
+        x = x2 + core.GAP
     implant = "nsdm" if groups[0][2][0] == "n" else "psdm"
-    for (x1, x2, y1, y2), after in zip(placed, placed[1:] + [None]):
-        core.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-        if after:
-            core.box(implant, x2, max(y1, after[2]) - 0.125, after[0], min(y2, after[3]) + 0.125)
+    for (_, x2, y1, y2), (x_next, _, y1_next, y2_next) in zip(placed, placed[1:]):
+        core.box(implant, x2, max(y1, y1_next) - 0.125, x_next, min(y2, y2_next) + 0.125)
     return pins
 
 

@@ -44,6 +44,10 @@ TRUNK_W, TRUNK_PITCH = 0.4, 1.0  # met3 trunks
 LANE_W = 0.4  # met4 lanes
 ROW_SPAN = 150  # widest transistor row
 RES_PITCH = 1.0
+# A gate shorter than SHORT_GATE cannot enclose its licon, so its head is a wider pad. The
+# strips beside such gates widen to SHORT_SD to keep neighbouring pads 0.21 um apart, and
+# the pads sit SHORT_HEAD further out to keep their li 0.17 um from the strips' li.
+SHORT_GATE, SHORT_SD, SHORT_HEAD = 0.33, 0.33, 0.09
 
 # Nets that leave their block, each on its own trunk
 TRUNKS = ["vdd", "vss", "pg", "pc", "ng", "ngb", "iramp", "x1", "x2", "x5", "x6",
@@ -122,36 +126,67 @@ def sd_strip(xc, y, w):
 
 
 def gate_head(xg, y, l):
-    cuts("licon", xg + 0.08, y, xg + l - 0.08, y + 0.17, 0.17, 0.17)
-    box("li", xg, y, xg + l, y + 0.17)
-    cuts("mcon", xg + 0.08, y, xg + l - 0.08, y + 0.17, 0.17, 0.19)
-    box("met1", xg + 0.02, y - 0.03, xg + l - 0.02, y + 0.2)
+    # Contact a gate on a head 0.17 um tall at y
+    if l >= SHORT_GATE:
+        cuts("licon", xg + 0.08, y, xg + l - 0.08, y + 0.17, 0.17, 0.17)
+        box("li", xg, y, xg + l, y + 0.17)
+        cuts("mcon", xg + 0.08, y, xg + l - 0.08, y + 0.17, 0.17, 0.19)
+        box("met1", xg + 0.02, y - 0.03, xg + l - 0.02, y + 0.2)
+        return
+
+    # Widen a short gate into a pad, with its li upright to clear the next pad's
+    xc, half = xg + l / 2, max(l, 0.27) / 2
+    box("poly", xc - half, y - 0.08, xc + half, y + 0.25)
+    box("licon", xc - 0.085, y, xc + 0.085, y + 0.17)
+    box("li", xc - 0.085, y - 0.085, xc + 0.085, y + 0.255)
+    box("mcon", xc - 0.085, y, xc + 0.085, y + 0.17)
+    box("met1", xc - 0.13, y - 0.06, xc + 0.13, y + 0.23)
+    box("npc", xc - 0.185, y - 0.1, xc + 0.185, y + 0.27)
 
 
-def island(x, y, w, l, sd_nets, gate_nets, head):
-    # Draw one diffusion with strips and gates in turn, gate contacts above
-    x2 = x + len(gate_nets) * (l + SD) + SD
+def strip_width(l):
+    return SD if l >= SHORT_GATE else SHORT_SD
+
+
+def row_span(l, islands):
+    # Measure a row of islands as fet_row draws it
+    sd = strip_width(l)
+    return sum(len(island[1]) * (l + sd) + sd for island in islands) + GAP * (len(islands) - 1)
+
+
+def island(x, y, w, l, sd_nets, gate_nets, head, flipped=False, contact_nets=(), contact_length=None):
+    # Draw one diffusion with strips and gates in turn, gate contacts above or, flipped,
+    # below. The strips of nets in contact_nets are contacted over contact_length only, at
+    # the end that meets their tracks.
+    sd = strip_width(l)
+    x2 = x + len(gate_nets) * (l + sd) + sd
     box("diff", x, y, x2, y + w)
     pins = []
     for i, net in enumerate(sd_nets):
-        xc = x + i * (l + SD) + SD / 2
-        sd_strip(xc, y, w)
-        pins.append(("below", net, xc, y + 0.1))
+        xc = x + i * (l + sd) + sd / 2
+        length = min(contact_length, w) if net in contact_nets else w
+        sd_strip(xc, y + w - length if flipped else y, length)
+        pins.append(("above", net, xc, y + w - 0.1) if flipped else ("below", net, xc, y + 0.1))
+    y_head = y - head - 0.17 if flipped else y + w + head
     for i, net in enumerate(gate_nets):
-        xg = x + SD + i * (l + SD)
-        box("poly", xg, y - 0.13, xg + l, y + w + head + 0.25)
-        gate_head(xg, y + w + head, l)
-        pins.append(("above", net, xg + l / 2, y + w + head))
-    box("npc", x + SD - 0.1, y + w + head - 0.1, x2 - SD + 0.1, y + w + head + 0.27)
+        xg = x + sd + i * (l + sd)
+        if flipped:
+            box("poly", xg, y_head - 0.08, xg + l, y + w + 0.13)
+        else:
+            box("poly", xg, y - 0.13, xg + l, y_head + 0.25)
+        gate_head(xg, y_head, l)
+        pins.append(("below", net, xg + l / 2, y_head + 0.17) if flipped else ("above", net, xg + l / 2, y_head))
+    box("npc", x + sd - 0.1, y_head - 0.1, x2 - sd + 0.1, y_head + 0.27)
     return pins, x2
 
 
-def fet_row(x, y, w, l, islands, kind):
-    # Keep poly contacts 0.235 um from p diffusion and 0.19 um from n diffusion
-    head = 0.19 if kind[0] == "n" else 0.235
+def fet_row(x, y, w, l, islands, kind, contact_nets=(), contact_length=None):
+    # Keep poly contacts 0.235 um from p diffusion and 0.19 um from n diffusion. An island
+    # is (strips, gates) or (strips, gates, flipped).
+    head = (0.19 if kind[0] == "n" else 0.235) + (SHORT_HEAD if l < SHORT_GATE else 0)
     pins, x2 = [], x
-    for sd_nets, gate_nets in islands:
-        found, x2 = island(x2, y, w, l, sd_nets, gate_nets, head)
+    for sd_nets, gate_nets, *flipped in islands:
+        found, x2 = island(x2, y, w, l, sd_nets, gate_nets, head, any(flipped), contact_nets, contact_length)
         pins += found
         x2 += GAP
     x2 -= GAP
