@@ -109,12 +109,17 @@ def falling_edges(time, v, threshold):
 
 
 def frequency(time, v, threshold, skip=0):
-    """Mean frequency over the rising edges left after dropping the first `skip`."""
+    """Mean frequency over the whole pairs of periods left after dropping the first `skip` edges.
+
+    The comparator's loads swap every period, so its offset lengthens one period and
+    shortens the next, and only a pair of periods holds the mean.
+    """
     if skip < 0:
         raise ValueError(f"skip must not be negative, got {skip}")
     edges = rising_edges(time, v, threshold)[skip:]
     if edges.size < 3:
         raise ValueError(f"{edges.size} rising edges through {threshold} after skipping {skip}, need at least 3")
+    edges = edges[:1 + 2 * ((edges.size - 1) // 2)]
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -190,10 +195,13 @@ def period_spread(edges):
 
 
 def whole_periods(edges, settle, count):
-    """The count + 1 edges that bound `count` whole periods after `settle` periods."""
+    """The count + 1 edges that bound `count` whole periods after `settle` periods.
+
+    count must be even, so that the window holds whole pairs of periods.
+    """
     edges = np.asarray(edges, dtype=float)
-    if settle < 0 or count < 1:
-        raise ValueError(f"settle must be at least 0 and count at least 1, got {settle} and {count}")
+    if settle < 0 or count < 2 or count % 2:
+        raise ValueError(f"settle must be at least 0 and count even and at least 2, got {settle} and {count}")
     if edges.ndim != 1 or not np.all(np.isfinite(edges)):
         raise ValueError("edges must be a finite 1-D array")
     if np.any(np.diff(edges) <= 0.0):
@@ -216,12 +224,18 @@ def window_frequency(window):
 
 
 def window_drift(window):
-    """Mean period of the window's second half over that of its first half, less 1."""
+    """Mean pair of periods in the window's second half over that in its first half, less 1.
+
+    A middle pair is left out of an odd number of pairs.
+    """
     periods = np.diff(np.asarray(window, dtype=float))
-    if periods.size < 2 or np.any(periods <= 0.0) or not np.all(np.isfinite(periods)):
-        raise ValueError(f"a drift needs at least 3 finite, increasing edges, got {len(window)}")
-    half = periods.size // 2
-    return float(periods[-half:].mean() / periods[:half].mean() - 1.0)
+    if periods.size < 4 or periods.size % 2:
+        raise ValueError(f"a drift needs an even number of at least 4 periods, got {periods.size}")
+    if np.any(periods <= 0.0) or not np.all(np.isfinite(periods)):
+        raise ValueError("a drift needs finite, increasing edges")
+    pairs = periods.reshape(-1, 2).sum(axis=1)
+    half = pairs.size // 2
+    return float(pairs[-half:].mean() / pairs[:half].mean() - 1.0)
 
 
 def period_parts(time, osc, ramp, reference, threshold, window):
@@ -266,35 +280,40 @@ def charge_capacitance(current, charge_time, voltage):
     return current * charge_time / voltage
 
 
-def cycle_parts(time, osc, ramp, reference, threshold):
-    """Charge time, delay and reset pulse of the last whole cycle of a record.
+def cycle_parts(time, osc, ramp, reference, threshold, cycles=1):
+    """Mean charge time, delay and reset pulse of the last `cycles` whole cycles of a record.
 
-    The cycle ends on the last falling osc edge. Its pulse runs from the
-    rising edge before that, its delay from the ramp's last rising crossing of
-    the reference before the rise, and its charge time from the falling edge
+    A cycle ends on a falling osc edge. Its pulse runs from the rising edge
+    before that, its delay from the ramp's last rising crossing of the
+    reference before the rise, and its charge time from the falling edge
     before that crossing, which ended the previous reset.
     """
+    if cycles < 1:
+        raise ValueError(f"cycles must be at least 1, got {cycles}")
     time, osc = _waveform(time, osc)
     _, ramp = _waveform(time, ramp)
     _, reference = _waveform(time, reference)
     rises = rising_edges(time, osc, threshold)
     falls = falling_edges(time, osc, threshold)
     crossings = rising_edges(time, ramp - reference, 0.0)
-    if falls.size < 2:
-        raise ValueError(f"{falls.size} falling osc edges, a whole cycle needs 2")
+    if falls.size < cycles + 1:
+        raise ValueError(f"{falls.size} falling osc edges, {cycles} whole cycles need {cycles + 1}")
 
-    # Walk back from the last fall
-    end = falls[-1]
-    rise = rises[rises < end]
-    if rise.size == 0:
-        raise ValueError("no rising osc edge before the last fall")
-    rise = rise[-1]
-    start = falls[falls < rise]
-    if start.size == 0:
-        raise ValueError("no falling osc edge before the last reset pulse")
-    start = start[-1]
-    crossed = crossings[(crossings > start) & (crossings < rise)]
-    if crossed.size != 1:
-        raise ValueError(f"{crossed.size} crossings of the reference between the reset at {start:.6e} s "
-                         "and the next rising osc edge, expected 1")
-    return {"charge": float(crossed[0] - start), "delay": float(rise - crossed[0]), "pulse": float(end - rise)}
+    # Walk back from each of the last falls
+    parts = []
+    for end in falls[-cycles:]:
+        rise = rises[rises < end]
+        if rise.size == 0:
+            raise ValueError(f"no rising osc edge before the fall at {end:.6e} s")
+        rise = rise[-1]
+        start = falls[falls < rise]
+        if start.size == 0:
+            raise ValueError(f"no falling osc edge before the reset pulse at {rise:.6e} s")
+        start = start[-1]
+        crossed = crossings[(crossings > start) & (crossings < rise)]
+        if crossed.size != 1:
+            raise ValueError(f"{crossed.size} crossings of the reference between the reset at {start:.6e} s "
+                             "and the next rising osc edge, expected 1")
+        parts.append((crossed[0] - start, rise - crossed[0], end - rise))
+    charge, delay, pulse = np.mean(parts, axis=0)
+    return {"charge": float(charge), "delay": float(delay), "pulse": float(pulse)}

@@ -48,10 +48,12 @@ LOW, HIGH = 1.7, 1.95
 LOOP_TEMP = 27
 
 # The first cycle starts from a DC solution and brings the comparator to the state that it
-# has after every reset. The second is the one measured: after each reset the comparator's
-# tail falls with the ramp and takes about 5.5 mV back from it in the first 50 ns, which a
-# first cycle from DC misses (its period read 1.0% short at tt).
-CYCLES = 2
+# has after every reset. The next two are the ones measured: after each reset the
+# comparator's tail falls with the ramp and takes about 5.5 mV back from it in the first
+# 50 ns, which a first cycle from DC misses (its period read 1.0% short at tt), and the
+# comparator's loads swap at each reset, so only a pair of cycles holds the mean.
+CYCLES = 3
+MEASURED = 2
 CYCLE_LIMIT = 20e-6
 
 # Noise band at the comparator's stage output, from the fine window's rate up
@@ -184,13 +186,14 @@ def cycle_deck(header, netlist, runs, points):
 
 
 def cycles(header, netlist, folder, runs, points):
-    """{run name: charge, delay and pulse} of the last cycle of each run."""
+    """{run name: mean charge, delay and pulse} of the last MEASURED cycles of each run."""
     ngspice(cycle_deck(header, netlist, runs, points), folder, "cycle")
     parts = {}
     for run in runs:
         wave = read_wrdata(Path(folder) / f"cycle_{run.name}.txt", ("osc", "ramp", "reference"))
         try:
-            parts[run.name] = cycle_parts(wave["time"], wave["osc"], wave["ramp"], wave["reference"], run.vdd / 2)
+            parts[run.name] = cycle_parts(wave["time"], wave["osc"], wave["ramp"], wave["reference"], run.vdd / 2,
+                                          MEASURED)
         except ValueError as failure:
             raise RuntimeError(f"{run.name}: {failure}") from None
     return parts
@@ -261,7 +264,7 @@ def main():
     points = core_points(runs + supplies)
     table = resistances(header, folder, TEMPERATURES)
 
-    # Run the loop through two resets from an empty ramp at each point
+    # Run the loop through CYCLES resets from an empty ramp at each point
     parts = cycles(header, netlist, folder, runs + supplies, points)
     blocks = {run.name: block_point(run, points[run.name], *table[run.temp], parts[run.name])
               for run in runs + supplies}

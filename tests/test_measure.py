@@ -56,6 +56,30 @@ def test_half_frequency_is_distinguished():
     assert abs(measured / 1.85e6 - 1.0) > 0.4
 
 
+def alternating_wave(first, second, periods, step=0.1e-9, width=4e-9):
+    """osc pulses with periods alternating between `first` and `second`, `periods` of them."""
+    lengths = [first if i % 2 == 0 else second for i in range(periods)]
+    rises = np.concatenate([[100e-9], 100e-9 + np.cumsum(lengths)])
+    time = np.arange(0.0, rises[-1] + 50e-9, step)
+    v = np.zeros_like(time)
+    for rise in rises:
+        v[(time >= rise) & (time < rise + width)] = VDD
+    return time, v
+
+
+def test_frequency_takes_whole_pairs():
+    print("case: periods alternating 540 and 560 ns, seven of them, then eight")
+    for periods in (7, 8):
+        time, v = alternating_wave(540e-9, 560e-9, periods)
+        measured = frequency(time, v, VDD / 2)
+        print(f"  {periods} periods: {measured:.2f} Hz")
+        assert measured == pytest.approx(1 / 550e-9, rel=1e-6)
+
+    # Check that the odd period would have biased the mean
+    edges = rising_edges(*alternating_wave(540e-9, 560e-9, 7), VDD / 2)
+    assert abs(7 / (edges[-1] - edges[0]) * 550e-9 - 1) > 1e-3
+
+
 def test_rising_edges_interpolated():
     print("case: rising edge times on the ramps")
     freq, ramp = 1.85e6, 0.01
@@ -308,6 +332,8 @@ def test_whole_periods_refusals():
         whole_periods(np.append(edges, math.nan), 0, 8)
     with pytest.raises(ValueError, match="count"):
         whole_periods(edges, 0, 0)
+    with pytest.raises(ValueError, match="even"):
+        whole_periods(edges, 0, 7)
     with pytest.raises(ValueError, match="at least 2"):
         window_frequency([1e-6])
 
@@ -320,13 +346,19 @@ def test_window_drift_sign_and_size():
     assert window_drift(shrinking) == pytest.approx(-1e-4 / 1.0001, rel=1e-6)
     assert window_drift(np.arange(9) * 550e-9) == pytest.approx(0.0, abs=1e-12)
 
-    # Leave the middle period out of an odd count
-    odd = np.concatenate([[0.0], np.cumsum([550e-9, 600e-9, 550e-9])])
+    # Read alternating periods as no drift
+    alternating = np.concatenate([[0.0], np.cumsum([540e-9, 560e-9] * 4)])
+    assert window_drift(alternating) == pytest.approx(0.0, abs=1e-12)
+
+    # Leave the middle pair out of an odd number of pairs
+    odd = np.concatenate([[0.0], np.cumsum([550e-9, 550e-9, 600e-9, 600e-9, 550e-9, 550e-9])])
     assert window_drift(odd) == pytest.approx(0.0, abs=1e-12)
-    with pytest.raises(ValueError, match="at least 3"):
-        window_drift([0.0, 550e-9])
+    with pytest.raises(ValueError, match="at least 4"):
+        window_drift([0.0, 550e-9, 1100e-9])
+    with pytest.raises(ValueError, match="even number"):
+        window_drift(np.arange(6) * 550e-9)
     with pytest.raises(ValueError, match="increasing"):
-        window_drift([0.0, 550e-9, 500e-9])
+        window_drift([0.0, 550e-9, 500e-9, 1000e-9, 1500e-9])
 
 
 # Reset pulse, charge time and delay of each period

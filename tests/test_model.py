@@ -162,13 +162,17 @@ def test_model_refuses_bad_blocks():
         BlockPoint(27.0, float("nan"), 1.0, R0, CAP, DELAY, PULSE)
 
 
-def two_cycles(charge=500e-9, delay=14e-9, pulse=4e-9, step=0.1e-9):
-    """Record of an empty ramp through two resets, with a first cycle 10% longer."""
-    time = np.arange(0.0, 2 * (charge + delay + pulse) + 0.2 * charge, step)
+def two_cycles(charge=500e-9, delay=14e-9, pulse=4e-9, step=0.1e-9, more=()):
+    """Record of an empty ramp through two resets, with a first cycle 10% longer.
+
+    Each (charge, delay) in `more` adds a cycle after the second.
+    """
+    cycles = [(1.1 * charge, delay), (charge, delay)] + list(more)
+    time = np.arange(0.0, sum(c + d + pulse for c, d in cycles) + 0.2 * charge, step)
     osc = np.zeros_like(time)
     ramp = np.zeros_like(time)
     start = 0.0
-    for cycle, length in enumerate((1.1 * charge, charge)):
+    for length, delay in cycles:
         cross = start + length
         rise = cross + delay
         fall = rise + pulse
@@ -187,6 +191,21 @@ def test_cycle_parts_known_answer():
     assert parts["charge"] == pytest.approx(500e-9, abs=0.3e-9)
     assert parts["delay"] == pytest.approx(14e-9, abs=0.3e-9)
     assert parts["pulse"] == pytest.approx(4e-9, abs=0.2e-9)
+
+
+def test_cycle_parts_mean_of_two_cycles():
+    print("case: the last two cycles, 500 ns and 550 ns of charge, 14 ns and 10 ns of delay")
+    time, osc, ramp, reference = two_cycles(more=[(550e-9, 10e-9)])
+    one = cycle_parts(time, osc, ramp, reference, 0.9)
+    two = cycle_parts(time, osc, ramp, reference, 0.9, cycles=2)
+    assert one["charge"] == pytest.approx(550e-9, abs=0.3e-9)
+    assert two["charge"] == pytest.approx(525e-9, abs=0.3e-9)
+    assert two["delay"] == pytest.approx(12e-9, abs=0.3e-9)
+    assert two["pulse"] == pytest.approx(4e-9, abs=0.2e-9)
+    with pytest.raises(ValueError, match="3 whole cycles"):
+        cycle_parts(time, osc, ramp, reference, 0.9, cycles=3)
+    with pytest.raises(ValueError, match="at least 1"):
+        cycle_parts(time, osc, ramp, reference, 0.9, cycles=0)
 
 
 def test_cycle_parts_refuses_broken_records():
