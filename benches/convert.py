@@ -1,6 +1,7 @@
 """Convert bench: one fast conversion with the counter in d_cosim, trimmed at 0 and 100 C."""
 
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -25,6 +26,15 @@ from model.design import ALPHA, BETA
 from model.trim import FAST_WINDOW, HYST_BITS, TRIP_BITS, Trim
 
 VVP = ROOT / "build" / "rtl" / "therm_ctrl_cosim.vvp"
+
+# ngspice lowercases the whole .model line, sim_args included, so an absolute
+# path with a capital is not found. The counter is copied into the run folder
+# under this lower-case name, which the shim opens from ngspice's working folder.
+COUNTER = "therm_ctrl_cosim.vvp"
+
+# Warnings with which ngspice runs on after the counter failed to load
+COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator input counts")
+
 RESET_RELEASE = 3e-6
 START = 5.2e-6
 STOP = START + 145e-6
@@ -91,7 +101,7 @@ vwatch watch 0 0
 abridge [watch fine start osc rst_n clk] [d_watch d_fine d_start d_osc d_rst_n d_clk] tocounter
 .model tocounter adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2} rise_delay = 1p fall_delay = 1p)
 acounter [{" ".join(trip_nodes + hyst_nodes)} d_watch d_fine d_start d_osc d_rst_n d_clk] [d_hot d_error d_busy d_done {count_bits}] counter
-.model counter d_cosim simulation = "ivlng" sim_args = ["{VVP}"]
+.model counter d_cosim simulation = "ivlng" sim_args = ["{COUNTER}"]
 aout [d_hot d_error d_busy d_done {count_bits}] [hot error busy done {count_nodes}] fromcounter
 .model fromcounter dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 t_rise = 1n t_fall = 1n)
 .options {OPTIONS}
@@ -129,6 +139,40 @@ echo "conversion_hot = $&hot_level"
 """
 
 
+def counter_check_deck(counter=COUNTER):
+    """Deck that loads the counter with every input held low and runs it for 10 ns."""
+    trip_nodes, trip_lines = levels("trip", 0, TRIP_BITS)
+    hyst_nodes, hyst_lines = levels("hyst", 0, HYST_BITS)
+    controls = ("watch", "fine", "start", "osc", "rst_n", "clk")
+    outputs = " ".join(["d_hot", "d_error", "d_busy", "d_done"] + [f"d_c{bit}" for bit in reversed(range(BITS))])
+    inputs = " ".join(trip_nodes + hyst_nodes + [f"d_{name}" for name in controls])
+    return "\n".join([
+        "Counter load check",
+        *trip_lines,
+        *hyst_lines,
+        *(f"a{name} d_{name} low" for name in controls),
+        ".model high d_pullup",
+        ".model low d_pulldown",
+        f"acounter [{inputs}] [{outputs}] counter",
+        f'.model counter d_cosim simulation = "ivlng" sim_args = ["{counter}"]',
+        ".control",
+        "tran 1n 10n",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def place_counter(folder):
+    """Copy the compiled counter into folder under COUNTER; return that name."""
+    if not VVP.is_file():
+        raise RuntimeError(f"{VVP} is missing; run make first")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(VVP, folder / COUNTER)
+    return COUNTER
+
+
 def hot_matches(hot_level, count, trip):
     """1 when hot is a clean level equal to count >= trip, else 0."""
     if 0.1 < hot_level < 0.9:
@@ -139,8 +183,11 @@ def hot_matches(hot_level, count, trip):
 def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    if not VVP.is_file():
-        raise RuntimeError(f"{VVP} is missing; run make first")
+
+    # Place the counter and load it once before the long runs
+    header, netlist, folder = environment()
+    place_counter(folder)
+    ngspice(counter_check_deck(), folder, "counter", fatal=COSIM_FAILURES)
 
     # Calibrate at 0 and 100 C
     runs = [Run("f_0", 0.0, vdd), Run("f_100", 100.0, vdd)]
@@ -155,9 +202,8 @@ def main():
     print(f"trip_code = {trip}")
 
     # Convert once at the corner's temperature
-    header, netlist, folder = environment()
     deck = conversion_deck(header, netlist, temp, vdd, points["conversion"], trip, HYSTERESIS)
-    log = ngspice(deck, folder, "conversion")
+    log = ngspice(deck, folder, "conversion", fatal=COSIM_FAILURES)
     values = printed_values(log, ["conversion_count", "conversion_done", "conversion_error", "conversion_hot"])
     if values["conversion_done"] != 1 or values["conversion_error"] != 0:
         raise RuntimeError(f"conversion ended with done = {values['conversion_done']:g}, "

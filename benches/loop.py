@@ -406,15 +406,34 @@ class Progress:
         self.reported, self.last = self.value, now
 
 
-def run_ngspice(folder, deck_file, timed=True, timeout=TIMEOUT):
+class Watch:
+    """Lines of both pipes, searched for any of a caller's fatal warnings."""
+
+    def __init__(self, fatal):
+        self.fatal = tuple(fatal)
+        self.decoders = {}
+        self.partial = {}
+
+    def feed(self, stream, chunk):
+        """Return the first whole line of this chunk that holds a fatal warning, else None."""
+        if not self.fatal:
+            return None
+        decoder = self.decoders.setdefault(stream, codecs.getincrementaldecoder("utf-8")(errors="replace"))
+        *lines, self.partial[stream] = re.split(r"[\r\n]", self.partial.get(stream, "") + decoder.decode(chunk))
+        return next((line.strip() for line in lines if any(warning in line for warning in self.fatal)), None)
+
+
+def run_ngspice(folder, deck_file, timed=True, timeout=TIMEOUT, fatal=()):
     """Run ngspice in batch mode on deck_file; return its exit status, stdout and stderr.
 
     Both pipes are read as the run goes, and a progress line goes to stderr at
-    most every PROGRESS_SECONDS.
+    most every PROGRESS_SECONDS. A line on either pipe that holds one of the
+    fatal warnings stops the run at once and raises.
     """
     process = subprocess.Popen(["ngspice", "-b", deck_file], cwd=folder, stdin=subprocess.DEVNULL,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE)
     progress = Progress(deck_file, timed)
+    watch = Watch(fatal)
     output, errors = process.stdout.fileno(), process.stderr.fileno()
     chunks = {output: [], errors: []}
     deadline = time.monotonic() + timeout
@@ -436,6 +455,8 @@ def run_ngspice(folder, deck_file, timed=True, timeout=TIMEOUT):
                 chunks[key.fd].append(chunk)
                 if key.fd == output:
                     progress.feed(chunk)
+                if warning := watch.feed(key.fd, chunk):
+                    raise RuntimeError(f"ngspice stopped on {Path(folder) / deck_file}: {warning}")
         try:
             code = process.wait(timeout=max(deadline - time.monotonic(), 1.0))
         except subprocess.TimeoutExpired:
@@ -450,8 +471,8 @@ def run_ngspice(folder, deck_file, timed=True, timeout=TIMEOUT):
     return code, *(b"".join(chunks[number]).decode(errors="replace") for number in (output, errors))
 
 
-def ngspice(deck, folder, name):
-    """Run a deck in batch mode in folder; fail on any ngspice error.
+def ngspice(deck, folder, name, fatal=()):
+    """Run a deck in batch mode in folder; fail on any ngspice error or fatal warning.
 
     The log holds stdout, then stderr. Each redrawn status line is put on a line
     of its own, so that no figure shares a line with one.
@@ -462,7 +483,7 @@ def ngspice(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     print(f"running {path.name} in {folder}", file=sys.stderr, flush=True)
-    code, output, errors = run_ngspice(folder, path.name, timed=not SWEEP.search(deck))
+    code, output, errors = run_ngspice(folder, path.name, timed=not SWEEP.search(deck), fatal=fatal)
     log = (output + errors).replace("\r\n", "\n").replace("\r", "\n")
     (folder / f"{name}.log").write_text(log)
     failed = [line for line in log.splitlines() if FAILURE.search(line)]

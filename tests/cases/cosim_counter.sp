@@ -1,6 +1,6 @@
 labrum-therm conversion control in d_cosim: one fast conversion
 
-* Replace @VVP@ by the absolute path of build/rtl/therm_ctrl_cosim.vvp
+* Replace @VVP@ by the name of the counter copied into the folder where ngspice runs
 .options noinit
 .param vdd = 1.8
 .param tosc = 500n
