@@ -107,12 +107,18 @@ class Run:
     ramp: float = 0.0
     count_from: float = 0.0
     limit: float = 0.0
+    periods: int = PERIODS
+
+    @property
+    def edges(self):
+        """Rising edges that the run counts before it halts."""
+        return SETTLE_PERIODS + self.periods + 1
 
     @property
     def stop(self):
         if self.limit:
             return self.limit
-        return self.count_from + (SETTLE_PERIODS + PERIODS + 2) / SLOWEST
+        return self.count_from + (self.edges + 1) / SLOWEST
 
 
 @dataclass(frozen=True)
@@ -348,7 +354,7 @@ def loop_deck(header, netlist, runs, points=None, title="Whole loop", step=MAX_S
             values.update(pg_start=point.pg, pc_start=point.pc, ng_start=point.ng)
         lines += [f"alterparam {key}={value:.10g}" for key, value in values.items()]
         lines += ["reset", f"option temp={run.temp}"]
-        lines += edge_count(run.vdd / 2, SETTLE_PERIODS + PERIODS + 1, run.stop, run.count_from, step, bool(run.ramp))
+        lines += edge_count(run.vdd / 2, run.edges, run.stop, run.count_from, step, bool(run.ramp))
         lines.append(f"wrdata {run.name}.txt {SAVED}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -514,7 +520,7 @@ def run_window(run, wave, step=MAX_STEP):
     edges = rising_edges(wave["time"], wave["osc"], run.vdd / 2)
     edges = edges[edges > run.count_from]
     try:
-        window = whole_periods(edges, SETTLE_PERIODS, PERIODS)
+        window = whole_periods(edges, SETTLE_PERIODS, run.periods)
     except ValueError as failure:
         raise NoOscillation(f"{run.name}: {failure} (run stopped at {wave['time'][-1] * 1e6:.3g} us)") from None
     spread = period_spread(window)

@@ -8,16 +8,18 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.loop import PERIODS, SETTLE_PERIODS, NoOscillation, Run, cpu_seconds, environment, loop_deck, ngspice, read_run
-from benches.measure import read_wrdata
+from benches.loop import NoOscillation, Run, cpu_seconds, environment, loop_deck, ngspice, read_run
+from benches.measure import read_wrdata, window_drift
 from model.design import ALPHA, BETA
 from model.trim import Trim
 
-# Supply ramp from a discharged circuit, and the edges counted after start-up.
-# At ss_cold the period still closes on its final value with a time constant of about
-# 2 us after the ramp: about 0.8% short at 20 us and 0.015% at 28 us.
+# Supply ramp from a discharged circuit, and the edges that show the start. The run halts
+# once four whole periods after four more have passed, from 2 us after the ramp, and only
+# judges that the sample starts and oscillates in the counter's range. Its frequency still
+# moves with the core's settling then, so the reading comes from a run of its own.
 RAMP = 10e-6
-COUNT_FROM = 28e-6
+START_FROM = 12e-6
+START_PERIODS = 4
 
 # Maximum time step. This bench runs at ss_cold only, where the reset pulse is 4.6 ns or
 # longer, so 1.5 ns still gives it three steps; a shorter pulse fails the run. Two samples
@@ -25,10 +27,9 @@ COUNT_FROM = 28e-6
 STEP = 1.5e-9
 FREQUENCY_RANGE = (0.7e6, 4e6)
 
-# Leave room for the whole window at the slowest frequency that the counter takes. The run
-# halts at its last edge, so only a slow sample runs longer. A stop at 40 us refused a
-# sample that oscillated at 1.07 MHz.
-LIMIT = COUNT_FROM + (SETTLE_PERIODS + PERIODS + 2) / FREQUENCY_RANGE[0]
+# Give a slow start the 50 us that startup_settle allows, and the window after it at the
+# slowest frequency that the counter takes. A sample that starts in time halts far earlier.
+START_LIMIT = RAMP + 50e-6 + 10 / FREQUENCY_RANGE[0]
 SUPPLY_SPAN = 2e-6
 
 
@@ -47,28 +48,35 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist, folder = environment()
 
-    # Start at the corner, then calibrate the same sample at 0 and 100 C
-    cold = Run("cold", temp, vdd, ramp=RAMP, count_from=COUNT_FROM, limit=LIMIT)
-    runs = [cold, Run("zero", 0.0, vdd), Run("hot", 100.0, vdd)]
+    # Start at the corner from a discharged circuit, then read the same sample at the
+    # corner, 0 and 100 C from its operating point
+    start = Run("start", temp, vdd, ramp=RAMP, count_from=START_FROM, limit=START_LIMIT, periods=START_PERIODS)
+    cold = Run("cold", temp, vdd)
+    runs = [start, cold, Run("zero", 0.0, vdd), Run("hot", 100.0, vdd)]
     ngspice(loop_deck(header, netlist, runs, title="Mismatch sample: start and trim", step=STEP), folder, "loop")
-    print(f"supply_ua = {supply_current(folder / 'cold.txt') * 1e6:.4f}")
 
-    # Judge the start from the corner's own run
+    # Judge the start from the ramped run
     try:
-        value = read_run(cold, folder, STEP).frequency
+        started = read_run(start, folder, STEP).frequency
     except NoOscillation as failure:
         print(f"mc_start: {failure}", file=sys.stderr)
-        value = None
-    oscillates = value is not None and FREQUENCY_RANGE[0] <= value <= FREQUENCY_RANGE[1]
+        started = None
+    oscillates = started is not None and FREQUENCY_RANGE[0] <= started <= FREQUENCY_RANGE[1]
     print(f"oscillates = {int(oscillates)}")
     if oscillates:
-        zero = read_run(runs[1], folder, STEP).frequency
-        hot = read_run(runs[2], folder, STEP).frequency
+        print(f"start_mhz = {started / 1e6:.6f}")
+
+        # Read and trim from the runs that start at the operating point
+        result = read_run(cold, folder, STEP)
+        zero = read_run(runs[2], folder, STEP).frequency
+        hot = read_run(runs[3], folder, STEP).frequency
         trim = Trim.from_frequencies(zero, hot, ALPHA, BETA)
-        print(f"freq_mhz = {value / 1e6:.6f}")
+        print(f"freq_mhz = {result.frequency / 1e6:.6f}")
+        print(f"cold_drift_ppm = {window_drift(result.window) * 1e6:.1f}")
         print(f"f_0_mhz = {zero / 1e6:.6f}")
         print(f"f_100_mhz = {hot / 1e6:.6f}")
-        print(f"trimmed_error_c = {abs(trim.reading(frequency=value) - temp):.4f}")
+        print(f"trimmed_error_c = {abs(trim.reading(frequency=result.frequency) - temp):.4f}")
+        print(f"supply_ua = {supply_current(folder / 'cold.txt') * 1e6:.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

@@ -484,26 +484,42 @@ def test_mc_start_judges_the_start_and_trims(monkeypatch, tmp_path, capsys, cell
     monkeypatch.setattr(mc_start, "ngspice", lambda deck, folder, name: "")
     monkeypatch.setattr(mc_start, "supply_current", lambda path: 30e-6)
 
-    # Give each run the model's own frequency, read back 1 C warm at -40 C
-    frequencies = {"cold": 1 / period_at(-39.0, TYPICAL_A, TYPICAL_B, ALPHA, BETA),
+    # Give each run the model's own frequency, read back 1 C warm at -40 C from the run at
+    # the operating point, and a start run 2% away from it that must not be read
+    frequencies = {"start": 1.02 / period_at(-39.0, TYPICAL_A, TYPICAL_B, ALPHA, BETA),
+                   "cold": 1 / period_at(-39.0, TYPICAL_A, TYPICAL_B, ALPHA, BETA),
                    "zero": 1 / period_at(0.0, TYPICAL_A, TYPICAL_B, ALPHA, BETA),
                    "hot": 1 / period_at(100.0, TYPICAL_A, TYPICAL_B, ALPHA, BETA)}
 
     class Result:
         def __init__(self, name):
             self.frequency = frequencies[name]
+            self.window = np.cumsum([0.0] + [1 / self.frequency] * 4 + [1.0001 / self.frequency] * 4)
 
-    monkeypatch.setattr(mc_start, "read_run", lambda run, folder, step: Result(run.name))
+    runs = []
+
+    def read(run, folder, step):
+        runs.append(run)
+        return Result(run.name)
+
+    monkeypatch.setattr(mc_start, "read_run", read)
     assert mc_start.main() == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert figures["oscillates"] == "1"
     assert float(figures["trimmed_error_c"]) == pytest.approx(1.0, abs=1e-3)
+    assert float(figures["freq_mhz"]) == pytest.approx(frequencies["cold"] / 1e6, rel=1e-6)
+    assert float(figures["cold_drift_ppm"]) == pytest.approx(100.0, rel=1e-3)
     assert float(figures["supply_ua"]) == pytest.approx(30.0)
 
-    # A cold run with too few edges reads 0 and no trimmed error
+    # Check that only the start is ramped, and that the cold reading starts at its operating point
+    by_name = {run.name: run for run in runs}
+    assert by_name["start"].ramp > 0 and by_name["start"].periods % 2 == 0
+    assert by_name["cold"].ramp == 0 and by_name["cold"].temp == -40.0
+
+    # A start run with too few edges reads 0 and no trimmed error
     def silent(run, folder, step):
-        if run.name == "cold":
-            raise loop.NoOscillation("cold: 2 edges")
+        if run.name == "start":
+            raise loop.NoOscillation("start: 2 edges")
         return Result(run.name)
 
     monkeypatch.setattr(mc_start, "read_run", silent)
@@ -757,11 +773,13 @@ def test_run_ngspice_stops_at_its_timeout(tmp_path):
 
 
 def test_mc_start_window_fits_the_slowest_oscillation():
-    print("case: the cold run of mc_start leaves room for its whole window at 0.7 MHz, and not at 0.6 MHz")
-    from benches.loop import PERIODS, SETTLE_PERIODS
-    from benches.mc_start import COUNT_FROM, FREQUENCY_RANGE, LIMIT
-    needed = SETTLE_PERIODS + PERIODS + 1
-    print(f"  window {(LIMIT - COUNT_FROM) * 1e6:.1f} us for {needed} edges")
+    print("case: a start 50 us after the ramp still leaves the start run its window at 0.7 MHz, and not at 0.6 MHz")
+    from benches.mc_start import FREQUENCY_RANGE, RAMP, START_FROM, START_LIMIT, START_PERIODS
+    from benches.loop import Run
+    start = Run("start", -40.0, 1.7, ramp=RAMP, count_from=START_FROM, limit=START_LIMIT, periods=START_PERIODS)
+    room = START_LIMIT - RAMP - 50e-6
+    print(f"  {room * 1e6:.1f} us after a start at 50 us for {start.edges} edges")
     assert FREQUENCY_RANGE[0] == 0.7e6
-    assert (LIMIT - COUNT_FROM) * FREQUENCY_RANGE[0] >= needed
-    assert (LIMIT - COUNT_FROM) * 0.6e6 < needed + 1
+    assert start.stop == START_LIMIT
+    assert room * FREQUENCY_RANGE[0] >= start.edges
+    assert room * 0.6e6 < start.edges + 1
