@@ -1,6 +1,6 @@
 * Ramp comparator
 
-.subckt comparator vdd vss pg pc inp inn out
+.subckt comparator vdd vss pg pc inp inn out swap swap_b
 
 * Mirror 4I into the tail
 * The primary has four times MP1's W/L at L = 2 um, which puts only 224 um2 of gate on pg.
@@ -23,12 +23,24 @@ xtail_cascode tail pc tail_mid vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=0.5 ad=32
 xinp diode inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 um2 for offset, W/L 4 for a ramp load linear in temperature
 xinn stage inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xinp
 * The load's W/L sets how far below the tail the diode sits, and so how long xinp stays
-* saturated at the bottom of the ramp. At W/L 2 xinp left saturation early when hot, and the
-* ramp load it added grew faster than linearly above 100 C: 1.5 C of the trimmed error at
-* ff_hot and 125 C. W/L 4 halves that for 1.7 ns more delay; W/L 8 took 1 C off but put the
-* loop delay at 3.5% of the period.
-xdiode diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and W/L 4 keep the diode low enough for xinp to stay saturated along the ramp
-xload stage diode vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xdiode
+* saturated at the bottom of the ramp, where it otherwise loads the ramp. At W/L 2 and 4 xinp
+* left saturation early when hot, and the ramp load it added grew faster than linearly above
+* 100 C. W/L 8 keeps it saturated, and at L = 0.5 um the loads' small gates also cut the
+* delay. The loads' offset, larger at half the area, is swapped out below.
+* Three times the area of 4 x 1 um loads added 4 ns of delay at tt.
+xload_a drain_a diode vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and W/L 8 keep the diode low enough for xinp to stay saturated along the ramp
+xload_b drain_b diode vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xload_a
+
+* Swap the loads on alternate periods
+* With swap high xload_a is the diode and xload_b the output, and the reverse with swap
+* low, so the loads' offset moves the threshold up in one period and down in the next and
+* a count over whole pairs of periods holds the mean. The gates stay on the diode node.
+* lvt switches keep their resistance, and so the delay, nearly free of the supply: regular
+* 0.42 um switches moved the delay by 0.1% of the period from 1.7 V to 1.95 V at ss_cold.
+xdiode_a drain_a swap diode vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, 0.8 ns more delay at tt; 2 um added another 1.4 ns
+xstage_a drain_a swap_b stage vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xdiode_a
+xdiode_b drain_b swap_b diode vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xdiode_a
+xstage_b drain_b swap stage vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xdiode_a
 
 * Detect the stage rising
 * The threshold is the gate voltage at which xsink takes the pull-up current, so it does

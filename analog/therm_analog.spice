@@ -15,7 +15,7 @@ xcore vdd vss pg pc ng ng ramp therm_core
 * which the extraction counts although the top plate lies between them.
 XCRAMP ramp vss sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 
-xcmp vdd vss pg pc ramp vref trip comparator
-xrst vdd vss pg trip ramp osc reset_switch
+xcmp vdd vss pg pc ramp vref trip swap swap_b comparator
+xrst vdd vss pg trip ramp osc swap swap_b reset_switch
 
 .ends therm_analog

@@ -1,5 +1,6 @@
 * Drawn core
 .include startup.spice
+.include degeneration.spice
 .include ptat_core.spice
 .include out_leg.spice
 

@@ -4,23 +4,17 @@ Comparator delay and reset pulse at 1.7 V and 1.95 V
 vsupply vdd 0 {vdd}
 
 * Take the core current from a copy of the degeneration resistor
-* VT ln 8 across R's ten segments follows the corner's resistors and temperature, so the
-* bench also serves the crossing corners. It reads about 2% below the core's branch current.
-bdelta_vbe rcopy0 0 v={1.380649e-23 * (temper + 273.15) / 1.602176634e-19 * ln(8)}
-xrcopy1 rcopy0 rcopy1 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-xrcopy2 rcopy1 rcopy2 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-xrcopy3 rcopy2 rcopy3 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-xrcopy4 rcopy3 rcopy4 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-xrcopy5 rcopy4 rcopy5 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-xrcopy6 rcopy5 rcopy6 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-xrcopy7 rcopy6 rcopy7 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-xrcopy8 rcopy7 rcopy8 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-xrcopy9 rcopy8 rcopy9 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-xrcopy10 rcopy9 rcopy10 sky130_fd_pr__res_generic_po w=0.4 l=7
-vcore rcopy10 0 0
+* VT ln 8 across R follows the corner's resistors and temperature, so the bench also serves
+* the crossing corners. It reads about 2% below the core's branch current. The copy is one of
+* R's 65 high_po segments with its generic segment shortened 65 times, R/65, under a 65th of
+* VT ln 8.
+bdelta_vbe rcopy0 0 v={1.380649e-23 * (temper + 273.15) / 1.602176634e-19 * ln(8) / 65}
+xrcopy1 rcopy0 rcopy1 0 sky130_fd_pr__res_high_po w=2.85 l=0.51
+xrcopy2 rcopy1 rcopy2 sky130_fd_pr__res_generic_po w=2 l=0.646153846
+vcore rcopy2 0 0
 
 * Bias pg and pc with a copy of the core's input branch
-xbias_primary bias_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=5 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xbias_primary bias_mid pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=210 l=15 ad=60.9 as=60.9 pd=420.58 ps=420.58
 xbias_cascode pg pc bias_mid vdd sky130_fd_pr__pfet_01v8_lvt w=896 l=4 ad=259.84 as=259.84 pd=1792.58 ps=1792.58
 xbias_rb1 pg bias_rb 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
 xbias_rb2 bias_rb pc 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
@@ -39,8 +33,8 @@ vref vref 0 0.5
 rref vref vref_node 10k
 
 * Load the comparator with the reset switch, which empties a capacitor of its own
-xcmp vdd 0 pg pc ramp vref_node out comparator
-xrs vdd 0 pg out dummy_ramp osc reset_switch
+xcmp vdd 0 pg pc ramp vref_node out swap swap_b comparator
+xrs vdd 0 pg out dummy_ramp osc swap swap_b reset_switch
 xdummy_cap dummy_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 
 * Gear integration, as in the whole-loop benches

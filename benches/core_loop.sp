@@ -5,10 +5,10 @@ xcore vdd 0 pg pc ng ngb ramp therm_core
 * Loads on pg, pc and the ramp
 XCRAMP ramp 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 XRLOAD ramp 0 0 sky130_fd_pr__res_high_po w=0.35 l=64
-xcmp vdd 0 pg pc ramp vref trip comparator
+xcmp vdd 0 pg pc ramp vref trip swap swap_b comparator
 vref vrefs 0 0.5
 rref vrefs vref 10k
-xrst vdd 0 pg trip ramp osc reset_switch
+xrst vdd 0 pg trip ramp osc swap swap_b reset_switch
 
 * Break at the gates of MN2 and MN4
 * MN1 stays diode-connected through MN3. A voltage injection and then a

@@ -7,21 +7,14 @@ xdut vdd 0 pg pc ng ng iramp therm_core
 vramp iramp 0 0.25
 
 * Read the branch currents through kit replicas
-* A lone pnp unit held at Q1's emitter voltage carries I1, and a copy of R
-* held at R's drop carries I2. Neither replica touches the core.
+* A lone pnp unit held at Q1's emitter voltage carries I1. One of R's 65 high_po
+* segments in series with its generic segment shortened 65 times is R/65, and held at
+* a 65th of R's drop it carries I2. Neither replica touches the core.
 vq1 eq 0 0.8
 XQREP 0 0 eq sky130_fd_pr__pnp_05v5_W3p40L3p40
 vr rtop 0 0.05
-XRREP1 rtop rr1 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-XRREP2 rr1 rr2 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-XRREP3 rr2 rr3 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-XRREP4 rr3 rr4 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-XRREP5 rr4 rr5 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-XRREP6 rr5 rr6 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-XRREP7 rr6 rr7 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-XRREP8 rr7 rr8 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-XRREP9 rr8 rr9 0 sky130_fd_pr__res_high_po w=0.35 l=0.51
-XRREPG rr9 0 sky130_fd_pr__res_generic_po w=0.4 l=7
+XRREP1 rtop rr1 0 sky130_fd_pr__res_high_po w=2.85 l=0.51
+XRREPG rr1 0 sky130_fd_pr__res_generic_po w=2 l=0.646153846
 
 .nodeset v(ng)=1.1 v(pg)=1.3
 
@@ -46,7 +39,7 @@ foreach temp_c 27 -40 125
 
     * Find I1 and I2 from the replicas, then solve again
     alter vq1 dc = v(xdut.xcore.e1)
-    alter vr dc = v(xdut.xcore.s2) - v(xdut.xcore.e8)
+    alter vr dc = (v(xdut.xcore.s2) - v(xdut.xcore.e8)) / 65
     op
     let vt = 8.617333e-5 * (273.15 + $temp_c)
     let i1 = -i(vq1)

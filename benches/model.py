@@ -60,9 +60,9 @@ CYCLE_LIMIT = 20e-6
 NOISE_START = 1e3
 NOISE_STOP = 10e9
 
-# Resistors of the core, by instance name, and the nets at their ends
-DEGENERATION = (re.compile(r"XR(\d+|G)$", re.IGNORECASE), "s2", "e8")
-CASCODE_BIAS = (re.compile(r"XRB\d+$", re.IGNORECASE), "pg", "pc")
+# Resistors of the core: the file, the instance names and the nets at the ends
+DEGENERATION = (ROOT / "analog" / "degeneration.spice", re.compile(r"XRG?\d+$", re.IGNORECASE), "top", "bottom")
+CASCODE_BIAS = (CORE, re.compile(r"XRB\d+$", re.IGNORECASE), "pg", "pc")
 RESISTOR = re.compile(r"^(X\w+)\s+(.*?)\s*(sky130_fd_pr__res_\w+)\s+(.*)$", re.IGNORECASE)
 
 
@@ -71,14 +71,14 @@ def name(temp, vdd=None):
     return label if vdd is None else f"{label}_{str(vdd).replace('.', 'v')}"
 
 
-def resistor_copy(text, pattern, first, last, prefix):
+def resistor_copy(path, pattern, first, last, prefix):
     """Lines of the core's resistor chain matching pattern, renamed to stand alone.
 
     Every net gets the prefix and the substrate terminal goes to ground, so the
     copy carries the core's own devices and sizes.
     """
     lines, reached = [], set()
-    for line in text.splitlines():
+    for line in Path(path).read_text().splitlines():
         match = RESISTOR.match(line.strip())
         if not match or not pattern.match(match.group(1)):
             continue
@@ -87,7 +87,7 @@ def resistor_copy(text, pattern, first, last, prefix):
         reached.update(nets)
         lines.append(f"{instance}_{prefix} {' '.join(nets)} {model} {sizes}")
     if not lines:
-        raise RuntimeError(f"no resistor matching {pattern.pattern} in {CORE.name}")
+        raise RuntimeError(f"no resistor matching {pattern.pattern} in {Path(path).name}")
     for net in (first, last):
         if f"{prefix}_{net}" not in reached:
             raise RuntimeError(f"the {prefix} chain does not reach {net}")
@@ -96,10 +96,9 @@ def resistor_copy(text, pattern, first, last, prefix):
 
 def resistor_deck(header, temps):
     """Deck that prints the resistance of R and of Rb at each temperature."""
-    text = CORE.read_text()
     lines = ["Core resistors against temperature", f".include {header}"]
-    for prefix, (pattern, first, last) in (("deg", DEGENERATION), ("bias", CASCODE_BIAS)):
-        lines += resistor_copy(text, pattern, first, last, prefix)
+    for prefix, (path, pattern, first, last) in (("deg", DEGENERATION), ("bias", CASCODE_BIAS)):
+        lines += resistor_copy(path, pattern, first, last, prefix)
         lines += [f"v{prefix}_top {prefix}_{first} 0 1", f"v{prefix}_end {prefix}_{last} 0 0"]
     lines += ["", ".control", "set num_threads=1"]
     for temp in temps:
@@ -213,8 +212,8 @@ def noise_deck(header, netlist, vdd, temp):
         f"vin inp 0 dc {VREF} ac 1",
         f"vrefsource vrefs 0 {VREF}",
         "rref vrefs vref 10k",
-        "xcmp vdd 0 pg pc inp vref trip comparator",
-        "xload vdd 0 pg trip load_ramp osc reset_switch",
+        "xcmp vdd 0 pg pc inp vref trip swap swap_b comparator",
+        "xload vdd 0 pg trip load_ramp osc swap swap_b reset_switch",
         "xload_cap load_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=43",
         "",
         ".control",

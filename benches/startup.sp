@@ -10,6 +10,10 @@ xdut vcore 0 pg pc ng ng iramp therm_core
 XCRAMP iramp 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 XRLOAD iramp 0 0 sky130_fd_pr__res_high_po w=0.35 l=64
 
+* Gear integration, because the trapezoidal rule left the large primaries' drain
+* junctions carrying a spurious current that decayed over about 150 us
+.options method=gear
+
 .nodeset v(ng)=1.1 v(pg)=1.3
 
 .control

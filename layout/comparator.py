@@ -10,7 +10,8 @@ import therm_core as core  # noqa: E402
 
 # Device sizes in um, as the schematic gives them
 PAIR_W, PAIR_L = 20, 5  # xinp, xinn, two fingers each
-LOAD_W, LOAD_L = 4, 1  # xdiode, xload, two fingers each
+LOAD_W, LOAD_L = 4, 0.5  # xload_a, xload_b, two fingers each
+SWITCH_W, SWITCH_L = 1, 0.15  # xdiode_a, xstage_a, xdiode_b, xstage_b
 TAIL_W, TAIL_L, CASCODE_L, TAIL_FINGERS = 112, 2, 0.5, 5  # xtail, xtail_cascode
 SINK_W, SINK_L = 2, 0.5  # xsink
 PULL_W, PULL_L = 0.42, 1  # xpull
@@ -19,9 +20,10 @@ OUT_P_W, OUT_N_W, OUT_L = 1, 0.5, 0.15  # xout_p, xout_n
 # stage, diode, outb and out have no trunk, because their wire capacitance adds to the
 # delay. stage and diode run on short met3 risers through their devices, outb on one met2
 # track and out on a stub between the inverter's drains. The trunk of inp is the one
-# nearest the devices, so no track crosses it and its own crosses no trunk.
-TRUNKS = ["vdd", "vss", "pg", "pc", "tail", "inn", "inp"]
-PORTS = ["vdd", "vss", "pg", "pc", "inp", "inn", "out"]
+# nearest the devices, so no track crosses it and its own crosses no trunk. swap and swap_b
+# come in furthest from it, at the outer edge.
+TRUNKS = ["swap", "swap_b", "vdd", "vss", "pg", "pc", "tail", "inn", "inp"]
+PORTS = ["vdd", "vss", "pg", "pc", "inp", "inn", "out", "swap", "swap_b"]
 PROBES = ["stage", "diode"]
 OUT = "build/layout/comparator.gds"
 
@@ -107,32 +109,49 @@ def main():
     x_ring = x0 + core.RT + TAP_GAP + 0.3
     rights = []
 
-    # List the devices, the pair and the loads mirror-symmetric about their stage strips
+    # List the devices, the pair mirror-symmetric about its stage strip. Each load sits with a
+    # dummy on its outer side, and the switches between the loads, so that the halves that
+    # swap are mirror images about the stage strip.
     pair = [(["tail", "tail"], ["tail"]),
             (["diode", "tail", "stage", "tail", "diode"], ["inp", "inn", "inn", "inp"]),
             (["tail", "tail"], ["tail"])]
-    loads = [(["vss", "vss"], ["vss"]),
-             (["diode", "vss", "stage", "vss", "diode"], ["diode"] * 4),
-             (["vss", "vss"], ["vss"])]
+    load_a = (LOAD_W / 2, LOAD_L, [(["vss", "vss"], ["vss"]), (["vss", "drain_a", "vss"], ["diode"] * 2)], "nlvt")
+    load_b = (LOAD_W / 2, LOAD_L, [(["vss", "drain_b", "vss"], ["diode"] * 2), (["vss", "vss"], ["vss"])], "nlvt")
+    switches = (SWITCH_W, SWITCH_L, [(["diode", "drain_a", "stage", "drain_b", "diode"], ["swap", "swap_b"] * 2)], "nlvt")
     out_n = (OUT_N_W, OUT_L, [(["out", "vss"], ["outb"], True)], "n")
     sink = (SINK_W, SINK_L, [(["outb", "vss"], ["stage"])], "nlvt")
     out_p = (OUT_P_W, OUT_L, [(["vdd", "out"], ["outb"], True)], "p")
     pull = (PULL_W, PULL_L, [(["vdd", "outb"], ["pg"])], "plvt")
 
-    # Line up the stage strips of the pair and the loads at x_stage, with xsink and the
-    # inverter NMOS left of the loads
+    # Line up the stage strips of the pair and the switches at x_stage, with load_a, xsink and
+    # the inverter NMOS left of the switches
     x_stage = x_ring + core.RT + 0.6 + core.row_span(PAIR_L, pair) / 2
-    x_small = (x_stage - core.row_span(LOAD_L, loads) / 2 - 2 * PART_GAP - core.row_span(SINK_L, sink[2])
-               - core.row_span(OUT_L, out_n[2]))
+    x_small = x_stage - core.row_span(SWITCH_L, switches[2]) / 2 - 3 * PART_GAP
+    for _, l, islands, _ in (load_a, sink, out_n):
+        x_small -= core.row_span(l, islands)
     x_low, y_low = x_small - 0.6 - core.RT, 0.5 + core.RT + RING_GAP
 
-    # Ring the inverter NMOS, xsink and the loads, interleaved as xdiode, xload, xload,
-    # xdiode with a dummy at each end, at vss. The inverter's gate heads are below, so the
-    # whole of outb runs on one track along the bottom, a pitch clear of the vss track.
-    x_end, y_nmos = ringed_parts(x_low, y_low, [out_n, sink, (LOAD_W / 2, LOAD_L, loads, "nlvt")],
-                                 ["outb", "diode", "vss"], [("out", "stage"), "diode", "vss"], "vss", "p",
+    # Ring the inverter NMOS, xsink, the loads and the switches at vss. The inverter's gate
+    # heads are below, so the whole of outb runs on one track along the bottom, a pitch clear
+    # of the vss track. drain_a and drain_b share that track end to end, and swap and swap_b
+    # run above the rest, a vss track away from diode.
+    below = [("outb", "drain_a", "drain_b"), (), "vss"]
+    x_end, y_nmos = ringed_parts(x_low, y_low, [out_n, sink, load_a, switches, load_b], below,
+                                 [("out", "stage"), "diode", "vss", "swap", "swap_b"], "vss", "p",
                                  drains=("stage", "outb"), lift=("stage",))
     rights.append(x_end)
+
+    # Take the switches' outer strips up to the loads' gates on met1, stepping out past the
+    # gate heads, so that no diode track runs beside drain_a and drain_b below and diode's
+    # riser can stand well clear of stage's. Beside it stage took 0.4 fF from diode.
+    (y_diode, _, _), = [track[1:] for track in core.tracks if track[0] == "diode"]
+    y_top = y_low + core.RT + core.PAD + core.BAND + len(below) * core.PITCH + SWITCH_W
+    x_strip = core.row_span(SWITCH_L, switches[2]) / 2 - core.strip_width(SWITCH_L) / 2
+    for side in (-1, 1):
+        x1, x2 = x_stage + side * x_strip, x_stage + side * (x_strip + 0.39)
+        core.box("met1", x1, y_top - 0.26, x2 + side * 0.13, y_top)
+        core.box("met1", x2 - 0.13, y_top - 0.26, x2 + 0.13, y_diode + 0.16)
+        core.via("via1", x2, y_diode)
 
     # Place the pull-up and the inverter PMOS beside it, in a well at vdd. The ring sits two
     # pitches higher, so that its outb track runs on in line with the NMOS ring's and both vss
@@ -142,7 +161,7 @@ def main():
 
     width = 2 * (core.RT + 0.6) + core.row_span(PULL_L, pull[2]) + PART_GAP + core.row_span(OUT_L, out_p[2]) + 0.6
     x_well = x_low - TAP_GAP - width
-    _, y_pmos = nwell(x_well, y_low + 2 * core.PITCH - 0.3, pmos)
+    _, y_pmos = nwell(x_well, y_low + (len(below) - 1) * core.PITCH - 0.3, pmos)
 
     # Interleave the pair as xinp, xinn, xinn, xinp in a well at tail
     def pair_row(x, y):
@@ -164,11 +183,12 @@ def main():
     x_end, y_end = nwell(x_ring - 0.3, y_end + WELL_GAP, tail_row)
     rights.append(x_end)
 
-    # Join the nets without trunks. The diode riser sits on the right-hand diode strip of
-    # the loads, clear of the stage track that runs left to xsink. The out riser sits
-    # between the inverter's drains, with nothing below it on met3.
+    # Join the nets without trunks. The diode riser stands over xload_b's gates, from their
+    # track up, clear of stage's riser and of the stage track that runs left to xsink. The
+    # out riser sits between the inverter's drains, with nothing below it on met3.
     riser("stage", x_stage)
-    riser("diode", x_stage + 2 * (LOAD_L + core.SD))
+    x_load_b = x_stage + core.row_span(SWITCH_L, switches[2]) / 2 + PART_GAP
+    riser("diode", x_load_b + core.SD + LOAD_L / 2)
     bridge("outb")
     out_strip = core.strip_width(OUT_L) / 2
     x_out_p = x_low - TAP_GAP - 0.3 - core.RT - 0.6 - out_strip

@@ -14,7 +14,7 @@ OUT = "build/layout/reset_switch.gds"
 # that it crosses no other trunk. Nets between neighbouring rows take straps instead, trip
 # among them, because the comparator's small inverter drives it.
 TRUNKS = ["vdd", "pg", "osc", "idle_late", "trip_b", "vss", "ramp"]
-PORTS = ["vdd", "vss", "pg", "trip", "ramp", "osc"]
+PORTS = ["vdd", "vss", "pg", "trip", "ramp", "osc", "swap", "swap_b"]
 
 # Drawing constants, in um
 HEAD_ROOM = 0.5  # diffusion edge to the band on a side with gate contacts
@@ -58,9 +58,24 @@ TIMER = ([(0.42, 0.15, "n", [(["vss", "timer_idle", "timer_late", "timer"], ["tr
           (4, 1, "plvt", [(["timer_supply", "timer", "timer_supply"], ["pg", "pg"], True)]),
           (2, 0.15, "p", [(["timer_supply", "vdd"], ["idle"], True)])],
          ["running", "pg", "idle", "idle_late", "trip_b"], ["timer", "timer_supply"], True)
+# The toggle's transmission gates share one island on each side with the keeper, and on
+# the NMOS side with the clock inverter. The other islands are turned so that every net but
+# clock and master_b meets its gates and strips on one track, and each of those two takes a
+# strap. idle has one track, and the clock track runs three pitches from it, because clock
+# swings against idle. The toggle sits between the drivers and the delay row, where only
+# idle's strap passes through it.
+FLIPFLOP = ([(0.42, 1, "n", [(["vss", "master_b"], ["master"], True)]),
+             (0.42, 0.15, "n", [(["swap", "vss"], ["slave"], True), (["vss", "swap_b"], ["swap"], False),
+                                (["master_b", "slave", "swap_b", "master", "master_fb", "vss", "clock"],
+                                 ["clock", "idle", "idle", "clock", "master_b", "idle"], False)])],
+            [(0.42, 0.15, "p", [(["vdd", "master_fb", "master", "swap_b", "slave", "master_b"],
+                                 ["master_b", "idle", "clock", "clock", "idle"], False)]),
+             (0.84, 0.15, "p", [(["clock", "vdd", "swap_b"], ["idle", "swap"], False), (["vdd", "swap"], ["slave"], True)]),
+             (0.42, 1, "p", [(["master_b", "vdd"], ["master"], True)])],
+            ["master", "master_fb", "slave", "swap_b", "master_b", "clock"], ["idle", "master_b", "swap", "clock"], False)
 # The timer row aligns its islands at their tops, where the timer's band runs, because the
 # timer's capacitance sets the pulse
-ROWS = [SWITCH, DRIVERS, DELAY, LATCH, TIMER]
+ROWS = [SWITCH, DRIVERS, FLIPFLOP, DELAY, LATCH, TIMER]
 
 
 def span(groups):
@@ -179,6 +194,19 @@ def main():
     core.box("met2", x_tie - 0.2, y_tie - 0.2, x_tie + 0.2, y_tie + 0.2)
     core.via("via2", x_tie, y_tie)
     core.box("met3", x_tie - 0.2, y_tie - 0.2, x_tie + 0.2, y_mim)
+
+    # Join master_b's two tracks at the NMOS transmission gates and clock's at the clock
+    # inverter, and bring swap and swap_b to pins over the PMOS side's right end, from where
+    # the top takes them to the comparator
+    join("master_b", min(track("master_b"))[1] + 0.25)
+    join("clock", min(track("clock"))[1] + 0.25)
+    for net, x in (("swap", XP_END - 0.9), ("swap_b", XP_END - 1.7)):
+        (y, _, _), = track(net)
+        core.via("via2", x, y)
+        core.box("met2", min(x for _, x, _ in track(net)), y - core.TRACK_W / 2, x + 0.25, y + core.TRACK_W / 2)
+        core.box("met3", x - 0.2, y - 0.6, x + 0.2, y + 0.6)
+        core.box("met3_pin", x - 0.2, y - 0.6, x + 0.2, y + 0.6)
+        label(net, (70, 16), x, y)
 
     # Label the nodes that benches probe
     (y_q, x_q, _), = track("q")

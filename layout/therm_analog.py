@@ -106,14 +106,14 @@ def main():
 
     # Place the comparator right of C_ramp, upside down, so that its output faces the reset
     # switch. Its top sits just under the level at which trip enters the reset switch, which
-    # keeps trip short and still brings inp level with C_ramp.
+    # keeps trip short. The toggle's row lifts that level, and inp with it, above C_ramp.
     x_trip, y_low, _ = rst["trip"]
     y_trip = y_low + 0.3
     box = core.layout.cell("comparator").dbbox()
     frame_cmp, cmp = place("comparator", x_cmp, y_trip - 0.8 + box.bottom, flip=True)
     x_inp, y_low, y_high = cmp["inp"]
     y_inp = (y_low + y_high) / 2
-    assert y_cap + 1.0 < y_inp < y_cap + CRAMP - 1.0, "inp is not level with C_ramp"
+    assert y_inp > y_cap + 1.0, "inp is below C_ramp"
     assert cmp["out"][1] > y_inp + 1.0, "trip would cross the ramp"
 
     # Join iramp, the switch and inp to C_ramp's top plate
@@ -124,8 +124,12 @@ def main():
     drop(x_iramp, y_via - 0.2, y_cap + 1.0)
     tie(x_ramp, y_ramp)
     drop(x_ramp, y_cap + CRAMP - 1.0, y_ramp + 0.2)
+
+    # Run the ramp out level with C_ramp's top and up to inp on met4, below the toggle's wires
+    y_run = min(y_inp, y_cap + CRAMP - 1.0)
     tie(x_inp, y_inp)
-    run(y_inp, x_cap + CRAMP - 1.0, x_inp + 0.2)
+    run(y_run, x_cap + CRAMP - 1.0, x_inp + 0.2)
+    drop(x_inp, y_run - WIRE / 2, y_inp + 0.2)
 
     # Ground the bottom plate on the switch's vss trunk and the vss track
     x_vss, y_low, _ = rst["vss"]
@@ -186,6 +190,18 @@ def main():
     tie(x, y)
     run(y, X_EDGE, x + 0.2)
     pin("osc", "met4", X_EDGE, y - WIRE / 2, X_EDGE + 1.0, y + WIRE / 2)
+
+    # Take swap and swap_b across to the comparator's edge on met4, level with the toggle and
+    # above the ramp, and up its trunks on met3
+    for net in ("swap", "swap_b"):
+        x_from, y_low, y_high = rst[net]
+        y = (y_low + y_high) / 2
+        x_to, y_low, y_high = cmp[net]
+        assert y > y_inp + 2.0 and y > y_cap + CRAMP + CLEAR, f"{net} would pass the ramp"
+        tie(x_from, y)
+        run(y, x_from - 0.2, x_to + 0.2)
+        tie(x_to, y)
+        rise(x_to, min(y, y_low + 0.3) - 0.2, max(y, y_high - 0.3) + 0.2)
 
     core.layout.write(OUT)
     size = core.top.dbbox()

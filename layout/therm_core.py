@@ -1,23 +1,27 @@
 # therm_core layout
 
+import itertools
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model.design import DEGENERATION  # noqa: E402
 
 # Device sizes in um, as the schematics give them. The wide devices take fingers of 20 to
 # 25 um, near the widest that the tap rule allows, because every finger is one device of
 # the extracted netlist that each simulation evaluates.
-PRIMARY_W, PRIMARY_L, PRIMARY_FINGERS = 70, 5, 4  # MP1, MP2, MP5
+PRIMARY_W, PRIMARY_L, PRIMARY_FINGERS = 210, 15, 10  # MP1, MP2, MP5
 CASCODE_W, CASCODE_L, CASCODE_FINGERS = 896, 4, 40  # MP3, MP4, MP6
 NCASCODE_W, NCASCODE_L, NCASCODE_FINGERS = 800, 2, 32  # MN3, MN4
-NPAIR_W, NPAIR_L, NPAIR_FINGERS = 100, 8, 4  # MN1, MN2
+NPAIR_W, NPAIR_L, NPAIR_FINGERS = 200, 16, 8  # MN1, MN2
 SENSE_W, SENSE_L, SENSE_FINGERS = 12.5, 8, 2  # MS2
 PULLDOWN_W, PULLDOWN_L = 2, 0.5  # MS3
 PULLUP_W, PULLUP_L, PULLUPS = 0.42, 20, 4  # MS1A to MS1D, in series
 LEG_W, LEG_L = 4, 0.5  # MP7
-UNIT_W, UNIT_L, R_UNITS = 0.35, 0.51, 9  # res_high_po units of R
-RB_UNITS = 2  # Rb, in the same units
-RG_W, RG_L = 0.4, 7  # res_generic_po of R
+RB_W, RB_L = 0.35, 0.51  # Rb, two res_high_po units in series
+R_ROWS = 3  # rows of R's res_high_po segments
 
 PNP = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 PNP_GDS = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds")
@@ -42,8 +46,8 @@ RT = 0.29  # tap ring
 PAD = 0.5  # last track to the ring
 TRUNK_W, TRUNK_PITCH = 0.4, 1.0  # met3 trunks
 LANE_W = 0.4  # met4 lanes
-ROW_SPAN = 150  # widest transistor row
-RES_PITCH = 1.0
+ROW_SPAN = 200  # widest transistor row
+RES_GAP = 0.65  # between resistor bodies side by side, and between rows of them
 # A gate shorter than SHORT_GATE cannot enclose its licon, so its head is a wider pad. The
 # strips beside such gates widen to SHORT_SD to keep neighbouring pads 0.21 um apart, and
 # the pads sit SHORT_HEAD further out to keep their li 0.17 um from the strips' li.
@@ -203,52 +207,79 @@ def centroid(counts):
     return half + middle + half[::-1]
 
 
+def balance(rows):
+    # Reorder each row's units so that every device's mean column is the middle one. An odd
+    # unit count leaves the middle row without a point-symmetric order, but a common
+    # centroid is still there to find.
+    middle = (len(rows[0]) - 1) / 2
+    choices = [sorted(set(itertools.permutations(row))) for row in rows]
+    for pick in itertools.product(*choices):
+        offsets = {}
+        for row in pick:
+            for column, letter in enumerate(row):
+                offsets[letter] = offsets.get(letter, 0) + column - middle
+        if all(abs(offset) < 1e-9 for offset in offsets.values()):
+            return [list(row) for row in pick]
+    raise AssertionError(f"no common-centroid order of {rows}")
+
+
 def array_rows(w, l, devices, fingers, dummy, kind, below, above, body, tap):
     # Fill rows with two-finger islands, source outside, in a mirror-symmetric order. Row by
-    # row that order is point-symmetric, so every device keeps the array's centroid.
+    # row that order is point-symmetric where the counts allow, and balanced where they do
+    # not, so every device keeps the array's centroid.
     assert fingers % 2 == 0, "a device in an array has an even finger count"
     order = centroid({letter: fingers // 2 for letter in devices})
     room = int((ROW_SPAN - 2 * (l + 2 * SD + GAP)) // (2 * l + 3 * SD + GAP))
     per_row = max(c for c in range(1, len(order) + 1) if len(order) % c == 0 and c <= max(room, 1))
+    letters = [order[start:start + per_row] for start in range(0, len(order), per_row)]
+    if letters[len(letters) // 2] != letters[len(letters) // 2][::-1]:
+        letters = balance(letters)
     rows = []
-    for start in range(0, len(order), per_row):
-        units = [([devices[c][0], devices[c][1], devices[c][0]], [devices[c][2]] * 2) for c in order[start:start + per_row]]
+    for row in letters:
+        units = [([devices[c][0], devices[c][1], devices[c][0]], [devices[c][2]] * 2) for c in row]
         rows.append((finger_w(w, fingers), l, [dummy] + units + [dummy], kind, below, above, body, tap))
     return rows
 
 
 # Resistors
 
-def high_po(xc, yb, length, bottom, top_net):
-    # Draw res_high_po with 2 um slot contacts, as the kit does
-    box("poly", xc - UNIT_W / 2, yb - 2.08, xc + UNIT_W / 2, yb + length + 2.08)
-    box("polyres", xc - UNIT_W / 2, yb, xc + UNIT_W / 2, yb + length)
-    box("npc", xc - 0.27, yb - 2.175, xc + 0.27, yb + length + 2.175)
-    box("licon", xc - 0.095, yb - 2.0, xc + 0.095, yb)
-    box("licon", xc - 0.095, yb + length, xc + 0.095, yb + length + 2.0)
-    box("li", xc - UNIT_W / 2, yb - 2.08, xc + UNIT_W / 2, yb + 0.08)
-    box("li", xc - UNIT_W / 2, yb + length - 0.08, xc + UNIT_W / 2, yb + length + 2.08)
+def high_po(xc, yb, width, length, bottom, top_net):
+    # Draw res_high_po with 2 um slot contacts across its width, as the kit does
+    half = width / 2
+    box("poly", xc - half, yb - 2.08, xc + half, yb + length + 2.08)
+    box("polyres", xc - half, yb, xc + half, yb + length)
+    box("npc", xc - half - 0.095, yb - 2.175, xc + half + 0.095, yb + length + 2.175)
+    slots = max(1, int((width + 0.62) // 0.71))
+    for i in range(slots):
+        xs = xc + (i - (slots - 1) / 2) * 0.71
+        box("licon", xs - 0.095, yb - 2.0, xs + 0.095, yb)
+        box("licon", xs - 0.095, yb + length, xs + 0.095, yb + length + 2.0)
+    box("li", xc - half, yb - 2.08, xc + half, yb + 0.08)
+    box("li", xc - half, yb + length - 0.08, xc + half, yb + length + 2.08)
     for y1 in (yb - 1.985, yb + length + 0.015):
-        cuts("mcon", xc - 0.085, y1, xc + 0.085, y1 + 1.97, 0.17, 0.19)
-    box("met1", xc - 0.16, yb - 2.05, xc + 0.16, yb + 0.055)
-    box("met1", xc - 0.16, yb + length - 0.055, xc + 0.16, yb + length + 2.05)
+        cuts("mcon", xc - half + 0.09, y1, xc + half - 0.09, y1 + 1.97, 0.17, 0.19)
+    box("met1", xc - half + 0.015, yb - 2.05, xc + half - 0.015, yb + 0.055)
+    box("met1", xc - half + 0.015, yb + length - 0.055, xc + half - 0.015, yb + length + 2.05)
     return [("below", bottom, xc, yb - 1.0), ("above", top_net, xc, yb + length + 1.0)]
 
 
-def generic_po(xc, yb, length, bottom, top_net):
-    # Draw res_generic_po with one contact at each end, as the kit does
-    box("poly", xc - RG_W / 2, yb - 2.15, xc + RG_W / 2, yb + length + 2.15)
-    box("polyres", xc - RG_W / 2, yb, xc + RG_W / 2, yb + length)
-    for y1 in (yb - 2.07, yb + length + 1.9):
-        box("licon", xc - 0.085, y1, xc + 0.085, y1 + 0.17)
-        box("npc", xc - 0.185, y1 - 0.1, xc + 0.185, y1 + 0.27)
-    box("li", xc - RG_W / 2, yb - 2.07, xc + RG_W / 2, yb - 0.085)
-    box("li", xc - RG_W / 2, yb + length + 0.085, xc + RG_W / 2, yb + length + 2.07)
-    for y1 in (yb - 2.065, yb + length + 0.095):
-        cuts("mcon", xc - 0.085, y1, xc + 0.085, y1 + 1.97, 0.17, 0.19)
-    box("met1", xc - 0.16, yb - 2.13, xc + 0.16, yb - 0.025)
-    box("met1", xc - 0.16, yb + length + 0.025, xc + 0.16, yb + length + 2.13)
-    return [("below", bottom, xc, yb - 1.0), ("above", top_net, xc, yb + length + 1.0)]
+def generic_po(x1, yc, width, length):
+    # Draw res_generic_po lying from x1, with a column of contacts at each end as the kit
+    # does, and return the centres of its two heads
+    half, x2 = width / 2, x1 + length + 4.3
+    spread = (2 * int((width - 0.33) // 0.34) + 1) * 0.085 + 0.1
+    box("poly", x1, yc - half, x2, yc + half)
+    box("polyres", x1 + 2.15, yc - half, x2 - 2.15, yc + half)
+    heads = []
+    for end, inward in ((x1, 1), (x2, -1)):
+        outer, inner = end + inward * 0.08, end + inward * 0.25
+        cuts("licon", outer, yc - half + 0.08, inner, yc + half - 0.08, 0.17, 0.17)
+        box("npc", end - inward * 0.02, yc - spread, end + inward * 0.35, yc + spread)
+        box("li", outer, yc - half, end + inward * 2.065, yc + half)
+        cuts("mcon", end + inward * 0.085, yc - half + 0.09, end + inward * 2.055, yc + half - 0.09, 0.17, 0.19)
+        box("met1", end + inward * 0.02, yc - half + 0.04, end + inward * 2.125, yc + half - 0.04)
+        heads.append(end + inward * 1.07)
+    return heads
 
 
 # Capacitors
@@ -340,11 +371,11 @@ def ringed_row(x, y, w, l, islands, kind, below, above, body, tap, shared=False,
     return x_end, y_end
 
 
-def stacked(x, y, rows):
+def stacked(x, y, rows, remote=False):
     # Stack rows, each ring sharing its bottom side with the ring below
     x_right = x
     for i, row in enumerate(rows):
-        x_end, y = ringed_row(x, y, *row, shared=i > 0)
+        x_end, y = ringed_row(x, y, *row, shared=i > 0, remote=remote)
         y -= RT
         x_right = max(x_right, x_end)
     return x_right, y + RT
@@ -352,41 +383,85 @@ def stacked(x, y, rows):
 
 # Blocks
 
-def res_block(x, y):
-    # Interleave R's and Rb's units in one row with a dummy at each end, then add R's
-    # generic segment
-    order = ["D"] + centroid({"R": R_UNITS, "B": RB_UNITS}) + ["D"]
-    chain = {"R": ["s2"] + [f"r{i}" for i in range(1, R_UNITS + 1)],
-             "B": ["pg"] + [f"b{i}" for i in range(1, RB_UNITS)] + ["pc"]}
-    # Alternate the links between ends along each chain, odd ones above. R's last link
-    # meets the generic segment's top, so R needs an odd count.
-    assert R_UNITS % 2 == 1
-    pc_above = RB_UNITS % 2 == 1
-    links_below = [tuple(chain["R"][2:-1:2]), tuple(chain["B"][2:-1:2])]
-    links_above = [tuple(chain["R"][1::2]), tuple(chain["B"][1:-1:2])]
-    below = ["vss", "pg", "s2", "e8"] + ["pc"] * (not pc_above) + [slot for slot in links_below if slot]
-    above = ["vss"] + ["pc"] * pc_above + [slot for slot in links_above if slot]
+def split_rows(count, rows):
+    # Give every row an odd count, so that each row's chain leaves it at the top
+    base = count // rows - (count // rows + 1) % 2
+    counts = [base] * (rows - 1) + [count - base * (rows - 1)]
+    assert all(n % 2 for n in counts), counts
+    return counts
+
+
+def res_block(x, y, remote):
+    # Lay R's high_po segments in chain order along rows that turn back at each end, with a
+    # dummy at each end of every row. Neighbours meet at alternate ends on short met1 links,
+    # and odd rows hand the chain up to the next row. The generic segment lies above the
+    # last row, and Rb with its own dummies beside it.
+    *segments, generic = DEGENERATION
+    assert generic.kind == "generic_po" and all(s == segments[0] and s.kind == "high_po" for s in segments)
+    w, l = segments[0].width, segments[0].length
+    head, pitch, row_pitch = w / 2 - 0.015, w + RES_GAP, l + 4.16 + RES_GAP
+    below, above = ["vss", "s2"], ["vss", "pg", "pc", "e8"]
     y_body = y + RT + PAD + BAND + len(below) * PITCH + 2.3
-    x_unit = x + RT + 1.5
-    pins, seen = [], {"R": 0, "B": 0}
-    for i, kind in enumerate(order):
-        xc = x_unit + i * RES_PITCH
-        if kind == "D":
-            pins += high_po(xc, y_body, UNIT_L, "vss", "vss")
-            continue
-        k = seen[kind]
-        seen[kind] += 1
-        a, b = chain[kind][k], chain[kind][k + 1]
-        pins += high_po(xc, y_body, UNIT_L, *((a, b) if k % 2 == 0 else (b, a)))
-    x_last = x_unit + (len(order) - 1) * RES_PITCH
-    box("rpm", x_unit - 0.635, y_body - 2.28, x_last + 0.635, y_body + UNIT_L + 2.28)
-    box("psdm", x_unit - 0.285, y_body - 2.19, x_last + 0.285, y_body + UNIT_L + 2.19)
-    xg = x_last + 2.5
-    pins += generic_po(xg, y_body, RG_L, "e8", chain["R"][-1])
-    x2 = xg + RG_W / 2
-    y_high = y_body + max(UNIT_L + 2.28, RG_L + 2.15)
-    y_low, y_high = wire(pins, x, y_body - 2.28, y_high, below, above)
-    x_end, y_end = x2 + 1.0 + RT, y_high + PAD + RT
+    x_dummy = x + RT + 1.325 + w / 2
+
+    def xc(column):
+        return x_dummy + (column + 1) * pitch
+
+    # Draw the chain, row by row
+    nets = ["s2"] + [f"r{i}" for i in range(1, len(segments) + 1)]
+    pins, k, column, step, dummies = [], 0, 0, 1, set()
+    counts = split_rows(len(segments), R_ROWS)
+    for row, count in enumerate(counts):
+        yb = y_body + row * row_pitch
+        columns = [column + step * i for i in range(count)]
+        for i, c in enumerate(columns):
+            ends = (nets[k], nets[k + 1]) if i % 2 == 0 else (nets[k + 1], nets[k])
+            found = high_po(xc(c), yb, w, l, *ends)
+            if k == 0:
+                pins.append(found[0])
+            if i < count - 1:
+                y1, y2 = (yb + l - 0.055, yb + l + 2.05) if i % 2 == 0 else (yb - 2.05, yb + 0.055)
+                box("met1", xc(c), y1, xc(c + step), y2)
+            k += 1
+        if row < len(counts) - 1:
+            box("met1", xc(columns[-1]) - head, yb + l + 2.0, xc(columns[-1]) + head, yb + row_pitch - 2.0)
+            column, step = columns[-1], -step
+
+        # Short both ends of each dummy and join it to the dummy below, or else to vss below
+        for c in (min(columns) - 1, max(columns) + 1):
+            high_po(xc(c), yb, w, l, "vss", "vss")
+            box("met1", xc(c) - head, yb - 2.05, xc(c) + head, yb + l + 2.05)
+            if c in dummies:
+                box("met1", xc(c) - head, yb - row_pitch + l + 2.0, xc(c) + head, yb - 2.0)
+            else:
+                pins.append(("below", "vss", xc(c), yb - 1.0))
+            dummies.add(c)
+    y_top = y_body + len(counts) * row_pitch
+    x1, x2 = xc(min(dummies)), xc(max(dummies))
+    box("rpm", x1 - w / 2 - 0.46, y_body - 2.28, x2 + w / 2 + 0.46, y_top - row_pitch + l + 2.28)
+    box("psdm", x1 - w / 2 - 0.11, y_body - 2.19, x2 + w / 2 + 0.11, y_top - row_pitch + l + 2.19)
+
+    # Lay the generic segment above the chain's last head
+    y_generic = y_top + l / 2
+    x_e8, _ = generic_po(xc(columns[-1]) + 1.07 - generic.length - 4.3, y_generic, generic.width, generic.length)
+    box("met1", xc(columns[-1]) - 0.9, y_top - row_pitch + l + 2.0, xc(columns[-1]) + 0.9, y_generic)
+    pins.append(("above", "e8", x_e8, y_generic))
+
+    # Draw Rb from pg to pc with a dummy each side, above the dummy column
+    xb = xc(-1)
+    for i, (bottom, top_net) in enumerate((("vss", "vss"), ("b1", "pg"), ("b1", "pc"), ("vss", "vss"))):
+        pins.append(high_po(xb + i * (RB_W + RES_GAP), y_top, RB_W, RB_L, bottom, top_net)[1])
+    box("met1", xb + RB_W + RES_GAP, y_top - 2.05, xb + 2 * (RB_W + RES_GAP), y_top + 0.055)
+    for i in (0, 3):
+        xd = xb + i * (RB_W + RES_GAP)
+        box("met1", xd - RB_W / 2 + 0.015, y_top - 2.05, xd + RB_W / 2 - 0.015, y_top + RB_L + 2.05)
+    x_last = xb + 3 * (RB_W + RES_GAP)
+    box("rpm", xb - RB_W / 2 - 0.46, y_top - row_pitch + l + 2.0, x_last + RB_W / 2 + 0.46, y_top + RB_L + 2.28)
+    box("psdm", xb - RB_W / 2 - 0.11, y_top - row_pitch + l + 2.0, x_last + RB_W / 2 + 0.11, y_top + RB_L + 2.19)
+
+    y_low, y_high = wire(pins, x, y_body - 2.28, y_top + max(RB_L + 2.28, generic.width / 2 + 0.3), below, above,
+                         remote=remote)
+    x_end, y_end = x2 + w / 2 + 1.325 + RT, y_high + PAD + RT
     tap_ring(x, y, x_end, y_end, "vss", "p")
     return x_end, y_end
 
@@ -461,25 +536,33 @@ def dnw_block(x, y):
     xh, yh = x + outer + inner, y + outer + inner
     sense = (finger_w(SENSE_W, SENSE_FINGERS), SENSE_L, [(["es", "sx", "es"], ["ng", "ng"])] * (SENSE_FINGERS // 2),
              "nlvt", ["es", "sx"], ["ng"], "es", "p")
-    pair = array_rows(NPAIR_W, NPAIR_L, {"A": ("e1", "d1", "ng"), "B": ("s2", "d2", "ngb")}, NPAIR_FINGERS,
-                      (["e1", "e1"], ["e1"]), "nlvt", ["e1", "s2", "d1", "d2"], ["ng", "ngb", "e1"], "e1", "p")
-    # MN3 and MN4 each have their body on their own source, so each row of them is its own
-    # p-well, in the order MN3, MN4, MN4, MN3 to keep their common centroid
-    islands = NCASCODE_FINGERS // 4
 
-    def cascode_row(source, drain, gate):
-        units = [([source, drain, source], [gate] * 2)] * islands
+    # Every NMOS of the pair and the cascodes has its body on its own source, so each row of
+    # them is its own p-well, in the orders MN1, MN2, MN2, MN1 and MN3, MN4, MN4, MN3 to keep
+    # each pair's common centroid
+    def isolated_row(source, drain, gate, total, length, fingers):
+        units = [([source, drain, source], [gate] * 2)] * (fingers // 4)
         dummy = ([source, source], [source])
-        return (finger_w(NCASCODE_W, NCASCODE_FINGERS), NCASCODE_L, [dummy] + units + [dummy], "nlvt",
+        return (finger_w(total, fingers), length, [dummy] + units + [dummy], "nlvt",
                 [source, drain, "vdd"], [gate, source], source, "p")
 
-    mn3, mn4 = cascode_row("d1", "ng", "ng"), cascode_row("d2", "pc", "ngb")
+    mn1 = isolated_row("e1", "d1", "ng", NPAIR_W, NPAIR_L, NPAIR_FINGERS)
+    mn2 = isolated_row("s2", "d2", "ngb", NPAIR_W, NPAIR_L, NPAIR_FINGERS)
+    mn3 = isolated_row("d1", "ng", "ng", NCASCODE_W, NCASCODE_L, NCASCODE_FINGERS)
+    mn4 = isolated_row("d2", "pc", "ngb", NCASCODE_W, NCASCODE_L, NCASCODE_FINGERS)
     pulldown = (PULLDOWN_W, PULLDOWN_L, [(["pg", "es"], ["sx"])], "n", ["pg", "es"], ["sx"], "es", "p")
-    for rows in ([sense, pulldown], pair, [mn3], [mn4], [mn4], [mn3]):
-        x_right, y_top = stacked(xh + margin, yh + margin, rows)
-        holes.append((xh, yh, x_right + margin, y_top + margin))
-        yh = y_top + margin + 1.5
-    x2, y2 = max(h[2] for h in holes) + inner, yh - 1.5 + inner
+
+    # Stack the start-up's well and the pair's at the left, and the cascodes' to their right
+    # with their tracks on met4 lanes
+    x_column = xh
+    for remote, column in ((False, ([sense, pulldown], [mn1], [mn2], [mn2], [mn1])), (True, ([mn3], [mn4], [mn4], [mn3]))):
+        yh = y + outer + inner
+        for rows in column:
+            x_right, y_top = stacked(x_column + margin, yh + margin, rows, remote)
+            holes.append((x_column, yh, x_right + margin, y_top + margin))
+            yh = y_top + margin + 1.5
+        x_column = max(h[2] for h in holes) + 1.5
+    x2, y2 = max(h[2] for h in holes) + inner, max(h[3] for h in holes) + inner
     box("dnwell", x + outer, y + outer, x2, y2)
     well = db.Region(db.Box(nm(x), nm(y), nm(x2 + outer), nm(y2 + outer)))
     for x1, y1, x3, y3 in holes:
@@ -539,12 +622,14 @@ def finish(ports, probes, out):
 def main():
     x0 = begin("therm_core", TRUNKS)
 
-    # Place resistors, pnp and pull-ups side by side at the bottom, then the NMOS in deep
-    # n-well, 5 um clear of other n-wells, and the PMOS on top
-    x, y_res = res_block(x0, 0.5)
-    x, y_pnp = pnp_block(x + 2.0, 0.5, remote=True)
-    x, y_up = pullup_block(x + 2.0, 0.5, remote=True)
-    x, y = dnw_block(x0, max(y_res, y_pnp, y_up) + 5.0)
+    # Place the pnp with the resistors beside it and the pull-ups above them, then the NMOS
+    # in deep n-well, 5 um clear of other n-wells, and the PMOS on top. The resistors' tracks
+    # cross the pnp on met4 lanes. The pnp's lanes across R gave each of its 65 inner nets
+    # couplings of its own, about 110 more capacitors in the extracted top.
+    x, y_pnp = pnp_block(x0, 0.5, remote=False)
+    x, y_res = res_block(x + 2.0, 0.5, remote=True)
+    x, y_up = pullup_block(x0, max(y_res, y_pnp) + 2.0, remote=False)
+    x, y = dnw_block(x0, y_up + 5.0)
     x, y = pmos_block(x0, y + 5.0)
     finish(PORTS, PROBES, OUT)
 

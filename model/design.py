@@ -23,8 +23,10 @@ class Segment:
     length: float   # um
 
 
-# Degeneration resistor R, as drawn in the core netlist
-DEGENERATION = tuple([Segment("high_po", 0.35, 0.51)] * 9 + [Segment("generic_po", 0.4, 7.0)])
+# Degeneration resistor R, which analog/degeneration.py types out as a netlist
+# The 2.85 um segments hold the heads' mismatch to a quarter of that of 0.35 um ones at
+# the same head share. The generic segment is wide and long for the same reason.
+DEGENERATION = tuple([Segment("high_po", 2.85, 0.51)] * 65 + [Segment("generic_po", 2.0, 42.0)])
 
 
 def segment_parts(segment):
@@ -63,6 +65,6 @@ RESISTANCE_30C, ALPHA, BETA = composite()
 
 # Typical trim constants, for readings before a part's own trim
 # From the trim bench at tt on the extracted analog top (signoff sim of the trim bench at
-# tt): f = 1.630568 MHz at 0 C and 2.140882 MHz at 100 C, fitted with ALPHA and BETA.
-TYPICAL_A = 1.654635e-4         # s K
-TYPICAL_B = 12.753e-9           # s
+# tt): f = 1.640048 MHz at 0 C and 2.167694 MHz at 100 C, fitted with ALPHA and BETA.
+TYPICAL_A = 1.657581e-4         # s K
+TYPICAL_B = 7.518e-9            # s

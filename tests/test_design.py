@@ -26,7 +26,7 @@ def test_short_segments_dilute_the_coefficient():
 
 def test_degeneration_constants():
     print("case: the drawn degeneration resistor")
-    assert len(DEGENERATION) == 10
+    assert len(DEGENERATION) == 66
     assert 13.5e3 < RESISTANCE_30C < 14.5e3
     assert 2.5e-4 < ALPHA < 4.0e-4
     assert 0 < BETA < 1.22e-6
@@ -38,3 +38,18 @@ def test_refuses_unknown_or_empty():
         composite([Segment("xhigh_po", 0.35, 1.0)])
     with pytest.raises(ValueError, match="no segments"):
         composite([])
+
+
+def test_degeneration_netlist_is_generated():
+    print("case: analog/degeneration.spice is what analog/degeneration.py writes from the constants")
+    from analog.degeneration import OUT, netlist
+    assert OUT.read_text() == netlist()
+    text = netlist()
+    assert text.count("sky130_fd_pr__res_high_po w=2.85 l=0.51") == 65
+    assert "XRG1 r65 bottom sky130_fd_pr__res_generic_po w=2 l=42" in text
+    assert ".subckt degeneration top bottom vss" in text
+    with pytest.raises(ValueError, match="unknown resistor kind"):
+        netlist([Segment("xhigh_po", 0.35, 1.0)])
+    with pytest.raises(ValueError, match="no segments"):
+        netlist([])
+

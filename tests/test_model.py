@@ -8,7 +8,7 @@ import pytest
 import benches.model as bench
 from benches.loop import CorePoint, Run
 from benches.measure import cycle_parts
-from model.design import ALPHA, BETA
+from model.design import ALPHA, BETA, DEGENERATION
 from model.error import (
     FAST_WINDOW,
     FINE_WINDOW,
@@ -114,9 +114,9 @@ def test_ideal_model_trims_exactly():
     at, error = worst_error(model.frequency, sweep(), ALPHA, BETA)
     assert abs(error) < 1e-3
 
-    # A quadratic TC of the other sign in the trim leaves about -1.9 C at -40 C
+    # A quadratic TC of the other sign in the trim leaves about -1.6 C at -40 C
     at, error = worst_error(model.frequency, sweep(), ALPHA, -BETA)
-    assert at == -40 and -2.1 < error < -1.7
+    assert at == -40 and -1.8 < error < -1.4
 
 
 def test_quantisation_error():
@@ -219,16 +219,20 @@ def test_cycle_parts_refuses_broken_records():
         cycle_parts(time, osc, 0.5 * ramp, reference, 0.9)
 
 
-def test_resistor_copy_of_the_core():
-    print("case: R is ten segments from s2 to e8, Rb two from pg to pc, substrate on ground")
-    text = bench.CORE.read_text()
-    degeneration = bench.resistor_copy(text, *bench.DEGENERATION, "deg")
-    bias = bench.resistor_copy(text, *bench.CASCODE_BIAS, "bias")
-    assert len(degeneration) == 10 and len(bias) == 2
+def test_resistor_copy_of_the_core(tmp_path):
+    print("case: R is 66 segments from the top of degeneration to its bottom, Rb two from pg to pc, substrate on ground")
+    degeneration = bench.resistor_copy(*bench.DEGENERATION, "deg")
+    bias = bench.resistor_copy(*bench.CASCODE_BIAS, "bias")
+    assert len(degeneration) == len(DEGENERATION) == 66 and len(bias) == 2
     assert all(" vss " not in line for line in degeneration + bias)
-    assert degeneration[0].split()[1] == "deg_s2" and degeneration[-1].split()[2] == "deg_e8"
-    with pytest.raises(RuntimeError):
-        bench.resistor_copy("* no resistors here\n", *bench.DEGENERATION, "deg")
+    assert degeneration[0].split()[1] == "deg_top" and degeneration[-1].split()[2] == "deg_bottom"
+    assert bias[0].split()[1] == "bias_pg" and bias[-1].split()[2] == "bias_pc"
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no resistors here\n")
+    with pytest.raises(RuntimeError, match="no resistor"):
+        bench.resistor_copy(empty, *bench.DEGENERATION[1:], "deg")
+    with pytest.raises(RuntimeError, match="does not reach"):
+        bench.resistor_copy(bench.DEGENERATION[0], bench.DEGENERATION[1], "top", "e8", "deg")
 
 
 def test_resistances_refuse_a_missing_value(monkeypatch, tmp_path):

@@ -163,3 +163,19 @@ After trip was shortened, the osc bench at the crossing corner ff, 1.95 V and -4
 ## Curves refused the progress lines
 
 `make plots` stopped on the first sign-off run with the drawn top, at an unparsed line "ngspice: loop.sp, run 1 at -40 C, 3.7 us simulated" in the trim bench's log. The whole-loop benches print such progress lines while ngspice runs, and the command logs keep them between the figures. doc/plots.py now skips them as it skips the "running" lines, and still refuses any other line, and its test holds both kinds.
+
+## Comparator delay with swapped loads
+
+The first drawing of the swapped loads read 15.54, 20.60 and 9.50 ns at tt, ss_cold and ff_hot against 13.26, 17.74 and 7.75 ns on the schematic (comparator_delay bench, both blocks extracted), so the drawn cell added 2.3 ns at tt where the cell before it added 1.2 ns. stage carried 4.43 fF of wiring against 3.35 fF. Of the difference, 0.4 fF came from diode, whose riser stood on the switches' outer strip 0.56 um from stage's riser, and 0.4 fF from swap and swap_b. drain_a and drain_b each carried 1.6 fF, 0.6 to 0.7 fF of it to diode, partly from a diode track that ran beside theirs below the devices. The switches' outer strips now step out past their gate heads on met1 to the loads' gate track, diode's riser stands over xload_b's gates, and no diode track runs below the devices. A first version of that also gave up the empty slot between outb and vss, which put 0.2 fF more on outb, and the slot was kept. That gave 15.03, 19.86 and 9.30 ns (2.57%, 2.20% and 2.51% of the bench's period).
+
+## idle on the drawn toggle
+
+The first drawn toggle gave idle a track on each side of its row and ran clock beside one of them, which put idle's wiring at 22.2 fF against 13.9 fF before the toggle (1.9 fF of it to clock, which swings against idle). The clock inverters now have their gates above like the transmission gates, idle takes one track three pitches from clock's, and clock takes a strap of its own instead. idle carries 19.7 fF. trip, q, qb, running, expired and the timer read as before within 0.02 fF.
+
+## inp above C_ramp
+
+The toggle's row lifted the level at which trip enters the reset switch by 11 um, and the comparator, whose top sits just under that level, with it. inp then lay 7 um above C_ramp's top and the top's script stopped on its check that inp is level with C_ramp. The ramp now leaves C_ramp on met4 level with its top and rises on met4 at inp's trunk, and swap and swap_b cross to the comparator at least 2 um above the ramp's highest point.
+
+## Capacitors of the drawn R
+
+With R's 65 segments beside the pnp, the pnp's met4 lanes to the trunks crossed every segment head, and the extracted top held 649 wiring capacitors against 293 with the nine-segment R. The pnp now sits next to the trunks and R's few tracks cross it on lanes instead, which leaves 540.
