@@ -10,11 +10,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.loop import SETTLE, settled_frequency
-from benches.measure import pulse_widths, read_wrdata, rising_edges
+from benches.measure import falling_edges, pulse_widths, read_wrdata, rising_edges
 
 
 def settled(folder, vdd):
-    wave = read_wrdata(Path(folder) / "loop.txt", ["osc", "ramp", "supply"])
+    wave = read_wrdata(Path(folder) / "loop.txt", ["osc", "ramp", "supply", "swap"])
     keep = wave["time"] >= SETTLE
     wave = {key: value[keep] for key, value in wave.items()}
     value = settled_frequency(wave["time"], wave["osc"], vdd, "loop", settle=0.0)
@@ -33,6 +33,21 @@ def oscillator(wave, edges, value, vdd):
         inside = (wave["time"] >= start) & (wave["time"] < end)
         lows.append(float(np.min(wave["ramp"][inside])))
     print(f"residual_mv = {1e3 * max(lows):.5f}")
+
+    # The loads must swap exactly once a period
+    fewest, most = swap_changes(wave, edges, vdd)
+    print(f"swap_changes_min = {fewest}")
+    print(f"swap_changes_max = {most}")
+
+
+def swap_changes(wave, edges, vdd):
+    """Fewest and most changes of the comparator's load swap in any whole period."""
+    changes = np.concatenate([rising_edges(wave["time"], wave["swap"], vdd / 2),
+                              falling_edges(wave["time"], wave["swap"], vdd / 2)])
+    counts = [int(np.sum((changes >= start) & (changes < end))) for start, end in zip(edges[:-1], edges[1:])]
+    if not counts:
+        raise RuntimeError("no whole period to count the load swap in")
+    return min(counts), max(counts)
 
 
 def power(wave, edges, value, vdd):

@@ -14,10 +14,10 @@ cosc osc 0 5f
 * Gear integration, because the trapezoidal rule rang on the latch nodes
 * at 1 ns steps and flipped the latch without a trip
 .options method=gear
-.save v(osc) v(xdut.ramp) i(vsup)
+.save v(osc) v(xdut.ramp) i(vsup) v(xdut.swap)
 .control
 set num_threads=1
 tran 0.1n 28u 0 1n uic
-wrdata loop.txt v(osc) v(xdut.ramp) i(vsup)
+wrdata loop.txt v(osc) v(xdut.ramp) i(vsup) v(xdut.swap)
 .endc
 .end

@@ -20,17 +20,19 @@ VDD = 1.8
 
 
 def oscillator_wave(period, width, stop, step=1e-9, supply=-20e-6):
-    """osc pulses of `width` each `period`, a ramp reset by them, a supply current."""
+    """osc pulses of `width` each `period`, a ramp reset by them, a supply current, and a
+    load swap that changes a few ns into each pulse."""
     time = np.arange(0.0, stop, step)
     phase = time % period
     osc = np.where(phase < width, VDD, 0.0)
     ramp = np.where(phase < width, 0.2e-3, 0.5 * (phase - width) / (period - width))
-    return {"time": time, "osc": osc, "ramp": ramp, "supply": np.full_like(time, supply)}
+    swap = np.where(np.floor((time - 3e-9) / period) % 2 == 1, VDD, 0.0)
+    return {"time": time, "osc": osc, "ramp": ramp, "supply": np.full_like(time, supply), "swap": swap}
 
 
 def write_wrdata(path, wave):
     columns = []
-    for name in ("osc", "ramp", "supply"):
+    for name in ("osc", "ramp", "supply", "swap"):
         columns += [wave["time"], wave[name]]
     np.savetxt(path, np.column_stack(columns))
 
@@ -64,10 +66,32 @@ def test_oscillator_figures(tmp_path, capsys):
     loop_post.oscillator(settled, edges, value, VDD)
     loop_post.power(settled, edges, value, VDD)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert figures["swap_changes_min"] == "1" and figures["swap_changes_max"] == "1"
     assert float(figures["freq_mhz"]) == pytest.approx(1 / 0.55, rel=1e-4)
     assert float(figures["pulse_ns"]) == pytest.approx(15.0, abs=1.0)
     assert float(figures["residual_mv"]) == pytest.approx(0.2, abs=0.01)
     assert float(figures["analog_uw"]) == pytest.approx(36.0, rel=1e-3)
+
+
+def test_swap_counted_in_every_period():
+    print("case: a swap on every period, one that skips a period, one that changes twice, and one that never does")
+    wave = oscillator_wave(period=550e-9, width=15e-9, stop=30e-6)
+    edges = rising_edges(wave["time"], wave["osc"], VDD / 2)[10:30]
+    assert loop_post.swap_changes(wave, edges, VDD) == (1, 1)
+
+    # Hold the swap over one period, so that two periods read 0 changes, then add a glitch
+    held = dict(wave, swap=wave["swap"].copy())
+    inside = (wave["time"] > edges[5] + 5e-9) & (wave["time"] < edges[6] + 5e-9)
+    held["swap"][inside] = held["swap"][int(np.searchsorted(wave["time"], edges[5]))]
+    assert loop_post.swap_changes(held, edges, VDD)[0] == 0
+    glitch = dict(wave, swap=wave["swap"].copy())
+    glitch["swap"][(wave["time"] > edges[3] + 100e-9) & (wave["time"] < edges[3] + 110e-9)] = VDD - glitch["swap"][
+        int(np.searchsorted(wave["time"], edges[3] + 105e-9))]
+    assert loop_post.swap_changes(glitch, edges, VDD) == (1, 3)
+    stuck = dict(wave, swap=np.zeros_like(wave["time"]))
+    assert loop_post.swap_changes(stuck, edges, VDD) == (0, 0)
+    with pytest.raises(RuntimeError, match="no whole period"):
+        loop_post.swap_changes(wave, edges[:1], VDD)
 
 
 def test_oscillator_refuses_double_pulse(tmp_path):
