@@ -166,7 +166,7 @@ After trip was shortened, the osc bench at the crossing corner ff, 1.95 V and -4
 
 ## Comparator delay with swapped loads
 
-The first drawing of the swapped loads read 15.54, 20.60 and 9.50 ns at tt, ss_cold and ff_hot against 13.26, 17.74 and 7.75 ns on the schematic (comparator_delay bench, both blocks extracted), so the drawn cell added 2.3 ns at tt where the cell before it added 1.2 ns. stage carried 4.43 fF of wiring against 3.35 fF. Of the difference, 0.4 fF came from diode, whose riser stood on the switches' outer strip 0.56 um from stage's riser, and 0.4 fF from swap and swap_b. drain_a and drain_b each carried 1.6 fF, 0.6 to 0.7 fF of it to diode, partly from a diode track that ran beside theirs below the devices. The switches' outer strips now step out past their gate heads on met1 to the loads' gate track, diode's riser stands over xload_b's gates, and no diode track runs below the devices. A first version of that also gave up the empty slot between outb and vss, which put 0.2 fF more on outb, and the slot was kept. That gave 15.03, 19.86 and 9.30 ns (2.57%, 2.20% and 2.51% of the bench's period).
+The first drawing of the swapped loads read 15.54, 20.60 and 9.50 ns at tt, ss_cold and ff_hot against 13.26, 17.74 and 7.75 ns on the schematic (comparator_delay bench, both blocks extracted), so the drawn cell added 2.3 ns at tt where the cell before it added 1.2 ns. stage carried 4.43 fF of wiring against 3.35 fF. Of the difference, 0.4 fF came from diode, whose riser stood on the switches' outer strip 0.56 um from stage's riser, and 0.4 fF from swap and swap_b. drain_a and drain_b each carried 1.6 fF, 0.6 to 0.7 fF of it to diode, partly from a diode track that ran beside theirs below the devices. The switches' outer strips now step out past their gate heads on met1 to the loads' gate track, diode's riser stands over xload_b's gates, and no diode track runs below the devices. A first version of that also gave up the empty slot between outb and vss, which put 0.2 fF more on outb, and the slot was kept. That gave 15.03, 19.86 and 9.30 ns (2.57%, 2.20% and 2.51% of the bench's period). The loads then went from 4 x 1 um to 4 x 0.5 um (Fine-mode error at ff_hot, attempt 2), which gave 13.50, 18.12 and 8.45 ns (2.33%, 2.01% and 2.30%).
 
 ## idle on the drawn toggle
 
@@ -179,3 +179,32 @@ The toggle's row lifted the level at which trip enters the reset switch by 11 um
 ## Capacitors of the drawn R
 
 With R's 65 segments beside the pnp, the pnp's met4 lanes to the trunks crossed every segment head, and the extracted top held 649 wiring capacitors against 293 with the nine-segment R. The pnp now sits next to the trunks and R's few tracks cross it on lanes instead, which leaves 540.
+
+## Start-up bench on the trapezoidal rule
+
+With the resized primaries (210 x 15 um) the startup bench read 63.0 us at ff, -40 C and 1.95 V and 47.1 us at tt, -40 C and 1.95 V, against 1.8 and 2.3 us before (scratch `signoff sim --schematic` runs). Every node had settled by 30 us, yet the supply current still crept up by 0.36 uA over the next 70 us toward the value of the DC solution. The trapezoidal rule, the deck's default, had left a spurious current in the primaries' wide drain junctions after the start-up's surge, which decayed over about 150 us. Without the drain areas, or with Gear integration, the current matched the DC solution. The startup and core_current decks now use Gear integration, as the whole-loop decks already did. The startup bench then read 14.6 us at worst (ss_cold, -40 C, 1.7 V), within the 50 us of startup_settle, the price of the primaries' larger gates.
+
+## Comparator loads against their offset
+
+The comparator's NMOS loads gave 5.2 C of the 9.8 C split of the untrimmed spread. Three times their area at the same W/L (7 x 1.75 um) added 4.1 ns of delay at tt (comparator_delay bench, schematic: 16.55 against 12.46 ns), more than comparator_share has room for at ff_hot. The loads therefore keep their size and are swapped on alternate periods by four switches, driven by a toggle in the reset switch, so that their offset raises the threshold in one period and lowers it in the next.
+
+## Load switches against the supply
+
+The first swap switches were regular nfet_01v8 of 0.42 x 0.15 um. Their resistance depends on the gate drive, which is the supply, and at ss_cold the comparator delay moved by 0.10% of the period from 1.7 V to 1.95 V (0.023% without the switches), so that the supply bench read 1.57 C at ss_cold against 1.5 C (scratch runs, schematic). nfet_01v8_lvt switches of 1 x 0.15 um move it by 0.033% and add 0.8 ns at tt. 2 um switches moved it by 0.031% and added another 1.4 ns.
+
+## Toggle flip-flop toggled back
+
+The first toggle flipped swap at the start of a reset pulse and, about every second period, back at its end (osc bench at tt, schematic). At each edge of idle the clock inverter leaves the master's and the slave's transmission gates both on for an inverter's delay, and the new value ran from the master through the slave in that time. master_b is now driven by a slow inverter (0.42 x 1 um), which holds the path for about 1 ns. The osc bench's settled window now has one swap in every period at every corner and crossing, which the rows load_swap_every_period and load_swap_once hold. Only the first periods after the supply ramp, when the pulse is shorter than 1.5 ns, can still miss one.
+
+## Fine-mode error at ff_hot
+
+trim_fine_model read 1.37 C at ff_hot on the drawn top before the resizing (model bench, clean-clone CI run), against 1 C, and the transistors' own trimmed error was 1.28 C at 125 C there. The resizing alone moved it the wrong way: on the schematic the model bench read 1.55 C at ff_hot. A split of the model's period at ff_hot on that schematic (P = C vref / I_leg + t_d, with each term held at its 27 C value in turn) gave 0.68 C at 125 C from the core current, 0.75 C from the loop delay's change with temperature and 0.12 C from the ramp capacitance. Core-only operating points with the junction areas of chosen devices set to zero put 0.35 C of the core's part on MN2's drain junction, which the fourfold pair had doubled, and about 0.43 C on the pnp pair, which has no lever.
+
+Attempt 1 (kept): MN2's body moved from e1 to its own source s2. Its drain junction had leaked from the MN2 branch into Q1's emitter. The trim bench at ff_hot on the schematic went from 1.52 to 1.27 C at 125 C, and at tt from 1.17 to 0.85 C. MN1 and MN2 now sit in separate isolated p-wells. The core current's supply change rose from 0.272% to 0.308% at ss and 27 C (core-only operating points), because MN2 loses the body term that followed e1.
+
+Attempt 2 (kept): the comparator's loads went from W/L 4 (4 x 1 um) to W/L 8 (4 x 0.5 um), which lowers the diode node, so that xinp stays saturated at the bottom of the ramp when hot. The model bench at ff_hot on the schematic went from 1.54 to 1.19 C, and the loop delay from 3.27% to 2.95% of the period, since the loads' gates halved. Other loads read 1.46 C (4 x 0.7 um), 1.34 C (6 x 0.75 um), 1.18 C (6 x 0.5 um, 0.1% more loop delay) and 1.34 C (2.8 x 0.35 um). The loads' larger offset is swapped out. On the drawn and extracted top the model bench read 0.92 C at ff_hot, 0.47 C at ss_cold and 0.40 C at tt, and the trim bench 0.74, 0.17 and 0.18 C (scratch `signoff sim` runs of the redrawn top). The row is met.
+
+## Mismatch start read while the core settled
+
+mc_start took each sample's -40 C frequency from the supply-ramp run, counted from 28 us. With the primaries' larger gates the core settles more slowly at ss_cold, and in three samples a window from 12 to 20 us read 6 to 7% above the same sample's run from its operating point (1.157 to 1.262 against 1.085 to 1.188 MHz). The -40 C reading now comes from a run of its own that starts at the operating point and passes the drift check, and the ramp run only shows that the sample starts and oscillates in the counter's range. That also cut mc_start's time by about a fifth (86 to 90 s a sample against 111 s).
+
