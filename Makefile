@@ -16,7 +16,7 @@ TOP_GDS   := $(BUILD)/layout/therm_analog.gds
 CONFIG    := signoff/therm.toml
 CONVERT   := $(BUILD)/convert
 
-.PHONY: all rtl setup convert test pytest signoff clean crossings layout layout-png plots flow step-check
+.PHONY: all rtl setup convert test pytest signoff clean crossings layout layout-png plots flow step-check mismatch-split
 
 all: rtl
 
@@ -71,10 +71,11 @@ crossings: setup $(TOP_GDS)
 	$(PYTHON) crossings/run.py
 
 # The analog top and its blocks drawn with klayout.db, and their pictures for the documents.
-# Every script draws with the core script's functions, and the top places the other three.
+# Every script draws with the core script's functions, which take R from the design
+# constants, and the top places the other three.
 layout: $(TOP_GDS)
 
-$(BUILD)/layout/%.gds: layout/%.py $(LAYOUT_PY)
+$(BUILD)/layout/%.gds: layout/%.py $(LAYOUT_PY) model/design.py
 	$(PYTHON_EXE) $<
 
 $(TOP_GDS): $(CORE_GDS) $(BLOCK_GDS)
@@ -98,3 +99,10 @@ step-check: setup $(TOP_GDS)
 	rm -rf $(BUILD)/step_check
 	-signoff sim $(CONFIG) trim --corner tt --out $(BUILD)/step_check
 	$(PYTHON) benches/step_check.py $(BUILD)/step_check/spec/trim/tt
+
+# Split of the untrimmed spread by device: 300 mismatch samples of the ramp current
+# and the comparator threshold at tt on the extracted core and comparator, then a
+# fit of the readings on every device's draws, outside CI
+mismatch-split: setup $(TOP_GDS)
+	signoff sim split/therm_split.toml mismatch_split --corner tt --samples 300 -j 3 --out $(BUILD)/mismatch_split
+	$(PYTHON) benches/split_fit.py $(BUILD)/mismatch_split --samples 300

@@ -206,5 +206,5 @@ Attempt 2 (kept): the comparator's loads went from W/L 4 (4 x 1 um) to W/L 8 (4 
 
 ## Mismatch start read while the core settled
 
-mc_start took each sample's -40 C frequency from the supply-ramp run, counted from 28 us. With the primaries' larger gates the core settles more slowly at ss_cold, and in three samples a window from 12 to 20 us read 6 to 7% above the same sample's run from its operating point (1.157 to 1.262 against 1.085 to 1.188 MHz). The -40 C reading now comes from a run of its own that starts at the operating point and passes the drift check, and the ramp run only shows that the sample starts and oscillates in the counter's range. That also cut mc_start's time by about a fifth (86 to 90 s a sample against 111 s).
+mc_start took each sample's -40 C frequency from the supply-ramp run, counted from 28 us. With the primaries' larger gates the core settles more slowly at ss_cold, and in three samples a window from 12 to 20 us read 6 to 7% above the same sample's run from its operating point (1.157 to 1.262 against 1.085 to 1.188 MHz). The -40 C reading now comes from a run of its own that starts at the operating point and passes the drift check, and the ramp run only shows that the sample starts and oscillates in the counter's range. That also cut mc_start's time by about a fifth on the top as drawn before the resizing (86 to 90 s a sample against 111 s).
 
