@@ -6,7 +6,7 @@ The trim, supply, convert and mc_start benches read the oscillator frequency fro
 
 Each run that feeds a trim starts from the operating point of the core. A separate deck solves therm_core alone at the run's temperature and supply, with iramp held at 0.25 V (mid-ramp), and the loop deck sets pg, pc and ng to that point with `.ic`. The loop deck also holds the ramp at 0.25 V for its own initial solution. The comparator and the reset switch then load the core by their gates only, so the loop starts at the core-only point. The supply is at its DC value from the start.
 
-mc_start needs that point for one mismatch sample. A separate deck cannot give it, because a deck of therm_core alone draws its mismatch in another order. The 0 C and 100 C runs of mc_start therefore take the point inside the sample's own run, from the initial solution with the ramp held at mid-ramp. In a scratch run of the first-cut schematic at tt and 27 C, that solution matched the separate deck's pg, pc and ng to all ten printed digits. The -40 C run of mc_start still ramps the supply from a discharged circuit and counts edges only after 28 us. At ss_cold and -40 C the loop closes on its final period with a time constant of about 2 us after the start-up's overshoot: the period is about 0.8% short at 20 us and 0.015% short at 28 us (three samples of the clean-clone CI run; 2% and 0.05% before MN4's body and the comparator's load changed), which is why the count starts so late. mc_error takes its one run at 27 C the same way as mc_start's 0 C and 100 C runs, from the sample's own initial solution with the ramp held at mid-ramp, and no longer from a supply ramp at the default tolerances.
+mc_start needs that point for one mismatch sample. A separate deck cannot give it, because a deck of therm_core alone draws its mismatch in another order. The -40 C, 0 C and 100 C runs of mc_start therefore take the point inside the sample's own run, from the initial solution with the ramp held at mid-ramp. In a scratch run of the first-cut schematic at tt and 27 C, that solution matched the separate deck's pg, pc and ng to all ten printed digits. A fourth run ramps the supply from a discharged circuit and only shows that the sample starts and oscillates. Its frequency is not read, because at ss_cold the loop closes on its final period slowly after the start-up's overshoot: in three samples a window from 12 to 20 us read 6 to 7% above the same sample's run from its operating point (design failures, Mismatch start read while the core settled). mc_error takes its one run at 27 C the same way, from the sample's own initial solution with the ramp held at mid-ramp.
 
 | Setting | Value |
 |---|---|
@@ -14,13 +14,13 @@ mc_start needs that point for one mismatch sample. A separate deck cannot give i
 | Maximum time step | 1 ns |
 | Start | supply at DC, pg, pc and ng at the core-only point, ramp at 0.25 V |
 | Settling | 4 periods |
-| Window | 8 whole periods, from a rising osc edge to a rising osc edge |
+| Window | 8 whole periods (4 pairs), from a rising osc edge to a rising osc edge |
 | Edge time | linear interpolation at vdd/2 between the simulator's own time points |
 | End of run | halt right after the last edge of the window |
 
 The simulator's time points lie a few picoseconds apart on an osc edge, so the interpolation adds no error that matters. The run halts on every osc edge and is resumed, which moved the edge times by less than 0.0002% over a window in a scratch comparison with an uninterrupted run.
 
-A bench refuses a window that could give a wrong frequency. The run fails when it has fewer edges than the window needs, when a period differs from the median by more than 10% (a double pulse or a missed reset), when the mean period of the window's second half differs from that of its first half by more than 200 ppm, or when the reset pulse spans fewer than two time steps.
+The comparator's loads swap at every reset, so its offset lengthens one period and shortens the next. Every window therefore holds whole pairs of periods, and the drift check compares pairs. A bench refuses a window that could give a wrong frequency. The run fails when it has fewer edges than the window needs, when a period differs from the median by more than 10% (a double pulse or a missed reset), when the mean period of the window's second half differs from that of its first half by more than 200 ppm, or when the reset pulse spans fewer than two time steps.
 
 ## Tolerances and time step
 
@@ -49,20 +49,20 @@ A run from the core-only point settles to the loop's own load within a few perio
 
 ## Results
 
-`make step-check` runs the trim bench at tt and then reruns its eight temperatures at half the time step, from the same core-only points. The run below is on the flat extraction of the drawn top, and its bench run read the same frequencies as the trim bench of the clean-clone CI run recorded in the README. The error columns are the reading after the two-point trim at 0 C and 100 C, each column trimmed with its own frequencies.
+`make step-check` runs the trim bench at tt and then reruns its eight temperatures at half the time step, from the same core-only points. The run below is on the flat extraction of the resized and redrawn top. The error columns are the reading after the two-point trim at 0 C and 100 C, each column trimmed with its own frequencies.
 
 | T (C) | f at 1 ns (MHz) | f at 0.5 ns (MHz) | Difference (%) | Difference (C) | Error at 1 ns (C) | Error at 0.5 ns (C) |
 |---|---|---|---|---|---|---|
-| -40 | 1.409645 | 1.409621 | -0.0017 | -0.0042 | 0.0039 | 0.0037 |
-| -20 | 1.521409 | 1.521372 | -0.0024 | -0.0066 | 0.0392 | 0.0389 |
-| 0 | 1.630581 | 1.630533 | -0.0030 | -0.0090 | 0 | 0 |
-| 27 | 1.774242 | 1.774173 | -0.0039 | -0.0132 | -0.0650 | -0.0651 |
-| 50 | 1.893198 | 1.893108 | -0.0048 | -0.0177 | -0.1058 | -0.1064 |
-| 75 | 2.018690 | 2.018577 | -0.0056 | -0.0227 | -0.1452 | -0.1459 |
-| 100 | 2.140907 | 2.140776 | -0.0062 | -0.0273 | 0 | 0 |
-| 125 | 2.260263 | 2.260114 | -0.0066 | -0.0312 | 0.4706 | 0.4721 |
+| -40 | 1.414914 | 1.414878 | -0.0025 | -0.0063 | 0.0605 | 0.0591 |
+| -20 | 1.528358 | 1.528304 | -0.0035 | -0.0095 | 0.0226 | 0.0201 |
+| 0 | 1.640048 | 1.639996 | -0.0032 | -0.0094 | 0 | 0 |
+| 27 | 1.787738 | 1.787659 | -0.0044 | -0.0147 | -0.0248 | -0.0264 |
+| 50 | 1.910432 | 1.910342 | -0.0047 | -0.0170 | -0.0663 | -0.0667 |
+| 75 | 2.040727 | 2.040622 | -0.0051 | -0.0203 | -0.0635 | -0.0629 |
+| 100 | 2.167694 | 2.167565 | -0.0060 | -0.0257 | 0 | 0 |
+| 125 | 2.291443 | 2.291298 | -0.0063 | -0.0292 | 0.1833 | 0.1847 |
 
-The difference in C is the frequency difference over the local slope df/dT. Every trim frequency holds to 0.0066% (0.031 C), within the 0.05% (0.15 C) rule. On the extracted core with the schematic comparator and reset switch the same check gave 0.0069% (0.033 C). On an earlier extracted netlist the former trim bench, at the default tolerances, read 0.02 C at 75 C between -0.89 C at 50 C and 0 at 100 C. A rerun of an earlier trim run at half the step and at reltol = 1e-5 differed by at most 0.0045% (0.019 C) at any temperature, and at ff_hot the trim temperatures at 2 ns and at 1 ns differed by at most 0.0021% (0.011 C).
+The difference in C is the frequency difference over the local slope df/dT. Every trim frequency holds to 0.0063% (0.029 C), within the 0.05% (0.15 C) rule. The drawn top before the resizing gave 0.0066% (0.031 C), and the extracted core with the schematic comparator and reset switch 0.0069% (0.033 C). On an earlier extracted netlist the former trim bench, at the default tolerances, read 0.02 C at 75 C between -0.89 C at 50 C and 0 at 100 C. A rerun of an earlier trim run at half the step and at reltol = 1e-5 differed by at most 0.0045% (0.019 C) at any temperature, and at ff_hot the trim temperatures at 2 ns and at 1 ns differed by at most 0.0021% (0.011 C).
 
 ## Cost
 
