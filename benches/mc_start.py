@@ -14,12 +14,18 @@ from model.design import ALPHA, BETA
 from model.trim import Trim
 
 # Supply ramp from a discharged circuit, and the edges that show the start. The run halts
-# once four whole periods after four more have passed, from 2 us after the ramp, and only
-# judges that the sample starts and oscillates in the counter's range. Its frequency still
-# moves with the core's settling then, so the reading comes from a run of its own.
+# once four whole periods after four more have passed, from START_FROM, and only judges
+# that the sample starts and oscillates in the counter's range. At ss_cold the core takes
+# about 15 us after the ramp to come within 5% of its current, and a window from 12 us
+# caught periods still changing by 10% or more. The reading comes from a run of its own.
 RAMP = 10e-6
-START_FROM = 12e-6
+START_FROM = 30e-6
 START_PERIODS = 4
+
+# The start run's frequency is not read, so it runs at looser tolerances and a longer
+# step, which still keep its reset pulse three steps long
+START_OPTIONS = "method=gear reltol=1e-3 trtol=1 klu"
+START_STEP = 2e-9
 
 # Maximum time step. This bench runs at ss_cold only, where the reset pulse is 4.6 ns or
 # longer, so 1.5 ns still gives it three steps; a shorter pulse fails the run. Two samples
@@ -52,12 +58,14 @@ def main():
     # corner, 0 and 100 C from its operating point
     start = Run("start", temp, vdd, ramp=RAMP, count_from=START_FROM, limit=START_LIMIT, periods=START_PERIODS)
     cold = Run("cold", temp, vdd)
-    runs = [start, cold, Run("zero", 0.0, vdd), Run("hot", 100.0, vdd)]
-    ngspice(loop_deck(header, netlist, runs, title="Mismatch sample: start and trim", step=STEP), folder, "loop")
+    runs = [cold, Run("zero", 0.0, vdd), Run("hot", 100.0, vdd)]
+    ngspice(loop_deck(header, netlist, [start], title="Mismatch sample: start", step=START_STEP, options=START_OPTIONS),
+            folder, "start")
+    ngspice(loop_deck(header, netlist, runs, title="Mismatch sample: reading and trim", step=STEP), folder, "loop")
 
     # Judge the start from the ramped run
     try:
-        started = read_run(start, folder, STEP).frequency
+        started = read_run(start, folder, START_STEP).frequency
     except NoOscillation as failure:
         print(f"mc_start: {failure}", file=sys.stderr)
         started = None
@@ -68,8 +76,8 @@ def main():
 
         # Read and trim from the runs that start at the operating point
         result = read_run(cold, folder, STEP)
-        zero = read_run(runs[2], folder, STEP).frequency
-        hot = read_run(runs[3], folder, STEP).frequency
+        zero = read_run(runs[1], folder, STEP).frequency
+        hot = read_run(runs[2], folder, STEP).frequency
         trim = Trim.from_frequencies(zero, hot, ALPHA, BETA)
         print(f"freq_mhz = {result.frequency / 1e6:.6f}")
         print(f"cold_drift_ppm = {window_drift(result.window) * 1e6:.1f}")

@@ -505,7 +505,8 @@ def test_mc_start_judges_the_start_and_trims(monkeypatch, tmp_path, capsys, cell
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")
     monkeypatch.setenv("SIGNOFF_VDD", "1.7")
     monkeypatch.setattr(mc_start, "environment", lambda: (tmp_path, Path(cells), tmp_path))
-    monkeypatch.setattr(mc_start, "ngspice", lambda deck, folder, name: "")
+    decks = {}
+    monkeypatch.setattr(mc_start, "ngspice", lambda deck, folder, name: decks.setdefault(name, deck) and "")
     monkeypatch.setattr(mc_start, "supply_current", lambda path: 30e-6)
 
     # Give each run the model's own frequency, read back 1 C warm at -40 C from the run at
@@ -535,10 +536,13 @@ def test_mc_start_judges_the_start_and_trims(monkeypatch, tmp_path, capsys, cell
     assert float(figures["cold_drift_ppm"]) == pytest.approx(100.0, rel=1e-3)
     assert float(figures["supply_ua"]) == pytest.approx(30.0)
 
-    # Check that only the start is ramped, and that the cold reading starts at its operating point
+    # Check that only the start is ramped, at loose tolerances in a deck of its own, and that
+    # the cold reading starts at its operating point at the benches' own tolerances
     by_name = {run.name: run for run in runs}
     assert by_name["start"].ramp > 0 and by_name["start"].periods % 2 == 0
     assert by_name["cold"].ramp == 0 and by_name["cold"].temp == -40.0
+    assert f".options {mc_start.START_OPTIONS}" in decks["start"] and "uic" in decks["start"]
+    assert ".options method=gear reltol=1e-4 trtol=1 klu" in decks["loop"] and "uic" not in decks["loop"]
 
     # A start run with too few edges reads 0 and no trimmed error
     def silent(run, folder, step):
