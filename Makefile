@@ -100,9 +100,9 @@ step-check: setup $(TOP_GDS)
 	-signoff sim $(CONFIG) trim --corner tt --out $(BUILD)/step_check
 	$(PYTHON) benches/step_check.py $(BUILD)/step_check/spec/trim/tt
 
-# Split of the untrimmed spread by device: 300 mismatch samples of the ramp current
+# Split of the untrimmed spread by device: 100 mismatch samples of the ramp current
 # and the comparator threshold at tt on the extracted core and comparator, then a
 # fit of the readings on every device's draws, outside CI
 mismatch-split: setup $(TOP_GDS)
-	signoff sim split/therm_split.toml mismatch_split --corner tt --samples 300 -j 3 --out $(BUILD)/mismatch_split
-	$(PYTHON) benches/split_fit.py $(BUILD)/mismatch_split --samples 300
+	signoff sim split/therm_split.toml mismatch_split --corner tt --samples 100 -j 5 --out $(BUILD)/mismatch_split
+	$(PYTHON) benches/split_fit.py $(BUILD)/mismatch_split --samples 100
