@@ -10,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.loop import (
     MAX_STEP,
     MID_RAMP,
-    OPTIONS,
     ROOT,
     VREF,
     Run,
@@ -39,6 +38,13 @@ RESET_RELEASE = 3e-6
 START = 5.2e-6
 STOP = START + 145e-6
 BITS = 13
+
+# The conversion deck runs at reltol 1e-3. Its figure is a whole count in a
+# 128 us window, where one count is 0.3% to 0.7% of the frequency, and the
+# frequencies that it is read against come from loop runs at reltol 1e-4. At tt
+# the count (229) and the error (0.2202 C) matched a run at reltol 1e-4, which
+# simulated the conversion about 1.7 times more slowly (scratch runs side by side).
+CONVERSION_OPTIONS = "method=gear reltol=1e-3 trtol=1 klu"
 
 # Hysteresis programmed beside trip. The first conversion after reset finds hot
 # low, so only trip decides it, but every bit of the vector is driven.
@@ -104,7 +110,7 @@ acounter [{" ".join(trip_nodes + hyst_nodes)} d_watch d_fine d_start d_osc d_rst
 .model counter d_cosim simulation = "ivlng" sim_args = ["{COUNTER}"]
 aout [d_hot d_error d_busy d_done {count_bits}] [hot error busy done {count_nodes}] fromcounter
 .model fromcounter dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 t_rise = 1n t_fall = 1n)
-.options {OPTIONS}
+.options {CONVERSION_OPTIONS}
 
 * Print no initial solution, whose node "error" would read as a failure
 .options noinit

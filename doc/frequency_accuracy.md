@@ -41,7 +41,7 @@ At ngspice's default tolerances (reltol = 1e-3, trtol = 7) the frequency depends
 
 At the default tolerances the periods also alternated or wandered by up to 2 ns from one to the next, which is why the trim error against temperature was not a smooth curve.
 
-The step is held at 1 ns although 2 ns read within 0.005% of it at tt and at ff_hot. mc_start, which runs only at ss_cold where the reset pulse is 4.6 ns or longer, uses 1.5 ns: two mismatch samples read within 0.004% of the same samples at 1 ns (trimmed errors 0.8249 and 0.1120 C against 0.8280 and 0.1158 C) and cost 5 to 15% less. A larger step saves less than its ratio, because most time points sit at the osc edges and the reset pulse: a fast conversion at ff_hot took as long at 2 ns as at 1 ns. On the current extracted core, reltol 1e-3 with trtol 1 took 42% less time and read the trim frequencies at ff_hot within 0.025% of reltol 1e-4, but at tt its periods jumped by about 1 ns from one to the next, and the drift check refused the -40 C run (509 ppm). The benches keep reltol 1e-4. The reset pulse of the current reset switch is under 4 ns at tt, and in an earlier extracted netlist a 5 ns step cut a 7.5 ns pulse short and gave a second pulse in every period. The KLU solver saves 15 to 20% of the time. It can resolve a half-set latch in the initial solution differently from the default solver, which moved one frequency by 0.007% (100 C at tt) through the settling and left the others within 1 ppm.
+The step is held at 1 ns although 2 ns read within 0.005% of it at tt and at ff_hot. mc_start, which runs only at ss_cold where the reset pulse is 4.6 ns or longer, uses 1.5 ns: two mismatch samples read within 0.004% of the same samples at 1 ns (trimmed errors 0.8249 and 0.1120 C against 0.8280 and 0.1158 C) and cost 5 to 15% less. A larger step saves less than its ratio, because most time points sit at the osc edges and the reset pulse: a fast conversion at ff_hot took as long at 2 ns as at 1 ns. On the current extracted core, reltol 1e-3 with trtol 1 took 42% less time and read the trim frequencies at ff_hot within 0.025% of reltol 1e-4, but at tt its periods jumped by about 1 ns from one to the next, and the drift check refused the -40 C run (509 ppm). The benches keep reltol 1e-4 for every frequency that they read. Two decks that read no frequency run at reltol 1e-3 with trtol 1: mc_start's supply-ramp run, which only shows that a sample starts and oscillates, and the convert bench's fast conversion, whose figure is a whole count over 128 us, where jumps of about 1 ns from one period to the next average out over its 145 to 376 periods. In scratch runs side by side at tt on the resized top, the conversion at reltol 1e-3 gave the same count (229) and error (0.2202 C) as at reltol 1e-4 and simulated about 1.7 times faster. The reset pulse of the current reset switch is under 4 ns at tt, and in an earlier extracted netlist a 5 ns step cut a 7.5 ns pulse short and gave a second pulse in every period. The KLU solver saves 15 to 20% of the time. It can resolve a half-set latch in the initial solution differently from the default solver, which moved one frequency by 0.007% (100 C at tt) through the settling and left the others within 1 ppm.
 
 ## Settling
 
