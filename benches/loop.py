@@ -65,7 +65,7 @@ PERIODS = 8
 SLOWEST = 0.5e6
 MAX_DRIFT = 2e-4
 
-# A double pulse or a missed reset shows as a period far from the others
+# A double pulse or a missed reset shows as a pair of periods far from the others
 MAX_SPREAD = 0.1
 
 # ngspice's own words for a failed run; figures such as "error_bit = 0" pass
@@ -108,11 +108,12 @@ class Run:
     count_from: float = 0.0
     limit: float = 0.0
     periods: int = PERIODS
+    settle: int = SETTLE_PERIODS
 
     @property
     def edges(self):
         """Rising edges that the run counts before it halts."""
-        return SETTLE_PERIODS + self.periods + 1
+        return self.settle + self.periods + 1
 
     @property
     def stop(self):
@@ -520,7 +521,7 @@ def run_window(run, wave, step=MAX_STEP):
     edges = rising_edges(wave["time"], wave["osc"], run.vdd / 2)
     edges = edges[edges > run.count_from]
     try:
-        window = whole_periods(edges, SETTLE_PERIODS, run.periods)
+        window = whole_periods(edges, run.settle, run.periods)
     except ValueError as failure:
         raise NoOscillation(f"{run.name}: {failure} (run stopped at {wave['time'][-1] * 1e6:.3g} us)") from None
     spread = period_spread(window)

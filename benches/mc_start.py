@@ -15,12 +15,22 @@ from model.trim import Trim
 
 # Supply ramp from a discharged circuit, and the edges that show the start. The run halts
 # once four whole periods after four more have passed, from START_FROM, and only judges
-# that the sample starts and oscillates in the counter's range. At ss_cold the core takes
-# about 15 us after the ramp to come within 5% of its current, and a window from 12 us
-# caught periods still changing by 10% or more. The reading comes from a run of its own.
+# that the sample starts and oscillates in the counter's range. At ss_cold the loop's
+# first edge comes about 3.3 us after the ramp. In eight samples (samples 1 to 8 of an
+# interrupted clean-clone CI run) the pairs of periods of a window that opens four periods
+# after 16 us spread by at most 2.5% (9.4% after 12 us, 0.06% after 30 us), within
+# MAX_SPREAD. Its frequency reads about 5% above the settled one, so the reading comes
+# from runs of its own.
 RAMP = 10e-6
-START_FROM = 30e-6
+START_FROM = 16e-6
 START_PERIODS = 4
+
+# Periods of the runs from the operating point. In the same eight samples, four periods
+# after the four settling ones read within 4 ppm of eight at -40 C, 0 C and 100 C, and
+# their drift stayed within 8 ppm. Even the first pair of periods from the operating
+# point was within 15 ppm of the last, so these runs let one pair settle.
+READ_PERIODS = 4
+READ_SETTLE = 2
 
 # The start run's frequency is not read, so it runs at looser tolerances and a longer
 # step, which still keep its reset pulse three steps long
@@ -57,8 +67,8 @@ def main():
     # Start at the corner from a discharged circuit, then read the same sample at the
     # corner, 0 and 100 C from its operating point
     start = Run("start", temp, vdd, ramp=RAMP, count_from=START_FROM, limit=START_LIMIT, periods=START_PERIODS)
-    cold = Run("cold", temp, vdd)
-    runs = [cold, Run("zero", 0.0, vdd), Run("hot", 100.0, vdd)]
+    cold = Run("cold", temp, vdd, periods=READ_PERIODS, settle=READ_SETTLE)
+    runs = [cold] + [Run(name, level, vdd, periods=READ_PERIODS, settle=READ_SETTLE) for name, level in (("zero", 0.0), ("hot", 100.0))]
     ngspice(loop_deck(header, netlist, [start], title="Mismatch sample: start", step=START_STEP, options=START_OPTIONS),
             folder, "start")
     ngspice(loop_deck(header, netlist, runs, title="Mismatch sample: reading and trim", step=STEP), folder, "loop")

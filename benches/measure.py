@@ -184,14 +184,21 @@ def worst_abs(values):
 
 
 def period_spread(edges):
-    """Spread of the periods between edges, (max - min) / median."""
+    """Spread of the whole pairs of periods between edges, (max - min) / median.
+
+    The comparator's loads swap every period, so a single period alternates by
+    their offset, several percent in a sample, and only a pair holds the mean.
+    A trailing period without its pair is left out. A double pulse or a missed
+    reset still shows as a pair far from the others.
+    """
     edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 3:
-        raise ValueError(f"need at least 3 edges, got {edges.size}")
+    if edges.ndim != 1 or edges.size < 5:
+        raise ValueError(f"need at least 5 edges for two pairs of periods, got {edges.size}")
     periods = np.diff(edges)
     if np.any(periods <= 0) or not np.all(np.isfinite(periods)):
         raise ValueError("edges must be finite and increasing")
-    return float((periods.max() - periods.min()) / np.median(periods))
+    pairs = periods[:2 * (periods.size // 2)].reshape(-1, 2).sum(axis=1)
+    return float((pairs.max() - pairs.min()) / np.median(pairs))
 
 
 def whole_periods(edges, settle, count):

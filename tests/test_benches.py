@@ -412,6 +412,18 @@ def test_run_window_counts_after_start_and_refuses_few_edges():
         run_window(Run("cold", -40.0, VDD, ramp=10e-6, count_from=33e-6), wave)
 
 
+def test_run_window_takes_a_runs_own_settling_and_periods():
+    print("case: a run that settles 2 periods and reads 4 opens its window 2 periods in and needs 7 edges")
+    from benches.loop import Run, run_window
+    wave = oscillator_wave(period=900e-9, width=15e-9, stop=40e-6, step=0.5e-9)
+    short = Run("cold", -40.0, VDD, ramp=10e-6, count_from=28e-6, periods=4, settle=2)
+    window = run_window(short, wave)
+    assert short.edges == 7 and window.size == 5
+    assert 28e-6 + 2 * 900e-9 <= window[0] < 28e-6 + 3 * 900e-9
+    with pytest.raises(RuntimeError, match="need 7"):
+        run_window(Run("cold", -40.0, VDD, ramp=10e-6, count_from=34.5e-6, periods=4, settle=2), wave)
+
+
 def test_run_window_refuses_a_drifting_period():
     print("case: a run from its operating point whose period still drifts is refused, a settled one passes")
     from benches.loop import MAX_DRIFT, PERIODS, SETTLE_PERIODS, Run, run_window

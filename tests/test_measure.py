@@ -275,19 +275,30 @@ def test_read_mismatched_time(tmp_path):
 
 
 def test_period_spread():
-    print("case: period spread of a regular and a double-pulsing oscillator")
+    print("case: pair spread of a regular, a swapping and a double-pulsing oscillator")
     regular = np.arange(20) * 540e-9
     assert period_spread(regular) == pytest.approx(0.0, abs=1e-9)
 
+    # Periods alternating 0.9 and 1.1 us, as swapped loads give, hold whole pairs of 2 us
+    swapping = np.concatenate([[0.0], np.cumsum([0.9e-6, 1.1e-6] * 6)])
+    assert period_spread(swapping) == pytest.approx(0.0, abs=1e-9)
+
+    # Pairs of 2.0, 2.2 and 2.0 us spread by 0.2 over the median 2.0 us, in either order,
+    # and a trailing unpaired period of 5 us is left out
+    uneven = np.concatenate([[0.0], np.cumsum([0.9e-6, 1.1e-6, 1.0e-6, 1.2e-6, 1.1e-6, 0.9e-6, 5e-6])])
+    assert period_spread(uneven) == pytest.approx(0.1)
+    reverse = np.concatenate([[0.0], np.cumsum([1.0e-6, 1.2e-6, 0.9e-6, 1.1e-6, 1.1e-6, 0.9e-6])])
+    assert period_spread(reverse) == pytest.approx(0.1)
+
     # Add a spurious edge 50 ns after one pulse
     doubled = np.sort(np.append(regular, regular[7] + 50e-9))
-    assert period_spread(doubled) > 0.8
+    assert period_spread(doubled) > 0.4
 
     # Refuse too few or unordered edges
-    with pytest.raises(ValueError, match="at least 3"):
-        period_spread([0.0, 1e-6])
+    with pytest.raises(ValueError, match="at least 5"):
+        period_spread([0.0, 1e-6, 2e-6, 3e-6])
     with pytest.raises(ValueError, match="increasing"):
-        period_spread([0.0, 2e-6, 1e-6])
+        period_spread([0.0, 2e-6, 1e-6, 3e-6, 4e-6])
 
 
 # Edge interpolation on the simulator's own time points
