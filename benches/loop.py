@@ -55,11 +55,11 @@ OPTIONS = "method=gear reltol=1e-4 trtol=1 klu"
 MID_RAMP = 0.25
 
 # Window of whole periods after a run that starts from its operating point.
-# The initial solution can leave the reset latch half set, and the core then
-# settles over about ten periods (450 ppm short in the first period at tt and
-# 100 C on the extracted core, 60 ppm in the seventh). A window whose second
-# half still differs from its first by MAX_DRIFT is refused, which bounds its
-# error near 0.02%.
+# Before the latch was held cleared for the initial solution, it could be left
+# half set, and the core then settled over about ten periods (450 ppm short in
+# the first period at tt and 100 C on an earlier extracted core, 60 ppm in the
+# seventh). A window whose second half still differs from its first by
+# MAX_DRIFT is refused, which bounds its error near 0.02%.
 SETTLE_PERIODS = 4
 PERIODS = 8
 SLOWEST = 0.5e6
@@ -309,6 +309,7 @@ def loop_deck(header, netlist, runs, points=None, title="Whole loop", step=MAX_S
 
     # Refuse a netlist without the analog top
     top_body(netlist)
+    q, qb = latch_nets(netlist)
     points = points or {}
     ramped = any(run.ramp for run in runs)
     supply = "vsup vdd 0 pwl(0 {vsupply*(1-ramped)} {ramp_time} {vsupply})" if ramped else "vsup vdd 0 {vsupply}"
@@ -317,7 +318,7 @@ def loop_deck(header, netlist, runs, points=None, title="Whole loop", step=MAX_S
         f".include {header}",
         f".include {netlist}",
         f".param vsupply={runs[0].vdd} ramped=0 ramp_time=1u ramp_start={MID_RAMP}",
-        ".param pg_start=0 pc_start=0 ng_start=0",
+        ".param pg_start=0 pc_start=0 ng_start=0 qb_start=0",
         supply,
         "",
         f"* Reference, {VREF} V through 10 kOhm",
@@ -328,8 +329,11 @@ def loop_deck(header, netlist, runs, points=None, title="Whole loop", step=MAX_S
         "* Counter input",
         "cosc osc 0 5f",
         "",
-        "* Hold the ramp for the initial solution",
+        "* Hold the ramp for the initial solution, and the reset latch cleared. Left",
+        "* to the solver, the latch can settle half set with the switch on, a state",
+        "* in which one mismatch sample held the ramp empty for 16 us.",
         ".ic v(xdut.ramp)={ramp_start}",
+        f".ic v(xdut.{q})=0 v(xdut.{qb})={{qb_start}}",
     ]
     if points:
         lines.append(".ic v(xdut.pg)={pg_start} v(xdut.pc)={pc_start} v(xdut.ng)={ng_start}")
@@ -345,9 +349,10 @@ def loop_deck(header, netlist, runs, points=None, title="Whole loop", step=MAX_S
         "set num_threads=1",
     ]
     for run in runs:
-        values = {"vsupply": run.vdd, "ramped": 0, "ramp_start": MID_RAMP, "pg_start": 0, "pc_start": 0, "ng_start": 0}
+        values = {"vsupply": run.vdd, "ramped": 0, "ramp_start": MID_RAMP, "pg_start": 0, "pc_start": 0, "ng_start": 0,
+                  "qb_start": run.vdd}
         if run.ramp:
-            values.update(ramped=1, ramp_time=run.ramp, ramp_start=0)
+            values.update(ramped=1, ramp_time=run.ramp, ramp_start=0, qb_start=0)
         elif points:
             if run.name not in points:
                 raise ValueError(f"{run.name}: no core-only point")

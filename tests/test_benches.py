@@ -313,6 +313,10 @@ def test_loop_deck_starts_each_run_as_asked(cells):
     assert "pg_start=1.31" in zero and "pc_start=1.29" in zero and "ng_start=1.15" in zero
     assert ".ic v(xdut.pg)={pg_start} v(xdut.pc)={pc_start} v(xdut.ng)={ng_start}" in deck
     assert ".ic v(xdut.ramp)={ramp_start}" in deck
+
+    # The reset latch starts cleared from the operating point, and discharged from the ramp
+    assert ".ic v(xdut.xrst_q)=0 v(xdut.xrst_qb)={qb_start}" in deck or ".ic v(xdut.xrst.q)=0 v(xdut.xrst.qb)={qb_start}" in deck
+    assert "qb_start=0\n" in cold and "qb_start=1.7\n" in zero
     assert "pwl(0 {vsupply*(1-ramped)} {ramp_time} {vsupply})" in deck
     assert ".options method=gear reltol=1e-4 trtol=1 klu" in deck
 

@@ -6,21 +6,21 @@ The trim, supply, convert and mc_start benches read the oscillator frequency fro
 
 Each run that feeds a trim starts from the operating point of the core. A separate deck solves therm_core alone at the run's temperature and supply, with iramp held at 0.25 V (mid-ramp), and the loop deck sets pg, pc and ng to that point with `.ic`. The loop deck also holds the ramp at 0.25 V for its own initial solution. The comparator and the reset switch then load the core by their gates only, so the loop starts at the core-only point. The supply is at its DC value from the start.
 
-mc_start needs that point for one mismatch sample. A separate deck cannot give it, because a deck of therm_core alone draws its mismatch in another order. The -40 C, 0 C and 100 C runs of mc_start therefore take the point inside the sample's own run, from the initial solution with the ramp held at mid-ramp. In a scratch run of the first-cut schematic at tt and 27 C, that solution matched the separate deck's pg, pc and ng to all ten printed digits. A fourth run ramps the supply from a discharged circuit and only shows that the sample starts and oscillates. Its frequency is not read, because at ss_cold the loop closes on its final period slowly after the start-up's overshoot: in three samples a window from 12 to 20 us read 6 to 7% above the same sample's run from its operating point (design failures, Mismatch start read while the core settled). mc_error takes its one run at 27 C the same way, from the sample's own initial solution with the ramp held at mid-ramp.
+mc_start needs that point for one mismatch sample. A separate deck cannot give it, because a deck of therm_core alone draws its mismatch in another order. The -40 C, 0 C and 100 C runs of mc_start therefore take the point inside the sample's own run, from the initial solution with the ramp held at mid-ramp. In a scratch run of the first-cut schematic at tt and 27 C, that solution matched the separate deck's pg, pc and ng to all ten printed digits. A fourth run, in a deck of its own at reltol 1e-3, ramps the supply from a discharged circuit and only shows that the sample starts and oscillates, over four whole periods after four more from 16 us. Its frequency is not read, because at ss_cold the loop closes on its final period slowly after the start-up's overshoot: in three samples a window from 12 to 20 us read 6 to 7% above the same sample's run from its operating point (design failures, Mismatch start read while the core settled). mc_start's runs from the operating point settle for one pair of periods and read two: in eight samples the first pair from the operating point was within 15 ppm of the last, and four periods read within 4 ppm of eight (design failures, CI time on the resized design). mc_error takes its one run at 27 C the same way, from the sample's own initial solution with the ramp held at mid-ramp.
 
 | Setting | Value |
 |---|---|
 | Integration | Gear, reltol = 1e-4, trtol = 1, KLU solver |
 | Maximum time step | 1 ns |
 | Start | supply at DC, pg, pc and ng at the core-only point, ramp at 0.25 V |
-| Settling | 4 periods |
-| Window | 8 whole periods (4 pairs), from a rising osc edge to a rising osc edge |
+| Settling | 4 periods (2 in mc_start) |
+| Window | 8 whole periods (4 pairs), from a rising osc edge to a rising osc edge (4 periods in mc_start) |
 | Edge time | linear interpolation at vdd/2 between the simulator's own time points |
 | End of run | halt right after the last edge of the window |
 
 The simulator's time points lie a few picoseconds apart on an osc edge, so the interpolation adds no error that matters. The run halts on every osc edge and is resumed, which moved the edge times by less than 0.0002% over a window in a scratch comparison with an uninterrupted run.
 
-The comparator's loads swap at every reset, so its offset lengthens one period and shortens the next. Every window therefore holds whole pairs of periods, and the drift check compares pairs. A bench refuses a window that could give a wrong frequency. The run fails when it has fewer edges than the window needs, when a period differs from the median by more than 10% (a double pulse or a missed reset), when the mean period of the window's second half differs from that of its first half by more than 200 ppm, or when the reset pulse spans fewer than two time steps.
+The comparator's loads swap at every reset, so its offset lengthens one period and shortens the next. Every window therefore holds whole pairs of periods, and the drift check compares pairs. A bench refuses a window that could give a wrong frequency. The run fails when it has fewer edges than the window needs, when the pairs of periods spread by more than 10% of their median (a double pulse or a missed reset), when the mean period of the window's second half differs from that of its first half by more than 200 ppm, or when the reset pulse spans fewer than two time steps.
 
 ## Tolerances and time step
 
@@ -45,7 +45,7 @@ The step is held at 1 ns although 2 ns read within 0.005% of it at tt and at ff_
 
 ## Settling
 
-A run from the core-only point settles to the loop's own load within a few periods. In a 40-period scratch run of an earlier extracted netlist at tt and 27 C, the first period was 325 ppm short of the settled one, the fourth 96 ppm and the eighth 17 ppm, and from the ninth on the periods stayed within 10 ppm. When the initial solution leaves the reset latch half set (it needs gmin stepping then, and osc starts between 1.5 V and 1.7 V), the core settles more slowly. In the run below the 100 C run started 450 ppm short and was still 60 ppm short in its seventh period, and its window read 0.007% above the same run with the latch resolved the other way. The drift limit of 200 ppm bounds that error near 0.02%.
+A run from the core-only point settles to the loop's own load within a few periods. In a 40-period scratch run of an earlier extracted netlist at tt and 27 C, the first period was 325 ppm short of the settled one, the fourth 96 ppm and the eighth 17 ppm, and from the ninth on the periods stayed within 10 ppm. When the initial solution left the reset latch half set (it needed gmin stepping then, and osc started between 1.5 V and 1.7 V), the core settled more slowly: in an earlier run the 100 C run started 450 ppm short and was still 60 ppm short in its seventh period, and its window read 0.007% above the same run with the latch resolved the other way. In one mismatch sample at 0 C the half-set latch held the switch on and the ramp empty for the whole run (design failures, Latch left half set by the initial solution). Every run from the operating point now holds the latch cleared for its initial solution, as the model's cycle runs already did. The drift limit of 200 ppm bounds any error of a slow settling near 0.02%.
 
 ## Results
 
