@@ -48,16 +48,21 @@ class Draw:
     kind: str       # "delvto" in V, or a resistor's relative change
 
 
-def subcircuit(netlist_text, name):
-    """Ports and body lines of one subcircuit, continuation lines joined."""
+def joined_lines(text):
+    """Lines of a netlist with each continuation line joined to the one before."""
     lines = []
-    for line in netlist_text.splitlines():
+    for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def subcircuit(netlist_text, name):
+    """Ports and body lines of one subcircuit, continuation lines joined."""
     ports, body, inside = None, [], False
-    for line in lines:
+    for line in joined_lines(netlist_text):
         words = line.split()
         lowered = [word.lower() for word in words]
         if lowered[:2] == [".subckt", name]:

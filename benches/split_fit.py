@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.loop import LOG_PROGRESS  # noqa: E402
-from benches.mismatch_split import GENERIC_PO, HIGH_PO, INSTANCES, MOSFET, draws, subcircuit  # noqa: E402
+from benches.mismatch_split import GENERIC_PO, HIGH_PO, INSTANCES, MOSFET, draws, joined_lines, subcircuit  # noqa: E402
 
 BENCH = "mismatch_split"
 READING = "reading_c"
@@ -148,16 +148,6 @@ def check_columns(netlist, samples):
 
 
 # Netlists
-
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
 
 def instance(line):
     """(name, nets, model, parameters) of an X line, without its trailing $ comment."""

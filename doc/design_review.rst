@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan, and a second reading added five cases. The first cut was then reviewed against its sign-off run, which added DR10 to DR16. Each finding below names its failing case, its severity, the fix taken, the test or run that covers it and its result so far. The results of the first two tables are those of the first cut, on the schematic with estimated wire loads. The results of the third table come from the sign-off run recorded in the README, on the extracted therm_core, unless a ``signoff sim`` run is named. With every row of the specification met, a third review read the plan's sections on thermal shutdown and on the whole analog top drawn, which added DR17 to DR21. Its results come from the same sign-off run, unless a run is named. That run has the comparator, the reset switch and the analog top drawn and extracted as well, so that every whole-loop row is judged on the extracted top.
+The plan was reviewed before design work by readers who had only the specification and the plan, and a second reading added five cases. The first cut was then reviewed against its sign-off run, which added DR10 to DR16. Each finding below names its failing case, its severity, the fix taken, the test or run that covers it and its result so far. The results of the first two tables are those of the first cut, on the schematic with estimated wire loads. The results of the third table come from the sign-off run recorded in the README, on the extracted therm_core, unless a ``signoff sim`` run is named. With every row of the specification met, a third review read the plan's sections on thermal shutdown and on the whole analog top drawn, which added DR17 to DR21. Its results come from the same sign-off run, unless a run is named. That run has the comparator, the reset switch and the analog top drawn and extracted as well, so that every whole-loop row is judged on the extracted top. A fourth review read the plan's section on the untrimmed spread before the core and the comparator were resized, which added DR22 to DR25. The results of the first three tables are those of the clean-clone runs before the resizing. The results of the fourth table come from the clean-clone run that the README's Results name, on the resized and redrawn design, unless another run is named.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
      - high
      - R is nine short res_high_po segments whose zero-TC heads hold 46% of R, plus one res_generic_po segment. C_ramp is 43 x 43 um, so the loop runs at 1.80 MHz at tt.
      - The trim bench prints the slope at 27 C and the implied LSBs; resolution_fine and resolution_fast on the model bench at every corner.
-     - First cut: 4.85, 4.03 and 6.83 kHz/K at tt, ss_cold and ff_hot, a fine LSB of 0.20, 0.24 and 0.14 C. Now met on the model: 0.179, 0.218 and 0.142 C fine and 1.43, 1.74 and 1.13 C fast (slope 5.46, 4.48 and 6.90 kHz/K, clean-clone CI run recorded in the README). The planted fault that draws C_ramp 60 x 60 um is caught by resolution_fine.
+     - First cut: 4.85, 4.03 and 6.83 kHz/K at tt, ss_cold and ff_hot, a fine LSB of 0.20, 0.24 and 0.14 C. Now met on the model: 0.179, 0.218 and 0.142 C fine and 1.43, 1.74 and 1.13 C fast (slope 5.46, 4.48 and 6.90 kHz/K, clean-clone CI run before the resizing). The planted fault that draws C_ramp 60 x 60 um is caught by resolution_fine.
    * - DR2
      - At ss_cold, 1.7 V and -40 C the stacked branches run out of headroom.
      - high
@@ -208,3 +208,42 @@ Findings of the third review
      - trip at the code that the corner's own trim predicts at the bench temperature, hot read one clk_ref cycle after done, and a row of the project's own, hot_matches, at every corner. A planted fault in the shutdown logic is caught by the logic bench.
      - hot_matches at tt, ss_cold and ff_hot; the planted fault (release level at trip instead of trip - hyst).
      - Met. hot_matches is 1 at tt, ss_cold and ff_hot (extracted core), and the planted fault fails logic_bench.
+
+Findings of the fourth review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - DR22
+     - CI runs out of time. Every finger and resistor segment is a device that each whole-loop run evaluates, so larger primaries as series stacks and many more resistor units would slow every whole-loop run by about a third, past the 30 minutes of CI.
+     - high
+     - A CPU budget per bench. Each primary is one long device (210/15 in ten fingers of 21 um), R is 65 wide res_high_po units of 2.85 um rather than many more of today's, mc_start's cold frequency comes from a run at the operating point and its ramp run stops after four whole periods at looser tolerances.
+     - Each bench's CPU time in the README; CI wall time on a clean clone.
+     - Open. CI on a clean clone took 57 minutes and 362 CPU-minutes (commit 9e7f4eb) against 30 minutes and 163 CPU-minutes, although all three sign-offs pass. mc_start took 148.6, convert 66.1, trim 35.9 and mc_error 24.7 CPU-minutes (README, CPU time). Three attempts are recorded (design failures, CI time on the resized design), and signoff/pending holds ci_time.
+   * - DR23
+     - Growing the comparator loads until their offset fits its budget puts so much gate on the diode node that comparator_share fails at ff_hot.
+     - high
+     - The loads do not grow: three times their area at the same W/L added 4.1 ns at tt. They are now 4/0.5 nfet_01v8_lvt (W/L 8, half their former area), which keeps xinp saturated at the bottom of the ramp when hot (design failures, Fine-mode error at ff_hot), and the two loads are swapped on alternate periods by four lvt switches driven from a toggle in the reset switch, which flips at the start of every reset pulse while the ramp is held empty. Every bench and the model count whole pairs of periods.
+     - comparator_share at every corner on the extracted comparator; the osc bench's swap count in every settled period (load_swap_every_period, load_swap_once); the split bench.
+     - Met. comparator_share reads 2.33, 2.01 and 2.30% of the bench's period at tt, ss_cold and ff_hot (at most 3%), and the osc bench counts exactly one swap in every settled period at every corner. In the split the loads' share fell from 4.82 to 0.03 C (100 samples at tt, extracted core and comparator, doc/mismatch_split.md).
+   * - DR24
+     - The spread budget did not close on the row's own statistic: the row is mean ± 3 sigma of 30 samples read with typical constants fitted on the old top, so a few ns more loop delay would move the mean by about -2 C.
+     - medium
+     - The split's total is held against the 2.8 C budget group by group, the NMOS pair has four times its area (200/16), and model/design.py's typical constants were fitted again at tt on the resized extracted top.
+     - mc_error at tt; the split bench (``make mismatch-split``).
+     - Met. The split's total is 2.03 C against 2.8 C, with every group within its budget (R 0.91, primaries 1.70, loads 0.03, NMOS pair 0.62, the rest 0.76 C), and the samples' own sigma is 2.07 C. mc_error reads -7.19 to +8.37 C (mean +0.59 C, sigma 2.59 C over 30 samples) on the extracted top, against ±10 C. The constants were fitted from the tt trim frequencies of the run before the latch of every run from the operating point was held cleared; the final run's tt frequencies at 0 C and 100 C differ from them by -37 and +3 ppm, which moves the untrimmed reading by about 0.01 C.
+   * - DR25
+     - mc_start's cold run counted from a fixed time chosen for a faster settling mode. With nine times the primaries' gate the core settles more slowly, and the window would read fast with no drift check to see it.
+     - medium
+     - The -40 C, 0 C and 100 C frequencies come from runs that start at the sample's own operating point with the ramp held at mid-ramp, and the drift check covers each. A separate ramp deck only shows that the sample starts and oscillates, counted from 30 us over four whole periods.
+     - mc_start at ss_cold, 40 samples, with the cold run's drift printed.
+     - Met. All 40 samples start from the supply ramp and oscillate (1.170 to 1.218 MHz over the window from 16 us, about 5% above the settled frequency). The cold frequencies from the operating point read 1.1006 to 1.1556 MHz with a drift of -5.1 to +6.4 ppm across their windows, and the worst reading after each sample's own trim is 0.51 C against 2 C.
+

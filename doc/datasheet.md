@@ -1,8 +1,8 @@
 # labrum-therm datasheet
 
-labrum-therm measures the die temperature of a power-management chip on SKY130 (sky130A). A PTAT current from a ΔVBE core charges a 3.7 pF MIM capacitor in a relaxation oscillator, so the oscillator frequency rises with temperature, from 1.41 MHz at -40 C to 2.26 MHz at 125 C at typical process (trim bench, extracted top). The conversion control counts the oscillator pulses in a window of 128 cycles (fast mode, for thermal-shutdown polling) or 1024 cycles (fine mode, for telemetry) of a 1 MHz reference clock. You trim each part once from its codes at 0 C and 100 C, and then read the temperature from any code with the formula in the Trim section.
+labrum-therm measures the die temperature of a power-management chip on SKY130 (sky130A). A PTAT current from a ΔVBE core charges a 3.7 pF MIM capacitor in a relaxation oscillator, so the oscillator frequency rises with temperature, from 1.41 MHz at -40 C to 2.29 MHz at 125 C at typical process (trim bench, extracted top). The conversion control counts the oscillator pulses in a window of 128 cycles (fast mode, for thermal-shutdown polling) or 1024 cycles (fine mode, for telemetry) of a 1 MHz reference clock. You trim each part once from its codes at 0 C and 100 C, and then read the temperature from any code with the formula in the Trim section.
 
-The IP runs from 1.7 V to 1.95 V over a die temperature of -40 C to 125 C. The analog part draws about 50 uW at 1.8 V.
+The IP runs from 1.7 V to 1.95 V over a die temperature of -40 C to 125 C. The analog part draws about 53 uW at 1.8 V.
 
 ## Ports
 
@@ -28,6 +28,8 @@ The analog top (`therm_analog`) and the conversion control (`therm_ctrl`) are se
 | therm_ctrl | error | out | high with done when the oscillator did not answer, held until the next start |
 | therm_ctrl | hot | out | thermal-shutdown flag |
 
+Inside the analog top, the reset switch's toggle drives swap and swap_b to the comparator, which exchange its two NMOS loads at the start of every reset pulse (Untrimmed accuracy). They are not ports of therm_analog.
+
 All outputs of therm_ctrl change on the rising edge of clk_ref. start, fine, watch, trip and hyst must come from logic clocked by clk_ref.
 
 ## Conversion
@@ -36,8 +38,8 @@ You assert start for one clk_ref cycle while busy is low, with fine set to the m
 
 | Mode | Window | Start to done | Count at 27 C (tt) | Count range over -40 C to 125 C and corners |
 |---|---|---|---|---|
-| fast (fine = 0) | 128 us | 135 to 138 clk_ref cycles | 227 | 147 to 364 |
-| fine (fine = 1) | 1024 us | 1030 to 1033 clk_ref cycles | 1816 | 1173 to 2912 |
+| fast (fine = 0) | 128 us | 135 to 138 clk_ref cycles | 229 | 145 to 375 |
+| fine (fine = 1) | 1024 us | 1030 to 1033 clk_ref cycles | 1830 | 1157 to 3003 |
 
 The start-to-done times come from the logic testbench with oscillators of 0.7 MHz to 4 MHz in many phases. The counts come from the model (model bench of the same clean-clone run as the electrical characteristics) and can read one higher or lower by the phase of the oscillator.
 
@@ -63,19 +65,19 @@ The control takes trip and hyst at the start of each conversion, so a change app
 trip is the fast-mode code at the trip temperature, N = round(128 us / P(T)), with P(T) = A·ρ(T)/T_K + B from the part's own A and B (Trim). hyst is trip minus the code at the release temperature. `python3 -m model.trim` computes both from the part's trim codes. For the part of the Trim section's example, with a trip at 110 C and a release at 100 C:
 
 ```
-python3 -m model.trim --alpha 3.0702e-4 --beta 6.4022e-7 --code0 1670 --code100 2192 --window 1024e-6 --trip 110 --release 100
+python3 -m model.trim --alpha 2.7011e-4 --beta 5.4654e-7 --code0 1679 --code100 2220 --window 1024e-6 --trip 110 --release 100
 ```
 
 | Step | Value |
 |---|---|
-| P(110 C) | 457.047 ns |
-| 128 us / P(110 C) | 280.06 |
-| trip | 280 |
-| P(100 C) | 467.153 ns |
-| 128 us / P(100 C) | 274.00 |
-| hyst = 280 - 274 | 6 |
+| P(110 C) | 450.926 ns |
+| 128 us / P(110 C) | 283.86 |
+| trip | 284 |
+| P(100 C) | 461.261 ns |
+| 128 us / P(100 C) | 277.50, rounded to 278 |
+| hyst = 284 - 278 | 6 |
 
-hot then sets at a fast count of 280 or more and clears at a count of 273 or less. The command refuses a temperature outside -40 C to 125 C, a trip code outside 1 to 1023 and a hysteresis outside 0 to 63.
+hot then sets at a fast count of 284 or more and clears at a count of 277 or less. The command refuses a temperature outside -40 C to 125 C, a trip code outside 1 to 1023 and a hysteresis outside 0 to 63.
 
 ### Trip-point accuracy
 
@@ -83,9 +85,9 @@ A fast count can read one above or below f·128 us, and trip is a rounded code, 
 
 | Corner | trip | Trim error at 110 C (C) | hot sets between (C) | Trip-point error (C) |
 |---|---|---|---|---|
-| tt | 280 | 0.14 | 108.3 and 109.9 | 1.74 |
-| ss_cold | 229 | 0.02 | 108.7 and 110.7 | 1.29 |
-| ff_hot | 352 | 0.38 | 108.7 and 109.9 | 1.33 |
+| tt | 284 | 0.05 | 108.8 and 110.3 | 1.24 |
+| ss_cold | 227 | 0.04 | 107.4 and 109.4 | 2.58 |
+| ff_hot | 363 | 0.21 | 108.7 and 109.9 | 1.28 |
 
 On transistors, the convert bench programs trip at the code that its own corner's trim predicts at the bench temperature and reads hot one clk_ref cycle after done. hot equals count ≥ trip at tt, ss_cold and ff_hot (hot_matches, extracted top).
 
@@ -112,26 +114,26 @@ Every figure below comes from the clean-clone run of `.ci/run` that the README's
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | View |
 |---|---|---|---|---|---|---|
-| Oscillator frequency (MHz) | at the corner's supply and temperature | 1.776 | 1.147 | 2.855 | 0.7 to 4 (1.5 to 2.1 at tt) | extracted top |
-| Frequency at 27 C (MHz) | corner's supply | 1.774 | 1.447 | 2.226 | | extracted top |
-| Slope at 27 C (kHz/C) | corner's supply | 5.24 | 4.32 | 6.54 | | model |
-| Resolution, fine mode (C/LSB) | 27 C | 0.186 | 0.226 | 0.149 | at most 0.25 | model |
-| Resolution, fast mode (C/LSB) | 27 C | 1.49 | 1.81 | 1.20 | at most 2 | model |
-| Error after trim (C) | -40 C to 125 C, trimmed at 0 C and 100 C | 0.47 | 0.18 | 1.28 | at most 2 | extracted top |
-| Error after trim, fine codes (C) | as above, worst quantisation and 3 sigma of the jitter estimate | 0.68 | 0.47 | 1.37 | at most 1 (stretch) | model |
-| Fast conversion error (C) | trimmed at the corner's own 0 C and 100 C frequencies, counter in d_cosim | 0.22 | 0.28 | 1.20 | at most 4 | extracted top |
-| Supply shift of the reading (C) | 1.7 V to 1.95 V, 27 C, before trim | 1.38 | 1.42 | 1.37 | at most 1.5 | extracted top |
-| Model frequency against the loop (%) | 27 C | 0.053 | 0.051 | 0.046 | at most 1 | model and extracted top |
-| Comparator jitter (ps RMS) | one ramp crossing, 27 C | 251 | 289 | 215 | | model, estimate |
-| Count noise, fine mode (LSB RMS) | 27 C | 0.019 | 0.016 | 0.023 | | model, estimate |
-| Loop delay (% of the period) | comparator delay and reset pulse, 27 C | 3.25 | 3.14 | 3.46 | | extracted top |
-| Analog power (uW) | 1.8 V, 27 C, converting | 49.7 | | | at most 65 | extracted top |
-| Start-up settling (us) | core current within 5% after a 10 us supply ramp, worst of 1.7 V, 1.95 V, -40 C and 125 C | 3.39 | 4.50 | 2.69 | at most 50 | extracted core |
-| Core loop gain (dB) | largest magnitude, 1 Hz to 1 GHz | -5.60 | -5.44 | -5.76 | at most -3 | extracted core, comparator and reset switch |
-| Error after each part's own trim (C) | 40 mismatch samples, -40 C, 1.7 V | | 0.87 | | at most 2 | extracted top |
-| Untrimmed error, 3 sigma (C) | 30 mismatch samples, 27 C, typical constants | -32.0 to 30.4 | | | within ±10 (stretch) | extracted top |
+| Oscillator frequency (MHz) | at the corner's supply and temperature | 1.799 | 1.139 | 2.951 | 0.7 to 4 (1.5 to 2.1 at tt) | extracted top |
+| Frequency at 27 C (MHz) | corner's supply | 1.788 | 1.430 | 2.289 | | extracted top |
+| Slope at 27 C (kHz/C) | corner's supply | 5.40 | 4.34 | 6.86 | | model |
+| Resolution, fine mode (C/LSB) | 27 C | 0.181 | 0.225 | 0.142 | at most 0.25 | model |
+| Resolution, fast mode (C/LSB) | 27 C | 1.45 | 1.80 | 1.14 | at most 2 | model |
+| Error after trim (C) | -40 C to 125 C, trimmed at 0 C and 100 C | 0.18 | 0.17 | 0.74 | at most 2 | extracted top |
+| Error after trim, fine codes (C) | as above, worst quantisation and 3 sigma of the jitter estimate | 0.40 | 0.47 | 0.92 | at most 1 (stretch) | model |
+| Fast conversion error (C) | trimmed at the corner's own 0 C and 100 C frequencies, counter in d_cosim | 0.23 | 0.48 | 1.45 | at most 4 | extracted top |
+| Supply shift of the reading (C) | 1.7 V to 1.95 V, 27 C, before trim | 1.31 | 1.38 | 1.28 | at most 1.5 | extracted top |
+| Model frequency against the loop (%) | 27 C | 0.030 | 0.033 | 0.027 | at most 1 | model and extracted top |
+| Comparator jitter (ps RMS) | one ramp crossing, 27 C | 258 | 294 | 222 | | model, estimate |
+| Count noise, fine mode (LSB RMS) | 27 C | 0.020 | 0.016 | 0.025 | | model, estimate |
+| Loop delay (% of the period) | comparator delay and reset pulse, 27 C | 3.24 | 3.14 | 3.45 | | extracted top |
+| Analog power (uW) | 1.8 V, 27 C, converting | 52.5 | | | at most 65 | extracted top |
+| Start-up settling (us) | core current within 5% after a 10 us supply ramp, worst of 1.7 V, 1.95 V, -40 C and 125 C | 13.83 | 15.34 | 12.46 | at most 50 | extracted core |
+| Core loop gain (dB) | largest magnitude, 1 Hz to 1 GHz | -4.86 | -4.74 | -4.96 | at most -3 | extracted core, comparator and reset switch |
+| Error after each part's own trim (C) | 40 mismatch samples, -40 C, 1.7 V | | 0.51 | | at most 2 | extracted top |
+| Untrimmed error, 3 sigma (C) | 30 mismatch samples, 27 C, typical constants | -7.19 to 8.37 | | | within ±10 (stretch) | extracted top |
 
-Every one of 40 mismatch samples at ss_cold and -40 C starts and oscillates. The jitter and count noise are estimates: ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the model takes the comparator's noise from a `.noise` run at its threshold (the stage output's RMS noise from 1 kHz to 10 GHz over its gain, divided by the ramp slope) and treats the crossings of successive periods as independent.
+Every one of 40 mismatch samples at ss_cold and -40 C starts and oscillates from a supply ramp. The jitter and count noise are estimates: ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the model takes the comparator's noise from a `.noise` run at its threshold (the stage output's RMS noise from 1 kHz to 10 GHz over its gain, divided by the ramp slope) and treats the crossings of successive periods as independent.
 
 The conversion control was placed and routed with the PDK's stock OpenROAD flow on sky130hd (685 cells). With a 1 MHz clk_ref, a 4 MHz osc and a 5% derate, the worst setup slack is 243.3 ns and the worst hold slack 0.148 ns over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, with no routing violation. The flow's own LVS target does not run as installed and was not used.
 
@@ -141,7 +143,7 @@ The oscillator period follows
 
 P = A·ρ(T)/T_K + B, with ρ(T) = 1 + α(T - 30) + β(T - 30)²,
 
-where T is in C, T_K = T + 273.15, and ρ is the temperature coefficient of the core's resistor, α = 3.0702e-4 /K and β = 6.4022e-7 /K². A holds the resistor, the ramp capacitance and vref of each part, and B holds the loop delay. You find both from two codes, and α and β are the same for every part.
+where T is in C, T_K = T + 273.15, and ρ is the temperature coefficient of the core's resistor, α = 2.7011e-4 /K and β = 5.4654e-7 /K². A holds the resistor, the ramp capacitance and vref of each part, and B holds the loop delay. You find both from two codes, and α and β are the same for every part.
 
 1. Read a fine-mode code N0 at 0 C and N100 at 100 C.
 2. Compute the periods P0 = t_gate/N0 and P100 = t_gate/N100, with t_gate = 1024 us in fine mode and 128 us in fast mode.
@@ -150,24 +152,24 @@ where T is in C, T_K = T + 273.15, and ρ is the temperature coefficient of the 
 
 You store A and B for each part. model/trim.py holds this computation, and `python3 -m model.trim` runs it from the command line.
 
-For example, a part at tt reads N0 = 1670 and N100 = 2192 in fine mode.
+For example, a part at tt reads N0 = 1679 and N100 = 2220 in fine mode.
 
 | Step | Value |
 |---|---|
-| ρ(0), ρ(100) | 0.991366, 1.024628 |
-| g0, g100 | 3.629382e-3, 2.745888e-3 /K |
-| P0, P100 | 613.174 ns, 467.153 ns |
-| A, B | 1.65276e-4 s·K, 13.323 ns |
-| A code N = 1817 gives P | 563.566 ns |
-| Quadratic in u | 1.0581e-10·u² - 4.9950e-7·u - 1.5300e-6 = 0 |
-| Roots | u = -3.06 and u = 4724 |
-| Temperature | 30 - 3.06 = 26.94 C |
+| ρ(0), ρ(100) | 0.992389, 1.021586 |
+| g0, g100 | 3.633127e-3, 2.737735e-3 /K |
+| P0, P100 | 609.887 ns, 461.261 ns |
+| A, B | 1.65989e-4 s·K, 6.826 ns |
+| A code N = 1831 gives P | 559.257 ns |
+| Quadratic in u | 9.0720e-11·u² - 5.0760e-7·u - 1.4800e-6 = 0 |
+| Roots | u = -2.91 and u = 5598 |
+| Temperature | 30 - 2.91 = 27.09 C |
 
-The command `python3 -m model.trim --alpha 3.0702e-4 --beta 6.4022e-7 --code0 1670 --code100 2192 --code 1817 --window 1024e-6` prints the same reading. The gain-and-offset trim takes out the resistor's spread and any constant loop delay exactly. What it leaves is the curvature of the core's current and of the loop delay, which reaches its largest error at 125 C (see the curves below). A linear trim on the count, instead of the period, would leave about 5 C at -40 C.
+The command `python3 -m model.trim --alpha 2.7011e-4 --beta 5.4654e-7 --code0 1679 --code100 2220 --code 1831 --window 1024e-6` prints the same reading. The gain-and-offset trim takes out the resistor's spread and any constant loop delay exactly. What it leaves is the curvature of the core's current and of the loop delay, which reaches its largest error at 125 C (see the curves below). A linear trim on the count, instead of the period, would leave about 5 C at -40 C.
 
 A fast-mode code carries up to one LSB of quantisation (1.2 C to 1.8 C), so take both trim codes in fine mode. You can then read in either mode with the same A and B.
 
-The specification asks for a degeneration resistor of res_high_po and res_generic_po in series whose first-order temperature coefficients cancel near 27 C. In this kit's ngspice models both have a positive first-order coefficient, +514 ppm/K for res_high_po and +892 ppm/K for res_generic_po, so no series mix of the two cancels. R is built for a low slope instead. Its nine short res_high_po segments hold 45% of R in their heads, which have no temperature coefficient, and the whole resistor has α = 3.07e-4 /K. This is a departure from the specification. The trim takes ρ(T) as a known curve, with the same α and β for every part.
+The specification asks for a degeneration resistor of res_high_po and res_generic_po in series whose first-order temperature coefficients cancel near 27 C. In this kit's ngspice models both have a positive first-order coefficient, +514 ppm/K for res_high_po and +892 ppm/K for res_generic_po, so no series mix of the two cancels. R is built for a low slope instead. Its 65 short res_high_po segments, 2.85 um wide, hold 57% of R in their heads, which have no temperature coefficient, and the whole resistor, with its res_generic_po segment, has α = 2.70e-4 /K. This is a departure from the specification. The trim takes ρ(T) as a known curve, with the same α and β for every part.
 
 ## Curves
 
@@ -187,22 +189,41 @@ The code in both modes at each corner (model):
 
 ## Error and noise model
 
-The model (model/error.py) computes the period as P = C·vref/I_leg(T) + t_d(T), with I_leg = m(T)·(VT·ln 8 + V_os)/R(T). The model bench (benches/model.py) takes each parameter from block runs at the corner. The core alone is solved at each temperature with its output held at mid-ramp, which gives the out-leg current I_leg and the drop across Rb, and copies of R and Rb give their resistances, so the core current, its offset V_os and the out-leg ratio m follow. The ramp node's capacitance C is measured as charge, I_leg·t/vref, on the real ramp, together with the comparator delay and the reset pulse. The analog top runs through two cycles from an empty ramp, and the second is measured, because after each reset the comparator's tail takes some charge back from the ramp, which a first cycle from DC does not see. The model then interpolates each parameter between the eight temperatures with a cubic spline, and adds the count quantisation and the jitter estimate. It fits nothing to the whole loop. A separate whole-loop run at 27 C, 8 periods after 4 settling periods, checks its frequency.
+The model (model/error.py) computes the period as P = C·vref/I_leg(T) + t_d(T), with I_leg = m(T)·(VT·ln 8 + V_os)/R(T). The model bench (benches/model.py) takes each parameter from block runs at the corner. The core alone is solved at each temperature with its output held at mid-ramp, which gives the out-leg current I_leg and the drop across Rb, and copies of R and Rb give their resistances, so the core current, its offset V_os and the out-leg ratio m follow. The ramp node's capacitance C is measured as charge, I_leg·t/vref, on the real ramp, together with the comparator delay and the reset pulse. The analog top runs through three cycles from an empty ramp, and the last two are measured, because after each reset the comparator's tail takes some charge back from the ramp, which a first cycle from DC does not see, and because the comparator's loads swap between the two (Untrimmed accuracy), so that only a pair of cycles holds the mean threshold. The model then interpolates each parameter between the eight temperatures with a cubic spline, and adds the count quantisation and the jitter estimate. It fits nothing to the whole loop. A separate whole-loop run at 27 C, 8 periods after 4 settling periods, checks its frequency. Every frequency that a bench or the model measures is taken over whole pairs of periods.
+
+## Untrimmed accuracy
+
+Before its own trim, a part reads its temperature with the typical constants A = 1.657581e-4 s·K and B = 7.518 ns (model/design.py, fitted at tt on the extracted top), and mismatch then sets the error. Over 30 mismatch samples at tt and 27 C the untrimmed reading is -7.19 to +8.37 C (mean +0.59 C, sigma 2.59 C) (mean ± 3 sigma, mc_error bench, extracted top), against ±10 C. Use it only where a part has not been trimmed; the two-point trim removes it.
+
+The spread was split by device on 100 of the kit's mismatch samples of the extracted core and comparator (`make mismatch-split`, doc/mismatch_split.md), and each group was sized against its budget:
+
+| Group | Devices | Sigma before the resizing (C) | Sigma now (C) | Budget (C) |
+|---|---|---|---|---|
+| Degeneration resistor R | 65 res_high_po 2.85/0.51 and one res_generic_po 2/42 | 6.19 | 0.91 | 1.5 |
+| Mirror primaries | MP1, MP2, MP5, pfet_01v8_lvt 210/15 | 5.19 | 1.70 | 1.8 |
+| Comparator loads | xload_a, xload_b, nfet_01v8_lvt 4/0.5, swapped every period | 4.82 | 0.03 | 0.8 |
+| NMOS pair | MN1, MN2, nfet_01v8_lvt 200/16 | 1.26 | 0.62 | 0.7 |
+| Everything else | | 0.80 | 0.76 | 0.8 |
+| Total of the fit | | 10.33 | 2.03 | 2.8 |
+
+The comparator's two NMOS loads set its threshold through their offset. Four small lvt switches connect each load's drain either to the diode node or to the stage output, and a toggle in the reset switch flips them at the start of every reset pulse, while the ramp is held empty. The threshold is then vref plus the offset in one period and vref minus it in the next, so a count over whole pairs of periods holds the mean, and the fast window holds at least 70 pairs and the fine window at least 580. In a part whose loads are offset, the period therefore alternates from one period to the next, and a count over whole pairs does not see it.
 
 ## Layout
 
-The analog top is drawn in 152.6 x 477.3 um by layout/therm_analog.py. It places therm_core, the comparator and the reset switch as cells of their own, and draws C_ramp and every wire between them. therm_core fills the lower part. Above it run the supply tracks and the pg, pc and vref tracks, and above those sits C_ramp, with the comparator to its right and the reset switch on top of it. The core's out leg rises through the track channel onto C_ramp's top plate, and the comparator's input and the reset switch's drain drop onto the same plate within a few um, so that the ramp wire is short and crosses no switching net. trip crosses from the comparator's output to the reset switch on 27 um of met4, clear of the ramp and of osc. vdd, vss, vref and osc are pins on the cell's left edge.
+The analog top is drawn in 222.0 x 471.5 um by layout/therm_analog.py. It places therm_core, the comparator and the reset switch as cells of their own, and draws C_ramp and every wire between them. therm_core fills the lower part. Above it run the supply tracks and the pg, pc and vref tracks, and above those sits C_ramp, with the comparator to its right and the reset switch on top of it. The core's out leg rises through the track channel onto C_ramp's top plate, and the comparator's input and the reset switch's drain drop onto the same plate within a few um, so that the ramp wire is short and crosses no switching net. trip runs from the comparator's output to the reset switch, and swap and swap_b from the reset switch's toggle to the comparator's load switches, clear of the ramp and of osc. vdd, vss, vref and osc are pins on the cell's left edge.
 
 | Cell | Size (um) | Script | Matching |
 |---|---|---|---|
-| therm_analog | 152.6 x 477.3 | layout/therm_analog.py | C_ramp, 43 x 43 um MIM, top plate on the ramp and bottom plate on vss |
-| therm_core | 151.4 x 373.6 | layout/therm_core.py | pnp units in a 3 x 3 common centroid with Q1 in the centre; R and Rb as interleaved unit segments with dummies; each PMOS mirror array and each NMOS pair in a common-centroid order with dummies, the NMOS pairs in isolated p-wells in deep n-well |
-| comparator | 46.3 x 59.4 | layout/comparator.py | input pair as four 10 um fingers in the order xinp, xinn, xinn, xinp with a dummy at each end, in an n-well of its own on the tail; loads as four 2 um fingers in the order xdiode, xload, xload, xdiode with dummies; every row in its own tap ring and the cell closed by a ring at vss |
-| reset_switch | 26.6 x 49.6 | layout/reset_switch.py | switch in two halves on either side of its charge-compensating dummy, in a ring of its own; the 1 x 1 um timer capacitor inside the cell |
+| therm_analog | 222.0 x 471.5 | layout/therm_analog.py | C_ramp, 43 x 43 um MIM, top plate on the ramp and bottom plate on vss |
+| therm_core | 220.8 x 356.4 | layout/therm_core.py | pnp units in a 3 x 3 common centroid with Q1 in the centre; R's 65 res_high_po units in chain order along rows with a dummy at each end of every row, its res_generic_po segment above them, and Rb beside them with a dummy each side; each PMOS mirror array (MP1, MP2 and MP5 in ten fingers of 21 um each) and each NMOS pair in a common-centroid order with dummies, MN1 and MN2 in isolated p-wells of their own in deep n-well |
+| comparator | 48.3 x 60.6 | layout/comparator.py | input pair as four 10 um fingers in the order xinp, xinn, xinn, xinp with a dummy at each end, in an n-well of its own on the tail; each load in two 2 um fingers with a dummy on its outer side and the four swap switches between the loads, so that the two halves that swap are mirror images about the stage strip; every row in its own tap ring and the cell closed by a ring at vss |
+| reset_switch | 29.1 x 60.9 | layout/reset_switch.py | switch in two halves on either side of its charge-compensating dummy, in a ring of its own; the 1 x 1 um timer capacitor and the load toggle inside the cell |
+
+R and Rb are no longer interleaved as they were before the resizing: R's units are now 2.85 um wide and Rb's 0.35 um, so they share no unit, and Rb only sets the cascodes' bias, which the PTAT current does not follow.
 
 Each cell passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in LVS, and each is extracted with its capacitance for every bench that uses it (the README's Results name the run). The pictures are generated by layout/render.py (`make layout-png`) from the GDS that `make layout` writes.
 
-The extraction counts 157 fF between met4 and met3 inside C_ramp, although the capacitor's top plate lies between the two metals and the device model already holds the capacitance between the plates. The simulated loop therefore runs about 4% slower than the drawn circuit would, 1.776 MHz at tt (extracted top, the run of Electrical characteristics) against 1.844 MHz with those 157 fF taken off a copy of the extraction (scratch `signoff sim` run of the osc bench on the same layout). The gain-and-offset trim takes out any constant ramp capacitance, and the resolution rows are judged on the slower loop.
+The extraction counts about 157 fF between met4 and met3 inside C_ramp, although the capacitor's top plate lies between the two metals and the device model already holds the capacitance between the plates. The simulated loop therefore runs about 4% slower than the drawn circuit would, 1.799 MHz at tt (extracted top, the run of Electrical characteristics) against 1.867 MHz with those 157 fF taken off a copy of the extraction (scratch `signoff sim` run of the osc bench on the same layout). The gain-and-offset trim takes out any constant ramp capacitance, and the resolution rows are judged on the slower loop.
 
 ![Analog top layout](therm_analog_layout.png)
 
@@ -210,4 +231,4 @@ The extraction counts 157 fF between met4 and met3 inside C_ramp, although the c
 
 ## Open items
 
-The stretch rows are not met: the untrimmed 3-sigma error over mismatch is about 32 C against 10 C, and the fine-mode error after trim is 1.37 C at ff_hot against 1 C (0.68 C at tt and 0.47 C at ss_cold). Three budgets of the design plan are not reached, although the rows they serve are met: the core mirror's operating window, the core current's share of the supply shift and the loop delay. signoff/pending lists each with its figures, and the extraction's count inside C_ramp.
+Both stretch rows are met on the extracted top: the untrimmed error over mismatch (Untrimmed accuracy) and the fine-mode error after trim. Three budgets of the design plan are not reached, although the rows they serve are met: the core mirror's operating window, the core current's share of the supply shift and the loop delay. signoff/pending lists each with its figures, and the extraction's count inside C_ramp.

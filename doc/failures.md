@@ -208,3 +208,27 @@ Attempt 2 (kept): the comparator's loads went from W/L 4 (4 x 1 um) to W/L 8 (4 
 
 mc_start took each sample's -40 C frequency from the supply-ramp run, counted from 28 us. With the primaries' larger gates the core settles more slowly at ss_cold, and in three samples a window from 12 to 20 us read 6 to 7% above the same sample's run from its operating point (1.157 to 1.262 against 1.085 to 1.188 MHz). The -40 C reading now comes from a run of its own that starts at the operating point and passes the drift check, and the ramp run only shows that the sample starts and oscillates in the counter's range. That also cut mc_start's time by about a fifth on the top as drawn before the resizing (86 to 90 s a sample against 111 s).
 
+
+## Untrimmed spread
+
+mismatch_untrimmed read -32.0 to +30.4 C at tt before the resizing (sigma 10.4 C over 30 samples, mc_error bench of the clean-clone CI run before the resizing), against ±10 C. The split of the plan put 6.1 C on R, 5.3 C on the mirror primaries, 5.2 C on the comparator loads and 1.3 C on the NMOS pair.
+
+Attempt 1 (kept): R from 65 res_high_po units of 2.85 x 0.51 um and one res_generic_po of 2 x 42 um, MP1, MP2 and MP5 at 210/15 (nine times their area at the same W/L), MN1 and MN2 at 200/16, the comparator loads swapped on alternate periods (Comparator loads against their offset), and the typical constants fitted again at tt. On the schematic, 10 mc_error samples went from a sigma of 12.0 C to 2.99 C (scratch `signoff sim --schematic` runs of 10 samples). On the drawn and extracted top the mc_error bench reads -7.19 to +8.37 C (mean +0.59 C, sigma 2.59 C, clean-clone CI run of commit 9e7f4eb named in the README's Results). The row is met.
+
+## Irregular-oscillation check on swapped loads
+
+The whole-loop benches refused a run as irregular when its periods spread by more than 10% of their median. With the loads swapped every period, a sample's load offset lengthens one period and shortens the next: in eight mc_start samples at ss_cold (samples 1 to 8 of the interrupted clean-clone CI run of commit e5d88f5) the single periods of a settled window spread by 2.5% to 7.8%, so a sample near three sigma of the loads' offset would have been refused although it oscillated correctly. The check now takes whole pairs of periods, whose spread was at most 0.06% in the same windows, and still refuses a double pulse or a missed reset, which moves one pair by far more.
+
+## CI time on the resized design
+
+The first clean-clone CI run of the resized design (commit e5d88f5) was stopped after 12 minutes, when its mc_start samples were seen to take 467 to 516 s of CPU time each with eight running at once (the supply-ramp run to 37.5 us and three runs of 13 periods from the operating point). Forty samples would have taken about 40 minutes of the 30 on their own. The same sample run alone took 106 s for the ramp run and 178 s for the other three, so eight simulations at once run each about 1.7 times slower than one alone.
+
+Attempt 1 (kept): the convert bench's fast conversion at reltol 1e-3, which matched reltol 1e-4 at tt (count 229, error 0.2202 C) and simulated about 1.7 times faster (Frequency accuracy, Tolerances and time step).
+
+Attempt 2 (kept): mc_start's start window from 16 us instead of 30 us, and its runs from the operating point over four periods instead of eight, after one settling pair instead of two. The windows that this leaves out were read on the eight samples above: from 16 us the pairs of periods spread by at most 2.5%, and four periods read within 4 ppm of eight. Run alone, the sample took 51 s for the ramp run and 107 s for the other three with four settling periods. In the next clean-clone CI run (commit 8fd8816) the samples took 198 to 263 s each, and the sign-off's simulations took 53 minutes of wall time in all (3188 s), against 30 minutes for the whole of CI. That run also found the latch left half set (below).
+
+Attempt 3 (kept in part): mc_error's run over the same four periods after one settling pair, and the convert bench listed first in the sign-off configuration, so that its three fast conversions, the longest single runs, could start before the mismatch samples. The sign-off still started startup and mc_start first, so the listing was moved back. The next clean-clone CI run (commit 9e7f4eb) passed all three sign-offs and took 57 minutes of wall time and 362 CPU-minutes: mc_start 148.6 CPU-minutes (194 to 257 s a sample), convert 66.1 (1184 to 1446 s a corner), trim 35.9 and mc_error 24.7 (42 to 69 s a sample, 85 to 97 s before). CI stays over its 30 minutes, and signoff/pending holds it with these figures. What is left would take fewer samples or fewer devices: every resistor segment, finger and dummy of the extracted top is a device that each time point evaluates.
+
+## Latch left half set by the initial solution
+
+In a clean-clone CI run (commit 8fd8816), mismatch_start's sample 27 at ss_cold did not oscillate in its 0 C run from the operating point: the initial solution, reached through gmin stepping, had left the reset latch half set, with osc at 1.49 V of 1.7 V, the switch on and the ramp held near 53 mV, and the loop stayed there for the whole 16 us of the run. The same sample started and oscillated from its supply ramp. Rerun alone from the same deck with the latch held cleared for the initial solution, its 0 C run oscillated, and its -40 C and 100 C runs gave the same frequencies within 1 ppm (scratch ngspice runs of the CI deck). The next CI run started and read all 40 samples. The whole-loop decks had held only the ramp and the core's gates for the initial solution and left the latch to the solver, as the model's cycle runs did not. Every run from the operating point now holds the latch cleared (q at 0 V, qb at the supply) for its initial solution, and a ramped run starts it discharged. The half-set state held in the transient, so the loop has an equilibrium with the switch on. Every supply-ramp start of the 40 mc_start samples oscillates, and a stopped oscillator ends a conversion in error and sets hot, but no run has checked whether a disturbance after start-up can reach that state.

@@ -49,7 +49,7 @@ A run from the core-only point settles to the loop's own load within a few perio
 
 ## Results
 
-`make step-check` runs the trim bench at tt and then reruns its eight temperatures at half the time step, from the same core-only points. The run below is on the flat extraction of the resized and redrawn top. The error columns are the reading after the two-point trim at 0 C and 100 C, each column trimmed with its own frequencies.
+`make step-check` runs the trim bench at tt and then reruns its eight temperatures at half the time step, from the same core-only points. The run below is on the flat extraction of the resized and redrawn top. It was run before the runs from the operating point held the reset latch cleared. The trim bench of the CI run that the README names reads the same eight frequencies at 1 ns within 59 ppm of this table (1.787632 against 1.787738 MHz at 27 C, the largest difference). The error columns are the reading after the two-point trim at 0 C and 100 C, each column trimmed with its own frequencies.
 
 | T (C) | f at 1 ns (MHz) | f at 0.5 ns (MHz) | Difference (%) | Difference (C) | Error at 1 ns (C) | Error at 0.5 ns (C) |
 |---|---|---|---|---|---|---|
@@ -66,19 +66,17 @@ The difference in C is the frequency difference over the local slope df/dT. Ever
 
 ## Cost
 
-Each of these benches prints its CPU time, the simulator included, as `cpu_s`. The figures below come from the clean-clone CI run recorded in the README, on the flat extraction of the drawn top, at tt except for mc_start, which runs at ss_cold.
+Each of these benches prints its CPU time, the simulator included, as `cpu_s`. The figures below come from the clean-clone CI run of commit 9e7f4eb that the README's Results name, on the flat extraction of the resized and redrawn top, with up to eight simulations running at once. Each of them then runs about 1.7 times slower than alone: one mc_start sample of the run before took 106 s for its supply-ramp run and 178 s for its three runs from the operating point alone, against 467 to 516 s in CI.
 
 | Bench | Runs | CPU time (s) |
 |---|---|---|
-| trim | core-only points, 8 loop runs | 185 |
-| supply | core-only points, 4 loop runs | 96 |
-| convert | core-only points, 2 loop runs, one fast conversion of 128 us | 515 |
-| mc_start, each sample | a run from a supply ramp that stops at its last edge after 28 us (48 us at most), 2 loop runs, at a 1.5 ns step | 103 to 121 |
-| mc_error, each sample | one loop run from the sample's initial solution | 21 to 26 |
+| trim | core-only points, 8 loop runs | 652 at tt, 858 at ss_cold, 644 at ff_hot |
+| supply | core-only points, 4 loop runs | 329, 376 and 326 |
+| convert | core-only points, 2 loop runs, one fast conversion of 128 us at reltol 1e-3 | 1446, 1184 and 1338 |
+| mc_start, each sample | a supply-ramp run at reltol 1e-3 and a 2 ns step that stops four whole periods after four more from 16 us, 3 loop runs of 4 periods after 2 at a 1.5 ns step | 194 to 257 |
+| mc_error, each sample | one loop run of 4 periods after 2 from the sample's initial solution | 42 to 69 |
 
-The extracted core's transistors set the cost: every finger is one device that each time point evaluates. With the wide devices redrawn in fingers of 20 to 25 um instead of 12.5 to 20 um, a trim run at ff_hot took 26% less CPU time and read every frequency within 0.009% of the former layout. Before that, on the former layout, a trim run at tt took 247 s, convert 789 s and an mc_start sample 174 to 207 s, and mc_error ran the osc deck for 28 us from a supply ramp at the default tolerances (about 87 s a sample).
-
-The fast conversion takes about 90% of the convert bench. In mc_start the run from the supply ramp takes about two thirds, because it counts edges only after 28 us and the core at ss_cold is still settling until then.
+The extracted top's devices set the cost: every finger, dummy and resistor segment is one device that each time point evaluates, and the resized top has 353 MOSFETs, 76 resistors and 540 wiring capacitors against 299, 14 and 293 before. The fast conversion takes most of the convert bench. In mc_start the supply-ramp run takes about a third.
 
 ## Running the check
 
