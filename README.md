@@ -124,7 +124,7 @@ The economies that were taken are the convert bench's fast conversion at reltol 
 
 ## Untrimmed accuracy
 
-Before its own trim, a part reads its temperature with the typical constants of model/design.py, and mismatch then sets the error. The stretch row mismatch_untrimmed asks for the mean plus and minus three sigma of 30 mismatch samples at tt and 27 C to stay within ±10 C. The drawn top before the resizing read -32.0 to +30.4 C (sigma 10.4 C). The resized design reads -7.19 to +8.37 C (mean +0.59 C, sigma 2.59 C, mc_error bench of the run above).
+Before its own trim, a part reads its temperature with the typical constants of model/design.py, and mismatch then sets the error. The stretch row mismatch_untrimmed asks for the mean plus and minus three sigma of 30 mismatch samples at tt and 27 C to stay within ±10 C. The drawn top before the resizing read -32.0 to +30.4 C (sigma 10.4 C, mc_error bench of the clean-clone CI run before the resizing). The resized design reads -7.19 to +8.37 C (mean +0.59 C, sigma 2.59 C, mc_error bench of the run above).
 
 The reading moves about 3.3 C for 1% of ramp current or of comparator threshold, so each device was sized against its share of that spread. `make mismatch-split` runs 100 of the kit's mismatch samples at tt, 1.8 V and 27 C on the extracted core and comparator, reads each sample's ramp current (core alone, output held at mid-ramp) and the comparator's static threshold (the mean of its two load states on the resized comparator), and turns the two into a reading error with the trim's period formula. It then fits that reading by least squares on each MOSFET's threshold shift (its fingers' draws weighted by width) and on the summed draws of like resistor units, since the reading follows each resistor's total. The table gives each group's share of the reading's sigma, on the drawn cells before the resizing (the same bench on the layout of that design, with the group table naming its devices) and after it.
 
@@ -140,7 +140,7 @@ The reading moves about 3.3 C for 1% of ramp current or of comparator threshold,
 
 Both columns come from `signoff sim` runs of the split bench with the samples of seeds 1 to 100: after, `make mismatch-split` on the resized design; before, the same bench on the layout of the last commit before the resizing. doc/mismatch_split.md gives the method, the largest devices and the runs.
 
-The degeneration resistor's mismatch sits in its segments' heads, which vary by 0.063/√w each. Sixty-five segments 2.85 um wide hold R's sigma near a quarter of that of nine 0.35 um segments at about the same head share, which still keeps the slope that the resolution rows need, and a 2 x 42 um res_generic_po takes the place of the 0.4 x 7 um one. The mirror primaries are in weak inversion, where their current mismatch falls only with area, so they have nine times the area at the same W/L in one long device each, and the NMOS pair four times. The typical constants were fitted again on the resized top (model/design.py).
+The degeneration resistor's mismatch sits in its segments' heads, which vary by 0.063/√w each. Sixty-five segments 2.85 um wide cut R's share from 6.19 to 0.91 C against nine 0.35 um segments, with 57% of R in their heads against 45% before, which still keeps the slope that the resolution rows need, and a 2 x 42 um res_generic_po takes the place of the 0.4 x 7 um one. The mirror primaries are in weak inversion, where their current mismatch falls only with area, so they have nine times the area at the same W/L in one long device each, and the NMOS pair four times. The typical constants were fitted again on the resized top (model/design.py).
 
 The comparator's two NMOS loads set its threshold through their offset, and more area would have cost delay that comparator_share has no room for. They are swapped instead. Four small lvt switches connect each load's drain either to the diode node or to the stage output, and a master-slave toggle in the reset switch flips them at the start of every reset pulse, while the switch holds the ramp empty. The threshold then sits at vref plus the offset in one period and vref minus it in the next, and every frequency that a bench or the model measures is taken over whole pairs of periods. The counter's fast window holds at least 70 pairs and its fine window at least 580, so the logic needs no change. The osc bench counts the swaps in every settled period, and two rows of the project's own require exactly one.
 
