@@ -62,6 +62,14 @@ MID_RAMP = 0.25
 # MAX_DRIFT is refused, which bounds its error near 0.02%.
 SETTLE_PERIODS = 4
 PERIODS = 8
+
+# Window of the mismatch samples' runs from their operating point (mc_start and
+# mc_error). In eight mc_start samples at ss_cold, four periods after the four
+# settling ones read within 4 ppm of eight at -40 C, 0 C and 100 C, and their
+# drift stayed within 8 ppm. Even the first pair of periods from the operating
+# point was within 15 ppm of the last, so these runs let one pair settle.
+SAMPLE_SETTLE = 2
+SAMPLE_PERIODS = 4
 SLOWEST = 0.5e6
 MAX_DRIFT = 2e-4
 

@@ -6,14 +6,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.loop import Run, cpu_seconds, loop_runs
+from benches.loop import SAMPLE_PERIODS, SAMPLE_SETTLE, Run, cpu_seconds, loop_runs
 from model.design import ALPHA, BETA, TYPICAL_A, TYPICAL_B
 from model.trim import period_from_frequency, temperature
-
-# Periods read and let settle, as in mc_start's runs from the operating point, where
-# four periods after one pair read within 4 ppm of eight after two pairs (0.013 C here)
-PERIODS = 4
-SETTLE = 2
 
 
 def main():
@@ -23,7 +18,7 @@ def main():
     # One run with the supply up, from the sample's own operating point with the ramp held
     # at mid-ramp, as mc_start's 0 C and 100 C runs start, over the same four periods after
     # one settling pair. A sample that does not oscillate fails the run.
-    run = Run("untrimmed", temp, vdd, periods=PERIODS, settle=SETTLE)
+    run = Run("untrimmed", temp, vdd, periods=SAMPLE_PERIODS, settle=SAMPLE_SETTLE)
     value = loop_runs([run], title="Mismatch sample: untrimmed reading")[run.name].frequency
 
     # Read the temperature with the constants of the typical design, untrimmed

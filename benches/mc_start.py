@@ -8,7 +8,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.loop import NoOscillation, Run, cpu_seconds, environment, loop_deck, ngspice, read_run
+from benches.loop import (
+    SAMPLE_PERIODS,
+    SAMPLE_SETTLE,
+    NoOscillation,
+    Run,
+    cpu_seconds,
+    environment,
+    loop_deck,
+    ngspice,
+    read_run,
+)
 from benches.measure import read_wrdata, window_drift
 from model.design import ALPHA, BETA
 from model.trim import Trim
@@ -24,13 +34,6 @@ from model.trim import Trim
 RAMP = 10e-6
 START_FROM = 16e-6
 START_PERIODS = 4
-
-# Periods of the runs from the operating point. In the same eight samples, four periods
-# after the four settling ones read within 4 ppm of eight at -40 C, 0 C and 100 C, and
-# their drift stayed within 8 ppm. Even the first pair of periods from the operating
-# point was within 15 ppm of the last, so these runs let one pair settle.
-READ_PERIODS = 4
-READ_SETTLE = 2
 
 # The start run's frequency is not read, so it runs at looser tolerances and a longer
 # step, which still keep its reset pulse three steps long
@@ -67,8 +70,9 @@ def main():
     # Start at the corner from a discharged circuit, then read the same sample at the
     # corner, 0 and 100 C from its operating point
     start = Run("start", temp, vdd, ramp=RAMP, count_from=START_FROM, limit=START_LIMIT, periods=START_PERIODS)
-    cold = Run("cold", temp, vdd, periods=READ_PERIODS, settle=READ_SETTLE)
-    runs = [cold] + [Run(name, level, vdd, periods=READ_PERIODS, settle=READ_SETTLE) for name, level in (("zero", 0.0), ("hot", 100.0))]
+    runs = [Run(name, level, vdd, periods=SAMPLE_PERIODS, settle=SAMPLE_SETTLE)
+            for name, level in (("cold", temp), ("zero", 0.0), ("hot", 100.0))]
+    cold = runs[0]
     ngspice(loop_deck(header, netlist, [start], title="Mismatch sample: start", step=START_STEP, options=START_OPTIONS),
             folder, "start")
     ngspice(loop_deck(header, netlist, runs, title="Mismatch sample: reading and trim", step=STEP), folder, "loop")
