@@ -48,17 +48,20 @@ convert: setup rtl $(TOP_GDS)
 pytest: setup rtl
 	$(PYTHON) -m pytest -v tests
 
-# Whole sign-off, then the list of open items. The drawn blocks' own checks run beside the
-# loop's benches, and their reports follow the loop's.
+# Whole sign-off, then the list of open items. The drawn blocks' own checks and the supply
+# shift at the crossed corners run one after another beside the loop's benches, and their
+# reports follow the loop's.
 signoff: setup rtl $(TOP_GDS)
 	@mkdir -p $(BUILD)
-	(signoff run signoff/therm_core.toml > $(BUILD)/therm_core_signoff.log 2>&1; core=$$?; \
-	 signoff run signoff/therm_analog.toml > $(BUILD)/therm_analog_signoff.log 2>&1 || exit 1; \
-	 exit $$core) & blocks=$$!; \
+	(status=0; \
+	 for name in therm_core therm_analog therm_supply; do \
+	   signoff run signoff/$$name.toml > $(BUILD)/$${name}_signoff.log 2>&1 || status=1; \
+	 done; exit $$status) & others=$$!; \
 	signoff run $(CONFIG); status=$$?; \
-	wait $$blocks || status=1; \
-	echo "---- signoff run signoff/therm_core.toml ----"; cat $(BUILD)/therm_core_signoff.log; \
-	echo "---- signoff run signoff/therm_analog.toml ----"; cat $(BUILD)/therm_analog_signoff.log; \
+	wait $$others || status=1; \
+	for name in therm_core therm_analog therm_supply; do \
+	  echo "---- signoff run signoff/$$name.toml ----"; cat $(BUILD)/$${name}_signoff.log; \
+	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 test: pytest signoff

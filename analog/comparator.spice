@@ -51,7 +51,11 @@ xsink outb stage vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 p
 xpull outb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.05 to 0.08 I, conducts only after a trip
 
 * Buffer the output
-xout_p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives trip and its wire
-xout_n out outb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS
+* The inverter's delay falls as the supply rises, and most at ss, so it is sized up until
+* its fall from 1.7 V to 1.95 V is a small part of the period's. At 1 um it was the largest
+* single step of the loop's, 0.18 ns at ss with fast passives. Its gates on outb add delay
+* that rises with the supply, because outb falls from vdd and the sink's current does not.
+xout_p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives trip and its 11 fF wire
+xout_n out outb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the PMOS
 
 .ends comparator

@@ -17,8 +17,8 @@ xclear_n2 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * Invert q for the switch, the timer and osc
 * Everything downstream follows q, not qb. If trip is still high when the timer expires, q
 * falls anyway and the switch opens, and the timer is then held until trip falls.
-xidle_p idle q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the driver, osc buffer and timer gates
-xidle_n idle q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS
+xidle_p idle q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the driver, osc buffer, timer and toggle gates and 13 fF of wire; at 1 um its step fell 0.07 ns with the supply at ss
+xidle_n idle q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS
 
 * Drive the switch
 xdrive_p gate idle vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sized for the 30 fF switch gate
@@ -40,8 +40,8 @@ xosc_n osc idle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 
 * Charge the timer with a PTAT current while q is high
 xtimer_on timer_supply idle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the timer current between pulses, wide so the sources reach vdd quickly
-xtimer_source1 timer pg timer_supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near 0.48 I each, within 6% over the corners and temperatures
-xtimer_source2 timer pg timer_supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtimer_source1
+xtimer_source1 timer pg timer_supply vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide enough to hold the pulse under 8 ns at ss_cold with the detector's wide PMOS
+xtimer_source2 timer pg timer_supply vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xtimer_source1
 xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the smallest MIM; with the drawn timer wiring, 3.0 ns at ff, 125 C and 1.7 V
 
 * Hold the timer empty between pulses
@@ -69,11 +69,13 @@ xlate2_p idle_late idle_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218
 xlate2_n idle_late idle_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xlate1_p
 
 * Detect the end of the pulse
-* The detector is a plain inverter on purpose. Its threshold rises with the supply at about
-* the rate that the timer current does through channel-length modulation, so the two nearly
-* cancel.
-xdetect_p running timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ threshold near 0.7 V, rising about 0.35 V per volt of supply
-xdetect_n running timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ratio sets the supply slope of the threshold
+* The detector is a plain inverter, and its wide PMOS makes the timer's time rise with the
+* supply. The logic along the loop gets faster as the supply rises, which shortened the
+* period by about 0.65 ns from 1.7 V to 1.95 V at ss with fast passives, 0.15% of it. With a
+* 0.7 um PMOS the timer's time moved by 0.02 ns over that step, at 2.8 um by +0.28 ns. Its
+* gate is then most of the timer's capacitance, so the timer sources were widened to match.
+xdetect_p running timer vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ width sets how far the timer's time rises with the supply
+xdetect_n running timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the threshold against the PMOS
 xexpire_p expired running vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
 xexpire_n expired running vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 

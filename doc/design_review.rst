@@ -247,3 +247,23 @@ Findings of the fourth review
      - mc_start at ss_cold, 40 samples, with the cold run's drift printed.
      - Met. All 40 samples start from the supply ramp and oscillate (1.170 to 1.218 MHz over the window from 16 us, about 5% above the settled frequency). The cold frequencies from the operating point read 1.1006 to 1.1556 MHz with a drift of -5.1 to +6.4 ppm across their windows, and the worst reading after each sample's own trim is 0.51 C against 2 C.
 
+
+Findings at the crossed corners
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 25 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - C1
+     - Supply shift at ss with fast passives read 1.71 C.
+     - high
+     - Faster output and idle inverters, and a wider detector PMOS, whose pulse grows with the supply.
+     - Supply bench on signoff/therm_supply.toml.
+     - Met: 1.36 C with fast passives, 1.25 C typical.

@@ -15,7 +15,7 @@ SWITCH_W, SWITCH_L = 1, 0.15  # xdiode_a, xstage_a, xdiode_b, xstage_b
 TAIL_W, TAIL_L, CASCODE_L, TAIL_FINGERS = 112, 2, 0.5, 5  # xtail, xtail_cascode
 SINK_W, SINK_L = 2, 0.5  # xsink
 PULL_W, PULL_L = 0.42, 1  # xpull
-OUT_P_W, OUT_N_W, OUT_L = 1, 0.5, 0.15  # xout_p, xout_n
+OUT_P_W, OUT_N_W, OUT_L = 3, 1.5, 0.15  # xout_p in two fingers, xout_n
 
 # stage, diode, outb and out have no trunk, because their wire capacitance adds to the
 # delay. stage and diode run on short met3 risers through their devices, outb on one met2
@@ -120,7 +120,7 @@ def main():
     switches = (SWITCH_W, SWITCH_L, [(["diode", "drain_a", "stage", "drain_b", "diode"], ["swap", "swap_b"] * 2)], "nlvt")
     out_n = (OUT_N_W, OUT_L, [(["out", "vss"], ["outb"], True)], "n")
     sink = (SINK_W, SINK_L, [(["outb", "vss"], ["stage"])], "nlvt")
-    out_p = (OUT_P_W, OUT_L, [(["vdd", "out"], ["outb"], True)], "p")
+    out_p = (OUT_P_W / 2, OUT_L, [(["out", "vdd", "out"], ["outb", "outb"], True)], "p")
     pull = (PULL_W, PULL_L, [(["vdd", "outb"], ["pg"])], "plvt")
 
     # Line up the stage strips of the pair and the switches at x_stage, with load_a, xsink and

@@ -47,15 +47,15 @@ DELAY = ([(0.42, 1, "n", [(["vss", "idle_late"], ["idle_mid"], False), (["idle_m
          ["idle", "idle_late", "trip_b"], ["osc", "idle_mid", "trip", "vdd"], False)
 LATCH = ([(0.42, 0.15, "n", [(["vss", "q", "vss"], ["expired", "qb"], True), (["vss", "qb", "vss"], ["q", "trip"], False),
                              (["vss", "expired"], ["running"], False)]),
-          (0.5, 0.15, "n", [(["vss", "idle"], ["q"], False)])],
-         [(1, 0.15, "p", [(["idle", "vdd"], ["q"], False)]),
+          (1, 0.15, "n", [(["vss", "idle"], ["q"], False)])],
+         [(2, 0.15, "p", [(["idle", "vdd"], ["q"], False)]),
           (0.84, 0.15, "p", [(["expired", "vdd"], ["running"], False), (["vdd", "set_mid", "qb"], ["trip", "q"], False),
                              (["q", "clear_mid", "vdd"], ["qb", "expired"], True)])],
          ["qb", "idle", "expired"], ["q", "running", "trip"], False)
 TIMER = ([(0.42, 0.15, "n", [(["vss", "timer_idle", "timer_late", "timer"], ["trip_b", "idle_late", "idle"], True)]),
           (0.42, 0.3, "n", [(["vss", "running"], ["timer"], False)])],
-         [(0.7, 0.5, "p", [(["running", "vdd"], ["timer"], False)]),
-          (4, 1, "plvt", [(["timer_supply", "timer", "timer_supply"], ["pg", "pg"], True)]),
+         [(2.8, 0.5, "p", [(["running", "vdd"], ["timer"], False)]),
+          (5, 1, "plvt", [(["timer_supply", "timer", "timer_supply"], ["pg", "pg"], True)]),
           (2, 0.15, "p", [(["timer_supply", "vdd"], ["idle"], True)])],
          ["running", "pg", "idle", "idle_late", "trip_b"], ["timer", "timer_supply"], True)
 # The toggle's transmission gates share one island on each side with the keeper, and on

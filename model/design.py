@@ -65,6 +65,6 @@ RESISTANCE_30C, ALPHA, BETA = composite()
 
 # Typical trim constants, for readings before a part's own trim
 # From the trim bench at tt on the extracted analog top (signoff sim of the trim bench at
-# tt): f = 1.640048 MHz at 0 C and 2.167694 MHz at 100 C, fitted with ALPHA and BETA.
-TYPICAL_A = 1.657581e-4         # s K
-TYPICAL_B = 7.518e-9            # s
+# tt): f = 1.633283 MHz at 0 C and 2.155747 MHz at 100 C, fitted with ALPHA and BETA.
+TYPICAL_A = 1.657234e-4         # s K
+TYPICAL_B = 10.170e-9           # s

@@ -232,3 +232,15 @@ Attempt 3 (kept in part): mc_error's run over the same four periods after one se
 ## Latch left half set by the initial solution
 
 In a clean-clone CI run (commit 8fd8816), mismatch_start's sample 27 at ss_cold did not oscillate in its 0 C run from the operating point: the initial solution, reached through gmin stepping, had left the reset latch half set, with osc at 1.49 V of 1.7 V, the switch on and the ramp held near 53 mV, and the loop stayed there for the whole 16 us of the run. The same sample started and oscillated from its supply ramp. Rerun alone from the same deck with the latch held cleared for the initial solution, its 0 C run oscillated, and its -40 C and 100 C runs gave the same frequencies within 1 ppm (scratch ngspice runs of the CI deck). The next CI run started and read all 40 samples. The whole-loop decks had held only the ramp and the core's gates for the initial solution and left the latch to the solver, as the model's cycle runs did not. Every run from the operating point now holds the latch cleared (q at 0 V, qb at the supply) for its initial solution, and a ramped run starts it discharged. The half-set state held in the transient, so the loop has an equilibrium with the switch on. Every supply-ramp start of the 40 mc_start samples oscillates, and a stopped oscillator ends a conversion in error and sets hot, but no run has checked whether a disturbance after start-up can reach that state.
+
+## Supply shift at slow transistors with fast passives
+
+The supply bench ran only at tt, ss_cold and ff_hot, and at slow transistors with fast passives the reading moved by 1.71 C from 1.7 V to 1.95 V at 27 C, and by 1.53 C with typical passives, against 1.5 C (`signoff sim` of the supply bench at both corners of signoff/therm_supply.toml, extracted top, before the fix). The core current's share was 0.26% there against 0.24% at ss_cold, but the logic along the loop shortened the period by about 0.66 ns over the supply step at ss with either passives, the comparator delay by 0.48 ns and the reset pulse by 0.17 ns. That is 0.15% of the 439 ns period that fast passives give, against 0.10% of ss_cold's 699 ns. Every node of the loop recorded at both supplies (scratch ngspice runs on the flat extraction at ss with fast passives) put the largest step in the comparator's output inverter (0.18 ns), then 0.05 to 0.07 ns in each gate of the latch, the idle inverter and the osc buffer. The comparator's first stage and the timer's charge hardly moved, because their currents come from the core.
+
+The fixes were tried on hand-edited copies of that extraction, each against the period's change from 1.7 V to 1.95 V, which was -2.26 ns:
+- The output inverter at twice its width gave -2.19 ns, and at three times, with the changes below, another 0.06 ns less. Its larger gate on outb adds delay that rises with the supply, because outb falls from vdd while the sink's current does not move.
+- The idle inverter at twice its width took about 0.1 ns off the fall.
+- The detector's PMOS at 1.4 and 2.8 um instead of 0.7 um made the timer's time rise by 0.10 and 0.28 ns over the step instead of 0.02 ns, and lengthened the pulse by 0.55 and 1.6 ns. A longer detector NMOS did little (0.04 ns at 1 um).
+- The timer sources at 16/4 um instead of 4/1 um made it worse (-0.17 ns), and tripled the pulse, because their gates took the charge of the switched supply.
+
+Kept: the output inverter at 3/1.5 um, the idle inverter at 2/1 um, the detector's PMOS at 2.8 um and the timer sources at 5/1 um, which hold the reset pulse at ss_cold under 8 ns (-1.77 ns in the copy). The supply bench then read 1.36 C with fast passives and 1.25 C with typical passives, and 1.00, 1.18 and 0.92 C at tt, ss_cold and ff_hot (`signoff sim` runs, extracted top). The price is a longer loop delay. The reset pulse at ss_cold rose from 5.96 to 7.35 ns against the 8 ns of reset_pulse, and comparator_share at ff_hot from 2.30 to 2.55% (comparator_delay bench, extracted blocks). signoff/therm_supply.toml now holds the shift at both crossings.
