@@ -42,7 +42,7 @@ The comparator's output net is also called trip. It is internal to the analog to
 | Analog top | analog/therm_analog.spice, layout/therm_analog.py | vdd vss vref osc |
 | Conversion control | rtl/therm_ctrl.sv | clk_ref rst_n osc start fine watch trip[9:0] hyst[5:0] count[12:0] done busy error hot |
 
-vref is an input of the analog top. The benches drive it with 0.5 V through 10 kOhm. swap and swap_b run from the reset switch's toggle to the comparator, whose two NMOS loads they exchange at the start of every reset pulse (Untrimmed accuracy). ngb is the gate net of MN2 and MN4, drawn as its own pin so that the core loop can be broken on the extracted core, and therm_analog joins it to ng.
+vref is an input of the analog top. The benches drive it with 0.5 V through 10 kOhm, and it must be present whenever vdd is up (datasheet, Ports). The DC solution of the analog top with vdd up is a stopped state, with the ramp at vdd, so start a simulation from a supply ramp, or hold the reset latch cleared (xrst.q at 0 V and xrst.qb at vdd) and the timer empty (xrst.timer at 0 V) for the initial solution. The benches hold the latch cleared and the ramp below vref, which empties the timer. swap and swap_b run from the reset switch's toggle to the comparator, whose two NMOS loads they exchange at the start of every reset pulse (Untrimmed accuracy). ngb is the gate net of MN2 and MN4, drawn as its own pin so that the core loop can be broken on the extracted core, and therm_analog joins it to ng.
 
 ## Results
 

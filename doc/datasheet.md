@@ -28,6 +28,8 @@ The analog top (`therm_analog`) and the conversion control (`therm_ctrl`) are se
 | therm_ctrl | error | out | high with done when the oscillator did not answer, held until the next start |
 | therm_ctrl | hot | out | thermal-shutdown flag |
 
+vref must be a fixed 0.5 V, independent of vdd and temperature. The period is nearly proportional to vref, and a vref that moves with the supply or bends with temperature moves the reading with it. vref must be present whenever vdd is up, and it may rise together with vdd. If vref is absent after vdd is up, or falls to ground while the loop runs, the loop stops with the ramp at vdd and stays stopped until vdd is cycled with vref present. Conversions then end in error and hot sets.
+
 Inside the analog top, the reset switch's toggle drives swap and swap_b to the comparator, which exchange its two NMOS loads at the start of every reset pulse (Untrimmed accuracy). They are not ports of therm_analog.
 
 All outputs of therm_ctrl change on the rising edge of clk_ref. start, fine, watch, trip and hyst must come from logic clocked by clk_ref.
@@ -110,7 +112,7 @@ The start-to-done, conversion-interval and power-up times come from the logic te
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone run of `.ci/run` that the README's Results name (`signoff run` on signoff/therm.toml, signoff/therm_core.toml and signoff/therm_analog.toml). therm_core, the comparator, the reset switch and the analog top were each extracted from their layouts with their capacitance, and the whole loop ran on the flat extraction of the drawn top. The View column says where each figure comes from. The corners are tt (1.8 V, 27 C), ss_cold (slow process and passives, 1.7 V, -40 C) and ff_hot (fast process and passives, 1.95 V, 125 C). A bench that sweeps temperature or supply does so at the corner's process and passives.
+Every figure below comes from the clean-clone run of `.ci/run` that the README's Results name (`signoff run` on signoff/therm.toml, signoff/therm_core.toml and signoff/therm_analog.toml). therm_core, the comparator, the reset switch and the analog top were each extracted from their layouts with their capacitance, and the whole loop ran on the flat extraction of the drawn top. The View column says where each figure comes from. The corners are tt (1.8 V, 27 C), ss_cold (slow process and passives, 1.7 V, -40 C) and ff_hot (fast process and passives, 1.95 V, 125 C). A bench that sweeps temperature or supply does so at the corner's process and passives. The figures hold at typical, slow and fast process. At skewed process the trimmed error exceeds 2 C: cold at 1.7 V with slow NMOS and fast PMOS, and hot at 1.95 V with fast NMOS and slow PMOS.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | View |
 |---|---|---|---|---|---|---|
