@@ -73,7 +73,8 @@ xlate2_n idle_late idle_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218
 * supply. The logic along the loop gets faster as the supply rises, which shortened the
 * period by about 0.65 ns from 1.7 V to 1.95 V at ss with fast passives, 0.15% of it. With a
 * 0.7 um PMOS the timer's time moved by 0.02 ns over that step, at 2.8 um by +0.28 ns. Its
-* gate is then most of the timer's capacitance, so the timer sources were widened to match.
+* gate is then most of the timer's capacitance, and the timer sources are wider to keep
+* the pulse short.
 xdetect_p running timer vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ width sets how far the timer's time rises with the supply
 xdetect_n running timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the threshold against the PMOS
 xexpire_p expired running vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS

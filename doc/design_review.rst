@@ -227,25 +227,25 @@ Findings of the fourth review
      - high
      - A CPU budget per bench. Each primary is one long device (210/15 in ten fingers of 21 um), R is 65 wide res_high_po units of 2.85 um rather than many more of today's, mc_start's cold frequency comes from a run at the operating point and its ramp run stops after four whole periods at looser tolerances.
      - Each bench's CPU time in the README; CI wall time on a clean clone.
-     - Open. CI on a clean clone took 57 minutes and 362 CPU-minutes (commit 9e7f4eb) against 30 minutes and 163 CPU-minutes, although all three sign-offs pass. mc_start took 148.6, convert 66.1, trim 35.9 and mc_error 24.7 CPU-minutes (README, CPU time). Three attempts are recorded (design failures, CI time on the resized design), and signoff/pending holds ci_time.
+     - Open. CI on a clean clone took 83 minutes (commit adaad29) against 30 minutes and 163 CPU-minutes, although all four sign-offs pass. mc_start took 163.3, convert 91.3, trim 41.3 and mc_error 30.5 CPU-minutes (README, CPU time). Three attempts are recorded (design failures, CI time on the resized design), and signoff/pending holds ci_time.
    * - DR23
      - Growing the comparator loads until their offset fits its budget puts so much gate on the diode node that comparator_share fails at ff_hot.
      - high
      - The loads do not grow: three times their area at the same W/L added 4.1 ns at tt. They are now 4/0.5 nfet_01v8_lvt (W/L 8, half their former area), which keeps xinp saturated at the bottom of the ramp when hot (design failures, Fine-mode error at ff_hot), and the two loads are swapped on alternate periods by four lvt switches driven from a toggle in the reset switch, which flips at the start of every reset pulse while the ramp is held empty. Every bench and the model count whole pairs of periods.
      - comparator_share at every corner on the extracted comparator; the osc bench's swap count in every settled period (load_swap_every_period, load_swap_once); the split bench.
-     - Met. comparator_share reads 2.33, 2.01 and 2.30% of the bench's period at tt, ss_cold and ff_hot (at most 3%), and the osc bench counts exactly one swap in every settled period at every corner. In the split the loads' share fell from 4.82 to 0.03 C (100 samples at tt, extracted core and comparator, doc/mismatch_split.md).
+     - Met. comparator_share reads 2.47, 2.12 and 2.55% of the bench's period at tt, ss_cold and ff_hot (at most 3%), and the osc bench counts exactly one swap in every settled period at every corner. In the split the loads' share fell from 4.82 to 0.03 C (100 samples at tt, extracted core and comparator, doc/mismatch_split.md).
    * - DR24
      - The spread budget did not close on the row's own statistic: the row is mean ± 3 sigma of 30 samples read with typical constants fitted on the old top, so a few ns more loop delay would move the mean by about -2 C.
      - medium
      - The split's total is held against the 2.8 C budget group by group, the NMOS pair has four times its area (200/16), and model/design.py's typical constants were fitted again at tt on the resized extracted top.
      - mc_error at tt; the split bench (``make mismatch-split``).
-     - Met. The split's total is 2.03 C against 2.8 C, with every group within its budget (R 0.91, primaries 1.70, loads 0.03, NMOS pair 0.62, the rest 0.76 C), and the samples' own sigma is 2.07 C. mc_error reads -7.19 to +8.37 C (mean +0.59 C, sigma 2.59 C over 30 samples) on the extracted top, against ±10 C. The constants were fitted from the tt trim frequencies of the run before the latch of every run from the operating point was held cleared; the final run's tt frequencies at 0 C and 100 C differ from them by -37 and +3 ppm, which moves the untrimmed reading by about 0.01 C.
+     - Met. The split's total is 2.03 C against 2.8 C, with every group within its budget (R 0.91, primaries 1.70, loads 0.03, NMOS pair 0.62, the rest 0.76 C), and the samples' own sigma is 2.07 C. mc_error reads -8.26 to +8.79 C (mean +0.27 C, sigma 2.84 C over 30 samples) on the extracted top, against ±10 C. The constants were fitted from a ``signoff sim`` run of the trim bench at tt on the same design, whose 0 C and 100 C frequencies the run reproduces exactly.
    * - DR25
      - mc_start's cold run counted from a fixed time chosen for a faster settling mode. With nine times the primaries' gate the core settles more slowly, and the window would read fast with no drift check to see it.
      - medium
      - The -40 C, 0 C and 100 C frequencies come from runs that start at the sample's own operating point with the ramp held at mid-ramp, and the drift check covers each. A separate ramp deck only shows that the sample starts and oscillates, counted from 30 us over four whole periods.
      - mc_start at ss_cold, 40 samples, with the cold run's drift printed.
-     - Met. All 40 samples start from the supply ramp and oscillate (1.170 to 1.218 MHz over the window from 16 us, about 5% above the settled frequency). The cold frequencies from the operating point read 1.1006 to 1.1556 MHz with a drift of -5.1 to +6.4 ppm across their windows, and the worst reading after each sample's own trim is 0.51 C against 2 C.
+     - Met. All 40 samples start from the supply ramp and oscillate (1.176 to 1.229 MHz over the window from 16 us, about 5% above the settled frequency). The cold frequencies from the operating point read 1.1129 to 1.1723 MHz with a drift of -4.2 to +4.6 ppm across their windows, and the worst reading after each sample's own trim is 0.42 C against 2 C.
 
 
 Findings at the crossed corners

@@ -46,22 +46,22 @@ vref is an input of the analog top. The benches drive it with 0.5 V through 10 k
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of the resized design (`signoff run` on signoff/therm.toml, signoff/therm_core.toml and signoff/therm_analog.toml), of commit 9e7f4eb (57 minutes of wall time and 362 CPU-minutes on eight cores, with an empty HOME). therm_core, the comparator, the reset switch and the analog top are each extracted from their layouts with capacitance only. The whole-loop benches simulate the flat extraction of the drawn top, and the benches of one block simulate that block's extraction. All three sign-offs end in SIGNOFF PASS. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with the trim procedure and the main curves.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit adaad29 (`signoff run` on signoff/therm.toml, signoff/therm_core.toml, signoff/therm_analog.toml and signoff/therm_supply.toml), which took 83 minutes of wall time on eight cores with an empty HOME. therm_core, the comparator, the reset switch and the analog top are each extracted from their layouts with capacitance only. The whole-loop benches simulate the flat extraction of the drawn top, and the benches of one block simulate that block's extraction. All four sign-offs end in SIGNOFF PASS. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with the trim procedure and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| osc_typical (MHz) | 1.5 to 2.1 | 1.799 | | | extracted top | met |
-| osc_range (MHz) | 0.7 to 4 | 1.799 | 1.139 | 2.951 | extracted top | met |
+| osc_typical (MHz) | 1.5 to 2.1 | 1.789 | | | extracted top | met |
+| osc_range (MHz) | 0.7 to 4 | 1.789 | 1.138 | 2.925 | extracted top | met |
 | startup_settle (us, worst of four) | at most 50 | 13.83 | 15.34 | 12.46 | extracted core | met |
 | core_loop_gain (dB) | at most -3 | -4.86 | -4.74 | -4.96 | extracted core, comparator and reset switch | met |
-| analog_power (uW) | at most 65 | 52.5 | | | extracted top | met |
+| analog_power (uW) | at most 65 | 54.3 | | | extracted top | met |
 | mismatch_start (40 samples) | all start | | 40 of 40 | | extracted top | met |
-| mismatch_accuracy (C, worst of 40) | at most 2 | | 0.51 | | extracted top | met |
-| trim_error (C) | at most 2 | 0.18 | 0.17 | 0.74 | extracted top | met |
-| supply_shift (C) | at most 1.5 | 1.31 | 1.38 | 1.28 | extracted top | met |
-| fast_conversion (C) | at most 4 | 0.23 | 0.48 | 1.45 | extracted top | met |
-| resolution_fine (C) | at most 0.25 | 0.181 | 0.225 | 0.142 | model | met |
-| resolution_fast (C) | at most 2 | 1.45 | 1.80 | 1.14 | model | met |
+| mismatch_accuracy (C, worst of 40) | at most 2 | | 0.42 | | extracted top | met |
+| trim_error (C) | at most 2 | 0.37 | 0.29 | 0.44 | extracted top | met |
+| supply_shift (C) | at most 1.5 | 1.00 | 1.18 | 0.92 | extracted top | met |
+| fast_conversion (C) | at most 4 | 0.27 | 0.60 | 1.22 | extracted top | met |
+| resolution_fine (C) | at most 0.25 | 0.183 | 0.228 | 0.144 | model | met |
+| resolution_fast (C) | at most 2 | 1.46 | 1.83 | 1.15 | model | met |
 | model_agreement (%) | at most 1 | 0.030 | 0.033 | 0.027 | model against the extracted top | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL in Icarus | met |
 | hot_matches (project row) | 1 | 1 | 1 | 1 | extracted top, counter in d_cosim | met |
@@ -69,14 +69,16 @@ Every figure below comes from one run of `.ci/run` on a clean clone of the resiz
 | flow_setup_slack (ns, worst of slow and fast) | at least 0 | 243.35 | | | routed netlist, OpenSTA | met |
 | flow_hold_slack (ns, worst of slow and fast) | at least 0 | 0.148 | | | routed netlist, OpenSTA | met |
 | flow_route_violations | 0 | 0 | | | routed database | met |
-| mismatch_untrimmed (C, stretch) | 3 sigma within ±10 | -7.19 to 8.37 | | | extracted top | met |
-| trim_fine_model (C, stretch) | at most 1 | 0.40 | 0.47 | 0.92 | model | met |
+| mismatch_untrimmed (C, stretch) | 3 sigma within ±10 | -8.26 to 8.79 | | | extracted top | met |
+| trim_fine_model (C, stretch) | at most 1 | 0.75 | 0.67 | 0.63 | model | met |
 
-The trimmed error from -40 C to 125 C reads +0.07, +0.03, 0, -0.04, -0.06, -0.06, 0 and +0.18 C at tt, -0.17, +0.10, 0, -0.09, -0.10, -0.07, 0 and +0.11 C at ss_cold, and +0.19, +0.09, 0, -0.11, -0.20, -0.21, 0 and +0.74 C at ff_hot (at -40, -20, 0, 27, 50, 75, 100 and 125 C, trim bench).
+supply_shift_crossed, a row of the project's own in signoff/therm_supply.toml, holds the supply shift at slow transistors, 1.7 V to 1.95 V and 27 C, where the loop's delays weigh most: 1.36 C with fast passives and 1.25 C with typical passives (extracted top), against 1.5 C.
+
+The trimmed error from -40 C to 125 C reads +0.37, +0.15, 0, -0.11, -0.12, -0.08, 0 and +0.14 C at tt, -0.11, +0.15, 0, -0.17, -0.22, -0.17, 0 and +0.29 C at ss_cold, and +0.15, +0.06, 0, -0.05, -0.08, -0.10, 0 and +0.44 C at ff_hot (at -40, -20, 0, 27, 50, 75, 100 and 125 C, trim bench).
 
 The model bench takes the core current, its offset and the out-leg ratio from operating points of therm_core, the resistances from copies of R and Rb, and the ramp node's charge capacitance, the comparator delay and the reset pulse from three cycles of the analog top that start from an empty ramp, of which the last two are measured (datasheet, Error and noise model). Its jitter estimate from `.noise` of the comparator is 258, 294 and 222 ps RMS for one crossing at tt, ss_cold and ff_hot, about 0.02 LSB RMS in fine mode. The trim_fine_model figure takes the worst quantisation of the three fine codes and adds three sigma of that estimate.
 
-The frequencies are about 4% lower than the drawn circuit would give, because the extraction counts about 157 fF between met4 and met3 inside C_ramp, where the capacitor's top plate lies between the two metals. signoff/pending lists this as a finding against the extraction. With those 157 fF taken off a copy of the extracted top, the osc bench reads 1.867 MHz at tt instead of 1.799 MHz (scratch `signoff sim` run on the layout of this run). Every row is judged with them, which is the slower and for the resolution rows the harder case.
+The frequencies are about 4% lower than the drawn circuit would give, because the extraction counts about 157 fF between met4 and met3 inside C_ramp, where the capacitor's top plate lies between the two metals. signoff/pending lists this as a finding against the extraction. With those 157 fF taken off a copy of the extracted top, the osc bench's deck reads 1.855 MHz at tt instead of 1.789 MHz (scratch ngspice run of the osc deck of the clean-clone run of commit f1c68ad, the same design as above, on the edited copy). Every row is judged with them, which is the slower and for the resolution rows the harder case.
 
 The drawn core's own sign-off, `signoff run signoff/therm_core.toml`, passes: no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match, a supply current of 11.7, 8.1 and 17.6 uA and a mirror ratio within 0.27% of unity at tt, ss_cold and ff_hot, and both planted faults caught. The layout is 220.8 x 356.4 um.
 
@@ -84,11 +86,11 @@ The sign-off of the comparator, the reset switch and the top, `signoff run signo
 
 | Row | Limit | tt | ss_cold | ff_hot | Cell |
 |---|---|---|---|---|---|
-| comparator_share (% of the bench's period) | at most 3 | 2.33 | 2.01 | 2.30 | comparator |
-| reset_pulse (ns) | 2.3 to 8 | 4.09 | 5.96 | 2.99 | reset_switch |
-| top_frequency (MHz) | 0.7 to 4 | 1.799 | 1.139 | 2.951 | therm_analog |
+| comparator_share (% of the bench's period) | at most 3 | 2.47 | 2.12 | 2.55 | comparator |
+| reset_pulse (ns) | 2.3 to 8 | 5.29 | 7.35 | 3.90 | reset_switch |
+| top_frequency (MHz) | 0.7 to 4 | 1.789 | 1.138 | 2.925 | therm_analog |
 
-hot_matches is a row of the project's own, outside the locked limits. The convert bench programs trip at the fast code that its corner's own 0 C and 100 C trim predicts at the bench temperature (229, 145 and 375 at tt, ss_cold and ff_hot) and reads hot one clk_ref cycle after done. The counts were 229, 145 and 376, and hot was 1 at each corner, as count ≥ trip gives. The logic bench checks the shutdown mode against a reference model of hot, including the power-up cases and a host code left unread while watch conversions run. The model bench puts the trip point at 110 C within 1.24, 2.58 and 1.28 C at tt, ss_cold and ff_hot (datasheet, Thermal shutdown).
+hot_matches is a row of the project's own, outside the locked limits. The convert bench programs trip at the fast code that its corner's own 0 C and 100 C trim predicts at the bench temperature (228, 145 and 372 at tt, ss_cold and ff_hot) and reads hot one clk_ref cycle after done. The counts were 228, 145 and 373, and hot was 1 at each corner, as count ≥ trip gives. The logic bench checks the shutdown mode against a reference model of hot, including the power-up cases and a host code left unread while watch conversions run. The model bench puts the trip point at 110 C within 1.88, 2.45 and 1.68 C at tt, ss_cold and ff_hot (datasheet, Thermal shutdown).
 
 The conversion control goes through the kit's stock OpenROAD flow on sky130hd (flow/, 685 cells) with CORNERS = slow fast, and the flow bench times the routed netlist with its extracted wires in OpenSTA at each corner alone (ss, 100 C, 1.60 V and ff, -40 C, 1.95 V), with a 5% derate on cells and wires. The worst setup slack is 243.35 ns (slow) and the worst hold slack 0.148 ns (fast). The flow's `make lvs` target fails as installed and is not run, so the routed block has no LVS of its own.
 
@@ -105,26 +107,27 @@ Six planted faults are caught by `signoff run`, each a patch in tests/faults/ ap
 
 ### CPU time
 
-Each command bench prints its CPU time, the simulator included, as `cpu_s`. The whole of `.ci/run` took 57 minutes of wall time and 362 minutes of user CPU time (the shell's `time`) on eight cores, against 30 minutes, so CI does not meet its time (signoff/pending, ci_time). With eight simulations at once each runs about 1.7 times slower than alone (design failures, CI time on the resized design).
+Each command bench prints its CPU time, the simulator included, as `cpu_s`. The whole of `.ci/run` took 83 minutes of wall time on eight cores, against 30 minutes, so CI does not meet its time (signoff/pending, ci_time). The run's total user CPU time was not taken. With eight simulations at once each runs about 1.7 times slower than alone (design failures, CI time on the resized design), and the four sign-offs together ran more than eight at a time.
 
 | Bench | Runs | CPU time (min) | Plan's budget (min) |
 |---|---|---|---|
-| mc_start | 40 samples at ss_cold, 194 to 257 s each | 148.6 | 62 |
-| convert | one fast conversion at each corner, 1184 to 1446 s each | 66.1 | 32 |
-| trim | 8 temperatures at each corner | 35.9 | 11 |
-| mc_error | 30 samples at tt, 42 to 69 s each | 24.7 | 14 |
-| supply | 1.7 V and 1.95 V at each corner | 17.2 | |
-| model | block runs at each corner | 13.5 | |
-| flow | the conversion control through the OpenROAD flow and OpenSTA | 5.7 | |
-| everything else | plain decks, the logic bench, DRC, LVS, extraction, the planted faults and the tests | 50.7 | |
-| supply, model, flow and everything else together | | 87.1 | 34 |
-| total | | 362.4 | 163 |
+| mc_start | 40 samples at ss_cold, 207 to 279 s each | 163.3 | 62 |
+| convert | one fast conversion at each corner, 1662 to 2035 s each | 91.3 | 32 |
+| trim | 8 temperatures at each corner | 41.3 | 11 |
+| mc_error | 30 samples at tt, 48 to 66 s each | 30.5 | 14 |
+| supply | 1.7 V and 1.95 V at each corner | 20.9 | |
+| model | block runs at each corner | 17.1 | |
+| flow | the conversion control through the OpenROAD flow and OpenSTA | 7.2 | |
+| supply on signoff/therm_supply.toml | ss at 27 C with fast and with typical passives | 15.8 | |
+| all command benches | | 387.4 | |
 
-The economies that were taken are the convert bench's fast conversion at reltol 1e-3, mc_start's start window from 16 us with its runs from the operating point over four periods after one settling pair, and mc_error's run over the same window (design failures, CI time on the resized design). The "everything else" row is the rest of the user CPU time; it has no `cpu_s` of its own.
+The plan's total of 163 CPU-minutes also holds the plain decks, the logic bench, DRC, LVS, extraction, the planted faults and the tests, which print no `cpu_s`.
+
+The economies that were taken are the convert bench's fast conversion at reltol 1e-3, mc_start's start window from 16 us with its runs from the operating point over four periods after one settling pair, and mc_error's run over the same window (design failures, CI time on the resized design).
 
 ## Untrimmed accuracy
 
-Before its own trim, a part reads its temperature with the typical constants of model/design.py, and mismatch then sets the error. The stretch row mismatch_untrimmed asks for the mean plus and minus three sigma of 30 mismatch samples at tt and 27 C to stay within ±10 C. The drawn top before the resizing read -32.0 to +30.4 C (sigma 10.4 C, mc_error bench of the clean-clone CI run before the resizing). The resized design reads -7.19 to +8.37 C (mean +0.59 C, sigma 2.59 C, mc_error bench of the run above).
+Before its own trim, a part reads its temperature with the typical constants of model/design.py, and mismatch then sets the error. The stretch row mismatch_untrimmed asks for the mean plus and minus three sigma of 30 mismatch samples at tt and 27 C to stay within ±10 C. The drawn top before the resizing read -32.0 to +30.4 C (sigma 10.4 C, mc_error bench of the clean-clone CI run before the resizing). The resized design reads -8.26 to +8.79 C (mean +0.27 C, sigma 2.84 C, mc_error bench of the run above).
 
 The reading moves about 3.3 C for 1% of ramp current or of comparator threshold, so each device was sized against its share of that spread. `make mismatch-split` runs 100 of the kit's mismatch samples at tt, 1.8 V and 27 C on the extracted core and comparator, reads each sample's ramp current (core alone, output held at mid-ramp) and the comparator's static threshold (the mean of its two load states on the resized comparator), and turns the two into a reading error with the trim's period formula. It then fits that reading by least squares on each MOSFET's threshold shift (its fingers' draws weighted by width) and on the summed draws of like resistor units, since the reading follows each resistor's total. The table gives each group's share of the reading's sigma, on the drawn cells before the resizing (the same bench on the layout of that design, with the group table naming its devices) and after it.
 
@@ -138,7 +141,7 @@ The reading moves about 3.3 C for 1% of ramp current or of comparator threshold,
 | Fit total | | 10.33 | 2.03 | 2.8 |
 | Samples' own sigma | | 10.34 | 2.07 | |
 
-Both columns come from `signoff sim` runs of the split bench with the samples of seeds 1 to 100: after, `make mismatch-split` on the resized design; before, the same bench on the layout of the last commit before the resizing. doc/mismatch_split.md gives the method, the largest devices and the runs.
+Both columns come from `signoff sim` runs of the split bench with the samples of seeds 1 to 100: after, `make mismatch-split` on the resized design; before, the same bench on the layout of the last commit before the resizing. doc/mismatch_split.md gives the method, the largest devices and the runs. The split reads only the ramp current and the comparator's static threshold, which the later resizing of the loop's logic for the supply shift leaves alone, and it was not run again after it.
 
 The degeneration resistor's mismatch sits in its segments' heads, which vary by 0.063/√w each. Sixty-five segments 2.85 um wide cut R's share from 6.19 to 0.91 C against nine 0.35 um segments, with 57% of R in their heads against 45% before, which still keeps the slope that the resolution rows need, and a 2 x 42 um res_generic_po takes the place of the 0.4 x 7 um one. The mirror primaries are in weak inversion, where their current mismatch falls only with area, so they have nine times the area at the same W/L in one long device each, and the NMOS pair four times. The typical constants were fitted again on the resized top (model/design.py).
 
@@ -146,7 +149,7 @@ The comparator's two NMOS loads set its threshold through their offset, and more
 
 ## Open items
 
-signoff/pending lists what is not met. Three budgets of the design plan are not reached, although every row that they serve is met, and each has at least three attempts recorded in the design failures: the core mirror's operating window (MN4 at 2.2 VT against 4.5 VT at ss, -40 C and 1.7 V), the core current's share of the supply shift (0.23% against 0.15%) and the loop delay (3.24%, 3.14% and 3.45% of the period against 3%). The list also holds one finding against the extraction, the 157 fF that it counts inside C_ramp (Results). CI takes 57 minutes against its 30 (CPU time, above), with three attempts recorded. A checkout whose path holds a space does not run: the decks include the netlists by unquoted absolute paths, and ngspice stops at the space (seen with `make convert` in a folder named "Labrum Therm"); a path with capital letters runs.
+signoff/pending lists what is not met. Three budgets of the design plan are not reached, although every row that they serve is met, and each has at least three attempts recorded in the design failures: the core mirror's operating window (MN4 at 2.2 VT against 4.5 VT at ss, -40 C and 1.7 V), the core current's share of the supply shift (0.23% to 0.26% against 0.15%) and the loop delay (3.58%, 3.41% and 3.87% of the period against 3%). The list also holds one finding against the extraction, the 157 fF that it counts inside C_ramp (Results). CI takes 83 minutes against its 30 (CPU time, above), with three attempts recorded. A checkout whose path holds a space does not run: the decks include the netlists by unquoted absolute paths, and ngspice stops at the space (seen with `make convert` in a folder named "Labrum Therm"); a path with capital letters runs.
 
 ## Tools
 
@@ -166,7 +169,7 @@ Run the tests, then the whole sign-off and the list of open items:
 make test
 ```
 
-`make convert` takes about 13 minutes on the extracted top (12 minutes 52 s on a fresh clone of commit 9e7f4eb in a folder with capitals, with an empty HOME, and nothing else running) and prints, every few seconds, which deck is simulating and the simulated time it has reached. `make test` takes about an hour on eight cores (57 minutes in the run above). `make layout` draws therm_core, the comparator, the reset switch and the analog top into build/layout/, and every target that simulates builds them first. `make layout-png` renders the pictures of the core and the top in doc/. `make flow` places and routes the conversion control and times it, as the flow bench does, in build/flow. `make plots` draws the datasheet's curves from the last whole sign-off in build/signoff/therm. `make crossings` runs each block's shortest bench at the crossing corners (Crossing corners, in doc/), `make step-check` reruns the trim temperatures at half the time step (Frequency accuracy, in doc/), and `make mismatch-split` splits the untrimmed spread by device (Untrimmed accuracy). None of the last four is part of CI.
+`make convert` takes about 13 minutes on the extracted top (12 minutes 52 s on a fresh clone of commit 9e7f4eb in a folder with capitals, with an empty HOME, and nothing else running) and prints, every few seconds, which deck is simulating and the simulated time it has reached. `make test` takes about an hour and a half on eight cores (83 minutes in the run above). `make layout` draws therm_core, the comparator, the reset switch and the analog top into build/layout/, and every target that simulates builds them first. `make layout-png` renders the pictures of the core and the top in doc/. `make flow` places and routes the conversion control and times it, as the flow bench does, in build/flow. `make plots` draws the datasheet's curves from the last whole sign-off in build/signoff/therm. `make crossings` runs each block's shortest bench at the crossing corners (Crossing corners, in doc/), `make step-check` reruns the trim temperatures at half the time step (Frequency accuracy, in doc/), and `make mismatch-split` splits the untrimmed spread by device (Untrimmed accuracy). None of the last four is part of CI.
 
 ## Trim
 
@@ -181,7 +184,7 @@ The period P = 1/f follows P = A·ρ(T)/T_K + B, where ρ(T) = 1 + α(T - 30) + 
 | flow/ | the conversion control's configuration, constraints and hooks for the stock OpenROAD flow, and its timing script |
 | benches/ | ngspice decks, command benches and their measurement code, the logic testbench |
 | model/ | the trim, the design constants and the error and noise model |
-| signoff/ | the sign-off configurations (the sensor, the drawn core, and the comparator, reset switch and top), the locked limits and the open items |
+| signoff/ | the sign-off configurations (the sensor, the drawn core, the comparator, reset switch and top, and the supply shift at slow transistors with fast and typical passives), the locked limits and the open items |
 | tests/ | pytest tests, with their inputs in tests/cases/ |
 | layout/ | one klayout.db script a drawn cell (therm_core, comparator, reset_switch, therm_analog) and the script that renders the pictures |
 | crossings/ | the crossing corners and the script that runs them, outside CI |

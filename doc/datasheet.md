@@ -1,8 +1,8 @@
 # labrum-therm datasheet
 
-labrum-therm measures the die temperature of a power-management chip on SKY130 (sky130A). A PTAT current from a ΔVBE core charges a 3.7 pF MIM capacitor in a relaxation oscillator, so the oscillator frequency rises with temperature, from 1.41 MHz at -40 C to 2.29 MHz at 125 C at typical process (trim bench, extracted top). The conversion control counts the oscillator pulses in a window of 128 cycles (fast mode, for thermal-shutdown polling) or 1024 cycles (fine mode, for telemetry) of a 1 MHz reference clock. You trim each part once from its codes at 0 C and 100 C, and then read the temperature from any code with the formula in the Trim section.
+labrum-therm measures the die temperature of a power-management chip on SKY130 (sky130A). A PTAT current from a ΔVBE core charges a 3.7 pF MIM capacitor in a relaxation oscillator, so the oscillator frequency rises with temperature, from 1.41 MHz at -40 C to 2.28 MHz at 125 C at typical process (trim bench, extracted top). The conversion control counts the oscillator pulses in a window of 128 cycles (fast mode, for thermal-shutdown polling) or 1024 cycles (fine mode, for telemetry) of a 1 MHz reference clock. You trim each part once from its codes at 0 C and 100 C, and then read the temperature from any code with the formula in the Trim section.
 
-The IP runs from 1.7 V to 1.95 V over a die temperature of -40 C to 125 C. The analog part draws about 53 uW at 1.8 V.
+The IP runs from 1.7 V to 1.95 V over a die temperature of -40 C to 125 C. The analog part draws about 54 uW at 1.8 V.
 
 ## Ports
 
@@ -13,7 +13,7 @@ The analog top (`therm_analog`) and the conversion control (`therm_ctrl`) are se
 | therm_analog | vdd | supply | 1.7 V to 1.95 V |
 | therm_analog | vss | supply | ground |
 | therm_analog | vref | in | comparator reference, 0.5 V (every bench drives it through 10 kOhm) |
-| therm_analog | osc | out | oscillator output, one high pulse of about 3 to 6 ns each period |
+| therm_analog | osc | out | oscillator output, one high pulse of about 4 to 7.5 ns each period |
 | therm_ctrl | clk_ref | in | 1 MHz reference clock |
 | therm_ctrl | rst_n | in | asynchronous reset, active low, released synchronously in each clock domain |
 | therm_ctrl | osc | in | oscillator pulses from therm_analog |
@@ -40,8 +40,8 @@ You assert start for one clk_ref cycle while busy is low, with fine set to the m
 
 | Mode | Window | Start to done | Count at 27 C (tt) | Count range over -40 C to 125 C and corners |
 |---|---|---|---|---|
-| fast (fine = 0) | 128 us | 135 to 138 clk_ref cycles | 229 | 145 to 375 |
-| fine (fine = 1) | 1024 us | 1030 to 1033 clk_ref cycles | 1830 | 1157 to 3003 |
+| fast (fine = 0) | 128 us | 135 to 138 clk_ref cycles | 228 | 145 to 372 |
+| fine (fine = 1) | 1024 us | 1030 to 1033 clk_ref cycles | 1821 | 1156 to 2979 |
 
 The start-to-done times come from the logic testbench with oscillators of 0.7 MHz to 4 MHz in many phases. The counts come from the model (model bench of the same clean-clone run as the electrical characteristics) and can read one higher or lower by the phase of the oscillator.
 
@@ -87,9 +87,9 @@ A fast count can read one above or below f·128 us, and trip is a rounded code, 
 
 | Corner | trip | Trim error at 110 C (C) | hot sets between (C) | Trip-point error (C) |
 |---|---|---|---|---|
-| tt | 284 | 0.05 | 108.8 and 110.3 | 1.24 |
-| ss_cold | 227 | 0.04 | 107.4 and 109.4 | 2.58 |
-| ff_hot | 363 | 0.21 | 108.7 and 109.9 | 1.28 |
+| tt | 282 | 0.05 | 108.1 and 109.7 | 1.88 |
+| ss_cold | 226 | 0.10 | 107.6 and 109.5 | 2.45 |
+| ff_hot | 360 | 0.12 | 108.3 and 109.6 | 1.68 |
 
 On transistors, the convert bench programs trip at the code that its own corner's trim predicts at the bench temperature and reads hot one clk_ref cycle after done. hot equals count ≥ trip at tt, ss_cold and ff_hot (hot_matches, extracted top).
 
@@ -112,28 +112,30 @@ The start-to-done, conversion-interval and power-up times come from the logic te
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone run of `.ci/run` that the README's Results name (`signoff run` on signoff/therm.toml, signoff/therm_core.toml and signoff/therm_analog.toml). therm_core, the comparator, the reset switch and the analog top were each extracted from their layouts with their capacitance, and the whole loop ran on the flat extraction of the drawn top. The View column says where each figure comes from. The corners are tt (1.8 V, 27 C), ss_cold (slow process and passives, 1.7 V, -40 C) and ff_hot (fast process and passives, 1.95 V, 125 C). A bench that sweeps temperature or supply does so at the corner's process and passives. The figures hold at typical, slow and fast process. At skewed process the trimmed error exceeds 2 C: cold at 1.7 V with slow NMOS and fast PMOS, and hot at 1.95 V with fast NMOS and slow PMOS.
+Every figure below comes from the clean-clone run of `.ci/run` that the README's Results name (`signoff run` on signoff/therm.toml, signoff/therm_core.toml, signoff/therm_analog.toml and signoff/therm_supply.toml). therm_core, the comparator, the reset switch and the analog top were each extracted from their layouts with their capacitance, and the whole loop ran on the flat extraction of the drawn top. The View column says where each figure comes from. The corners are tt (1.8 V, 27 C), ss_cold (slow process and passives, 1.7 V, -40 C) and ff_hot (fast process and passives, 1.95 V, 125 C). A bench that sweeps temperature or supply does so at the corner's process and passives. The figures hold at typical, slow and fast process. At skewed process the trimmed error exceeds 2 C: cold at 1.7 V with slow NMOS and fast PMOS, and hot at 1.95 V with fast NMOS and slow PMOS.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | View |
 |---|---|---|---|---|---|---|
-| Oscillator frequency (MHz) | at the corner's supply and temperature | 1.799 | 1.139 | 2.951 | 0.7 to 4 (1.5 to 2.1 at tt) | extracted top |
-| Frequency at 27 C (MHz) | corner's supply | 1.788 | 1.430 | 2.289 | | extracted top |
-| Slope at 27 C (kHz/C) | corner's supply | 5.40 | 4.34 | 6.86 | | model |
-| Resolution, fine mode (C/LSB) | 27 C | 0.181 | 0.225 | 0.142 | at most 0.25 | model |
-| Resolution, fast mode (C/LSB) | 27 C | 1.45 | 1.80 | 1.14 | at most 2 | model |
-| Error after trim (C) | -40 C to 125 C, trimmed at 0 C and 100 C | 0.18 | 0.17 | 0.74 | at most 2 | extracted top |
-| Error after trim, fine codes (C) | as above, worst quantisation and 3 sigma of the jitter estimate | 0.40 | 0.47 | 0.92 | at most 1 (stretch) | model |
-| Fast conversion error (C) | trimmed at the corner's own 0 C and 100 C frequencies, counter in d_cosim | 0.23 | 0.48 | 1.45 | at most 4 | extracted top |
-| Supply shift of the reading (C) | 1.7 V to 1.95 V, 27 C, before trim | 1.31 | 1.38 | 1.28 | at most 1.5 | extracted top |
+| Oscillator frequency (MHz) | at the corner's supply and temperature | 1.789 | 1.138 | 2.925 | 0.7 to 4 (1.5 to 2.1 at tt) | extracted top |
+| Frequency at 27 C (MHz) | corner's supply | 1.779 | 1.426 | 2.276 | | extracted top |
+| Slope at 27 C (kHz/C) | corner's supply | 5.35 | 4.28 | 6.79 | | model |
+| Resolution, fine mode (C/LSB) | 27 C | 0.183 | 0.228 | 0.144 | at most 0.25 | model |
+| Resolution, fast mode (C/LSB) | 27 C | 1.46 | 1.83 | 1.15 | at most 2 | model |
+| Error after trim (C) | -40 C to 125 C, trimmed at 0 C and 100 C | 0.37 | 0.29 | 0.44 | at most 2 | extracted top |
+| Error after trim, fine codes (C) | as above, worst quantisation and 3 sigma of the jitter estimate | 0.75 | 0.67 | 0.63 | at most 1 (stretch) | model |
+| Fast conversion error (C) | trimmed at the corner's own 0 C and 100 C frequencies, counter in d_cosim | 0.27 | 0.60 | 1.22 | at most 4 | extracted top |
+| Supply shift of the reading (C) | 1.7 V to 1.95 V, 27 C, before trim | 1.00 | 1.18 | 0.92 | at most 1.5 | extracted top |
 | Model frequency against the loop (%) | 27 C | 0.030 | 0.033 | 0.027 | at most 1 | model and extracted top |
 | Comparator jitter (ps RMS) | one ramp crossing, 27 C | 258 | 294 | 222 | | model, estimate |
 | Count noise, fine mode (LSB RMS) | 27 C | 0.020 | 0.016 | 0.025 | | model, estimate |
-| Loop delay (% of the period) | comparator delay and reset pulse, 27 C | 3.24 | 3.14 | 3.45 | | extracted top |
-| Analog power (uW) | 1.8 V, 27 C, converting | 52.5 | | | at most 65 | extracted top |
+| Loop delay (% of the period) | comparator delay and reset pulse, 27 C | 3.58 | 3.41 | 3.87 | | extracted top |
+| Analog power (uW) | 1.8 V, 27 C, converting | 54.3 | | | at most 65 | extracted top |
 | Start-up settling (us) | core current within 5% after a 10 us supply ramp, worst of 1.7 V, 1.95 V, -40 C and 125 C | 13.83 | 15.34 | 12.46 | at most 50 | extracted core |
 | Core loop gain (dB) | largest magnitude, 1 Hz to 1 GHz | -4.86 | -4.74 | -4.96 | at most -3 | extracted core, comparator and reset switch |
-| Error after each part's own trim (C) | 40 mismatch samples, -40 C, 1.7 V | | 0.51 | | at most 2 | extracted top |
-| Untrimmed error, 3 sigma (C) | 30 mismatch samples, 27 C, typical constants | -7.19 to 8.37 | | | within ±10 (stretch) | extracted top |
+| Error after each part's own trim (C) | 40 mismatch samples, -40 C, 1.7 V | | 0.42 | | at most 2 | extracted top |
+| Untrimmed error, 3 sigma (C) | 30 mismatch samples, 27 C, typical constants | -8.26 to 8.79 | | | within ±10 (stretch) | extracted top |
+
+At slow transistors the supply moves the reading most with fast passives, whose shorter period weighs the loop's delays more. From 1.7 V to 1.95 V at 27 C it shifts the reading by 1.36 C with fast passives and 1.25 C with typical passives (supply bench on signoff/therm_supply.toml in the same run, extracted top), against the same 1.5 C.
 
 Every one of 40 mismatch samples at ss_cold and -40 C starts and oscillates from a supply ramp. The jitter and count noise are estimates: ngspice has no periodic noise analysis and its devices make no noise in a transient run, so the model takes the comparator's noise from a `.noise` run at its threshold (the stage output's RMS noise from 1 kHz to 10 GHz over its gain, divided by the ramp slope) and treats the crossings of successive periods as independent.
 
@@ -167,7 +169,7 @@ For example, a part at tt reads N0 = 1679 and N100 = 2220 in fine mode.
 | Roots | u = -2.91 and u = 5598 |
 | Temperature | 30 - 2.91 = 27.09 C |
 
-The command `python3 -m model.trim --alpha 2.7011e-4 --beta 5.4654e-7 --code0 1679 --code100 2220 --code 1831 --window 1024e-6` prints the same reading. The gain-and-offset trim takes out the resistor's spread and any constant loop delay exactly. What it leaves is the curvature of the core's current and of the loop delay, which reaches its largest error at 125 C (see the curves below). A linear trim on the count, instead of the period, would leave about 5 C at -40 C.
+The command `python3 -m model.trim --alpha 2.7011e-4 --beta 5.4654e-7 --code0 1679 --code100 2220 --code 1831 --window 1024e-6` prints the same reading. The gain-and-offset trim takes out the resistor's spread and any constant loop delay exactly. What it leaves is the curvature of the core's current and of the loop delay, which reaches its largest error at -40 C or 125 C (see the curves below). A linear trim on the count, instead of the period, would leave about 5 C at -40 C.
 
 A fast-mode code carries up to one LSB of quantisation (1.2 C to 1.8 C), so take both trim codes in fine mode. You can then read in either mode with the same A and B.
 
@@ -195,7 +197,7 @@ The model (model/error.py) computes the period as P = C·vref/I_leg(T) + t_d(T),
 
 ## Untrimmed accuracy
 
-Before its own trim, a part reads its temperature with the typical constants A = 1.657581e-4 s·K and B = 7.518 ns (model/design.py, fitted at tt on the extracted top), and mismatch then sets the error. Over 30 mismatch samples at tt and 27 C the untrimmed reading is -7.19 to +8.37 C (mean +0.59 C, sigma 2.59 C) (mean ± 3 sigma, mc_error bench, extracted top), against ±10 C. Use it only where a part has not been trimmed; the two-point trim removes it.
+Before its own trim, a part reads its temperature with the typical constants A = 1.657234e-4 s·K and B = 10.170 ns (model/design.py, fitted at tt on the extracted top), and mismatch then sets the error. Over 30 mismatch samples at tt and 27 C the untrimmed reading is -8.26 to +8.79 C (mean +0.27 C, sigma 2.84 C) (mean ± 3 sigma, mc_error bench, extracted top), against ±10 C. Use it only where a part has not been trimmed; the two-point trim removes it.
 
 The spread was split by device on 100 of the kit's mismatch samples of the extracted core and comparator (`make mismatch-split`, doc/mismatch_split.md), and each group was sized against its budget:
 
@@ -212,20 +214,20 @@ The comparator's two NMOS loads set its threshold through their offset. Four sma
 
 ## Layout
 
-The analog top is drawn in 222.0 x 471.5 um by layout/therm_analog.py. It places therm_core, the comparator and the reset switch as cells of their own, and draws C_ramp and every wire between them. therm_core fills the lower part. Above it run the supply tracks and the pg, pc and vref tracks, and above those sits C_ramp, with the comparator to its right and the reset switch on top of it. The core's out leg rises through the track channel onto C_ramp's top plate, and the comparator's input and the reset switch's drain drop onto the same plate within a few um, so that the ramp wire is short and crosses no switching net. trip runs from the comparator's output to the reset switch, and swap and swap_b from the reset switch's toggle to the comparator's load switches, clear of the ramp and of osc. vdd, vss, vref and osc are pins on the cell's left edge.
+The analog top is drawn in 222.0 x 473.5 um by layout/therm_analog.py. It places therm_core, the comparator and the reset switch as cells of their own, and draws C_ramp and every wire between them. therm_core fills the lower part. Above it run the supply tracks and the pg, pc and vref tracks, and above those sits C_ramp, with the comparator to its right and the reset switch on top of it. The core's out leg rises through the track channel onto C_ramp's top plate, and the comparator's input and the reset switch's drain drop onto the same plate within a few um, so that the ramp wire is short and crosses no switching net. trip runs from the comparator's output to the reset switch, and swap and swap_b from the reset switch's toggle to the comparator's load switches, clear of the ramp and of osc. vdd, vss, vref and osc are pins on the cell's left edge.
 
 | Cell | Size (um) | Script | Matching |
 |---|---|---|---|
-| therm_analog | 222.0 x 471.5 | layout/therm_analog.py | C_ramp, 43 x 43 um MIM, top plate on the ramp and bottom plate on vss |
+| therm_analog | 222.0 x 473.5 | layout/therm_analog.py | C_ramp, 43 x 43 um MIM, top plate on the ramp and bottom plate on vss |
 | therm_core | 220.8 x 356.4 | layout/therm_core.py | pnp units in a 3 x 3 common centroid with Q1 in the centre; R's 65 res_high_po units in chain order along rows with a dummy at each end of every row, its res_generic_po segment above them, and Rb beside them with a dummy each side; each PMOS mirror array (MP1, MP2 and MP5 in ten fingers of 21 um each) and each NMOS pair in a common-centroid order with dummies, MN1 and MN2 in isolated p-wells of their own in deep n-well |
 | comparator | 48.3 x 60.6 | layout/comparator.py | input pair as four 10 um fingers in the order xinp, xinn, xinn, xinp with a dummy at each end, in an n-well of its own on the tail; each load in two 2 um fingers with a dummy on its outer side and the four swap switches between the loads, so that the two halves that swap are mirror images about the stage strip; every row in its own tap ring and the cell closed by a ring at vss |
-| reset_switch | 29.1 x 60.9 | layout/reset_switch.py | switch in two halves on either side of its charge-compensating dummy, in a ring of its own; the 1 x 1 um timer capacitor and the load toggle inside the cell |
+| reset_switch | 29.1 x 62.9 | layout/reset_switch.py | switch in two halves on either side of its charge-compensating dummy, in a ring of its own; the 1 x 1 um timer capacitor and the load toggle inside the cell |
 
 R and Rb are no longer interleaved as they were before the resizing: R's units are now 2.85 um wide and Rb's 0.35 um, so they share no unit, and Rb only sets the cascodes' bias, which the PTAT current does not follow.
 
 Each cell passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in LVS, and each is extracted with its capacitance for every bench that uses it (the README's Results name the run). The pictures are generated by layout/render.py (`make layout-png`) from the GDS that `make layout` writes.
 
-The extraction counts about 157 fF between met4 and met3 inside C_ramp, although the capacitor's top plate lies between the two metals and the device model already holds the capacitance between the plates. The simulated loop therefore runs about 4% slower than the drawn circuit would, 1.799 MHz at tt (extracted top, the run of Electrical characteristics) against 1.867 MHz with those 157 fF taken off a copy of the extraction (scratch `signoff sim` run of the osc bench on the same layout). The gain-and-offset trim takes out any constant ramp capacitance, and the resolution rows are judged on the slower loop.
+The extraction counts about 157 fF between met4 and met3 inside C_ramp, although the capacitor's top plate lies between the two metals and the device model already holds the capacitance between the plates. The simulated loop therefore runs about 4% slower than the drawn circuit would, 1.789 MHz at tt (extracted top, the run of Electrical characteristics) against 1.855 MHz with those 157 fF taken off a copy of the extraction (scratch ngspice run of the osc deck of the same design on the edited copy). The gain-and-offset trim takes out any constant ramp capacitance, and the resolution rows are judged on the slower loop.
 
 ![Analog top layout](therm_analog_layout.png)
 

@@ -213,7 +213,7 @@ mc_start took each sample's -40 C frequency from the supply-ramp run, counted fr
 
 mismatch_untrimmed read -32.0 to +30.4 C at tt before the resizing (sigma 10.4 C over 30 samples, mc_error bench of the clean-clone CI run before the resizing), against ±10 C. The split of the plan put 6.1 C on R, 5.3 C on the mirror primaries, 5.2 C on the comparator loads and 1.3 C on the NMOS pair.
 
-Attempt 1 (kept): R from 65 res_high_po units of 2.85 x 0.51 um and one res_generic_po of 2 x 42 um, MP1, MP2 and MP5 at 210/15 (nine times their area at the same W/L), MN1 and MN2 at 200/16, the comparator loads swapped on alternate periods (Comparator loads against their offset), and the typical constants fitted again at tt. On the schematic, 10 mc_error samples went from a sigma of 12.0 C to 2.99 C (scratch `signoff sim --schematic` runs of 10 samples). On the drawn and extracted top the mc_error bench reads -7.19 to +8.37 C (mean +0.59 C, sigma 2.59 C, clean-clone CI run of commit 9e7f4eb named in the README's Results). The row is met.
+Attempt 1 (kept): R from 65 res_high_po units of 2.85 x 0.51 um and one res_generic_po of 2 x 42 um, MP1, MP2 and MP5 at 210/15 (nine times their area at the same W/L), MN1 and MN2 at 200/16, the comparator loads swapped on alternate periods (Comparator loads against their offset), and the typical constants fitted again at tt. On the schematic, 10 mc_error samples went from a sigma of 12.0 C to 2.99 C (scratch `signoff sim --schematic` runs of 10 samples). On the drawn and extracted top the mc_error bench reads -7.19 to +8.37 C (mean +0.59 C, sigma 2.59 C, clean-clone CI run of commit 9e7f4eb), and -8.26 to +8.79 C (mean +0.27 C, sigma 2.84 C) after the loop's logic was resized for the supply shift (clean-clone CI run of commit adaad29, named in the README's Results). The row is met.
 
 ## Irregular-oscillation check on swapped loads
 
@@ -229,6 +229,8 @@ Attempt 2 (kept): mc_start's start window from 16 us instead of 30 us, and its r
 
 Attempt 3 (kept in part): mc_error's run over the same four periods after one settling pair, and the convert bench listed first in the sign-off configuration, so that its three fast conversions, the longest single runs, could start before the mismatch samples. The sign-off still started startup and mc_start first, so the listing was moved back. The next clean-clone CI run (commit 9e7f4eb) passed all three sign-offs and took 57 minutes of wall time and 362 CPU-minutes: mc_start 148.6 CPU-minutes (194 to 257 s a sample), convert 66.1 (1184 to 1446 s a corner), trim 35.9 and mc_error 24.7 (42 to 69 s a sample, 85 to 97 s before). CI stays over its 30 minutes, and signoff/pending holds it with these figures. What is left would take fewer samples or fewer devices: every resistor segment, finger and dummy of the extracted top is a device that each time point evaluates.
 
+The faster loop logic for the supply shift at slow transistors with fast passives (below) added the supply bench at two more corners (signoff/therm_supply.toml), which runs beside the other sign-offs. In the first clean-clone CI run of that design (commit f1c68ad) the fast conversions at tt and ff_hot ran past the sign-off's default 30 minutes of wall time (tt had reached 127 of its 150 us), and the sign-off of therm.toml ended in error. The convert bench now has a 60-minute time-out. The next clean-clone run (commit adaad29) passed all four sign-offs in 83 minutes of wall time, with the conversions at 1662 to 2035 s of CPU time a corner and mc_start at 207 to 279 s a sample.
+
 ## Latch left half set by the initial solution
 
 In a clean-clone CI run (commit 8fd8816), mismatch_start's sample 27 at ss_cold did not oscillate in its 0 C run from the operating point: the initial solution, reached through gmin stepping, had left the reset latch half set, with osc at 1.49 V of 1.7 V, the switch on and the ramp held near 53 mV, and the loop stayed there for the whole 16 us of the run. The same sample started and oscillated from its supply ramp. Rerun alone from the same deck with the latch held cleared for the initial solution, its 0 C run oscillated, and its -40 C and 100 C runs gave the same frequencies within 1 ppm (scratch ngspice runs of the CI deck). The next CI run started and read all 40 samples. The whole-loop decks had held only the ramp and the core's gates for the initial solution and left the latch to the solver, as the model's cycle runs did not. Every run from the operating point now holds the latch cleared (q at 0 V, qb at the supply) for its initial solution, and a ramped run starts it discharged. The half-set state held in the transient, so the loop has an equilibrium with the switch on. Every supply-ramp start of the 40 mc_start samples oscillates, and a stopped oscillator ends a conversion in error and sets hot, but no run has checked whether a disturbance after start-up can reach that state.
@@ -243,4 +245,4 @@ The fixes were tried on hand-edited copies of that extraction, each against the 
 - The detector's PMOS at 1.4 and 2.8 um instead of 0.7 um made the timer's time rise by 0.10 and 0.28 ns over the step instead of 0.02 ns, and lengthened the pulse by 0.55 and 1.6 ns. A longer detector NMOS did little (0.04 ns at 1 um).
 - The timer sources at 16/4 um instead of 4/1 um made it worse (-0.17 ns), and tripled the pulse, because their gates took the charge of the switched supply.
 
-Kept: the output inverter at 3/1.5 um, the idle inverter at 2/1 um, the detector's PMOS at 2.8 um and the timer sources at 5/1 um, which hold the reset pulse at ss_cold under 8 ns (-1.77 ns in the copy). The supply bench then read 1.36 C with fast passives and 1.25 C with typical passives, and 1.00, 1.18 and 0.92 C at tt, ss_cold and ff_hot (`signoff sim` runs, extracted top). The price is a longer loop delay. The reset pulse at ss_cold rose from 5.96 to 7.35 ns against the 8 ns of reset_pulse, and comparator_share at ff_hot from 2.30 to 2.55% (comparator_delay bench, extracted blocks). signoff/therm_supply.toml now holds the shift at both crossings.
+Kept: the output inverter at 3/1.5 um, the idle inverter at 2/1 um, the detector's PMOS at 2.8 um and the timer sources at 5/1 um, which hold the reset pulse at ss_cold under 8 ns (-1.77 ns in the copy). The supply bench then read 1.36 C with fast passives and 1.25 C with typical passives, and 1.00, 1.18 and 0.92 C at tt, ss_cold and ff_hot (`signoff sim` runs, extracted top). The price is a longer loop delay. The reset pulse at ss_cold rose from 5.96 to 7.35 ns against the 8 ns of reset_pulse, and comparator_share at ff_hot from 2.30 to 2.55% (comparator_delay bench, extracted blocks). signoff/therm_supply.toml now holds the shift at both crossings. In the clean-clone CI run of commit adaad29 the loop delay rose by about 0.3 points of the period at each corner (3.58%, 3.41% and 3.87% at tt, ss_cold and ff_hot), the trimmed error at tt from 0.18 to 0.37 C (at -40 C) and trim_fine_model at tt from 0.40 to 0.75 C against its stretch limit of 1 C, while the trimmed error at ff_hot fell from 0.74 to 0.44 C.

@@ -41,7 +41,7 @@ At ngspice's default tolerances (reltol = 1e-3, trtol = 7) the frequency depends
 
 At the default tolerances the periods also alternated or wandered by up to 2 ns from one to the next, which is why the trim error against temperature was not a smooth curve.
 
-The step is held at 1 ns although 2 ns read within 0.005% of it at tt and at ff_hot. mc_start, which runs only at ss_cold where the reset pulse is 4.6 ns or longer, uses 1.5 ns: two mismatch samples read within 0.004% of the same samples at 1 ns (trimmed errors 0.8249 and 0.1120 C against 0.8280 and 0.1158 C) and cost 5 to 15% less. A larger step saves less than its ratio, because most time points sit at the osc edges and the reset pulse: a fast conversion at ff_hot took as long at 2 ns as at 1 ns. On the current extracted core, reltol 1e-3 with trtol 1 took 42% less time and read the trim frequencies at ff_hot within 0.025% of reltol 1e-4, but at tt its periods jumped by about 1 ns from one to the next, and the drift check refused the -40 C run (509 ppm). The benches keep reltol 1e-4 for every frequency that they read. Two decks that read no frequency run at reltol 1e-3 with trtol 1: mc_start's supply-ramp run, which only shows that a sample starts and oscillates, and the convert bench's fast conversion, whose figure is a whole count over 128 us, where jumps of about 1 ns from one period to the next average out over its 145 to 376 periods. In scratch runs side by side at tt on the resized top, the conversion at reltol 1e-3 gave the same count (229) and error (0.2202 C) as at reltol 1e-4 and simulated about 1.7 times faster. The reset pulse of the current reset switch is under 4 ns at tt, and in an earlier extracted netlist a 5 ns step cut a 7.5 ns pulse short and gave a second pulse in every period. The KLU solver saves 15 to 20% of the time. It can resolve a half-set latch in the initial solution differently from the default solver, which moved one frequency by 0.007% (100 C at tt) through the settling and left the others within 1 ppm.
+The step is held at 1 ns although 2 ns read within 0.005% of it at tt and at ff_hot. mc_start, which runs only at ss_cold where the reset pulse is 4.6 ns or longer, uses 1.5 ns: two mismatch samples read within 0.004% of the same samples at 1 ns (trimmed errors 0.8249 and 0.1120 C against 0.8280 and 0.1158 C) and cost 5 to 15% less. A larger step saves less than its ratio, because most time points sit at the osc edges and the reset pulse: a fast conversion at ff_hot took as long at 2 ns as at 1 ns. On the current extracted core, reltol 1e-3 with trtol 1 took 42% less time and read the trim frequencies at ff_hot within 0.025% of reltol 1e-4, but at tt its periods jumped by about 1 ns from one to the next, and the drift check refused the -40 C run (509 ppm). The benches keep reltol 1e-4 for every frequency that they read. Two decks that read no frequency run at reltol 1e-3 with trtol 1: mc_start's supply-ramp run, which only shows that a sample starts and oscillates, and the convert bench's fast conversion, whose figure is a whole count over 128 us, where jumps of about 1 ns from one period to the next average out over its 145 to 373 periods. In scratch runs side by side at tt on the resized top, the conversion at reltol 1e-3 gave the same count (229) and error (0.2202 C) as at reltol 1e-4 and simulated about 1.7 times faster. The reset pulse of the current reset switch is about 5.3 ns at tt, and in an earlier extracted netlist a 5 ns step cut a 7.5 ns pulse short and gave a second pulse in every period. The KLU solver saves 15 to 20% of the time. It can resolve a half-set latch in the initial solution differently from the default solver, which moved one frequency by 0.007% (100 C at tt) through the settling and left the others within 1 ppm.
 
 ## Settling
 
@@ -49,7 +49,7 @@ A run from the core-only point settles to the loop's own load within a few perio
 
 ## Results
 
-`make step-check` runs the trim bench at tt and then reruns its eight temperatures at half the time step, from the same core-only points. The run below is on the flat extraction of the resized and redrawn top. It was run before the runs from the operating point held the reset latch cleared. The trim bench of the CI run that the README names reads the same eight frequencies at 1 ns within 59 ppm of this table (1.787632 against 1.787738 MHz at 27 C, the largest difference). The error columns are the reading after the two-point trim at 0 C and 100 C, each column trimmed with its own frequencies.
+`make step-check` runs the trim bench at tt and then reruns its eight temperatures at half the time step, from the same core-only points. The run below is on the flat extraction of the resized and redrawn top, before its loop's logic was resized for the supply shift, and it was not run again after that. It was run before the runs from the operating point held the reset latch cleared. The trim bench of the clean-clone CI run of commit 9e7f4eb reads the same eight frequencies at 1 ns within 59 ppm of this table (1.787632 against 1.787738 MHz at 27 C, the largest difference). The error columns are the reading after the two-point trim at 0 C and 100 C, each column trimmed with its own frequencies.
 
 | T (C) | f at 1 ns (MHz) | f at 0.5 ns (MHz) | Difference (%) | Difference (C) | Error at 1 ns (C) | Error at 0.5 ns (C) |
 |---|---|---|---|---|---|---|
@@ -66,17 +66,17 @@ The difference in C is the frequency difference over the local slope df/dT. Ever
 
 ## Cost
 
-Each of these benches prints its CPU time, the simulator included, as `cpu_s`. The figures below come from the clean-clone CI run of commit 9e7f4eb that the README's Results name, on the flat extraction of the resized and redrawn top, with up to eight simulations running at once. Each of them then runs about 1.7 times slower than alone: one mc_start sample of the run before took 106 s for its supply-ramp run and 178 s for its three runs from the operating point alone, against 467 to 516 s in CI.
+Each of these benches prints its CPU time, the simulator included, as `cpu_s`. The figures below come from the clean-clone CI run of commit adaad29 that the README's Results name, on the flat extraction of the resized and redrawn top with its faster loop logic, with eight or more simulations running at once. Each of them then runs about 1.7 times slower than alone: one mc_start sample of the run before took 106 s for its supply-ramp run and 178 s for its three runs from the operating point alone, against 467 to 516 s in CI.
 
 | Bench | Runs | CPU time (s) |
 |---|---|---|
-| trim | core-only points, 8 loop runs | 652 at tt, 858 at ss_cold, 644 at ff_hot |
-| supply | core-only points, 4 loop runs | 329, 376 and 326 |
-| convert | core-only points, 2 loop runs, one fast conversion of 128 us at reltol 1e-3 | 1446, 1184 and 1338 |
-| mc_start, each sample | a supply-ramp run at reltol 1e-3 and a 2 ns step that stops four whole periods after four more from 16 us, 3 loop runs of 4 periods after 2 at a 1.5 ns step | 194 to 257 |
-| mc_error, each sample | one loop run of 4 periods after 2 from the sample's initial solution | 42 to 69 |
+| trim | core-only points, 8 loop runs | 812 at tt, 896 at ss_cold, 769 at ff_hot |
+| supply | core-only points, 4 loop runs | 431, 466 and 355 |
+| convert | core-only points, 2 loop runs, one fast conversion of 128 us at reltol 1e-3 | 1780, 1662 and 2035 |
+| mc_start, each sample | a supply-ramp run at reltol 1e-3 and a 2 ns step that stops four whole periods after four more from 16 us, 3 loop runs of 4 periods after 2 at a 1.5 ns step | 207 to 279 |
+| mc_error, each sample | one loop run of 4 periods after 2 from the sample's initial solution | 48 to 66 |
 
-The extracted top's devices set the cost: every finger, dummy and resistor segment is one device that each time point evaluates, and the resized top has 353 MOSFETs, 76 resistors and 540 wiring capacitors against 299, 14 and 293 before. The fast conversion takes most of the convert bench. In mc_start the supply-ramp run takes about a third.
+The extracted top's devices set the cost: every finger, dummy and resistor segment is one device that each time point evaluates, and the top has 354 MOSFETs, 76 resistors and 540 wiring capacitors against 299, 14 and 293 before the resizing. The fast conversion takes most of the convert bench. In mc_start the supply-ramp run takes about a third.
 
 ## Running the check
 
