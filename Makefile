@@ -14,6 +14,7 @@ CORE_GDS  := $(BUILD)/layout/therm_core.gds
 BLOCK_GDS := $(BUILD)/layout/comparator.gds $(BUILD)/layout/reset_switch.gds
 TOP_GDS   := $(BUILD)/layout/therm_analog.gds
 CONFIG    := signoff/therm.toml
+OTHERS    := therm_core therm_analog therm_supply
 CONVERT   := $(BUILD)/convert
 
 .PHONY: all rtl setup convert test pytest signoff clean crossings layout layout-png plots flow step-check mismatch-split
@@ -54,12 +55,12 @@ pytest: setup rtl
 signoff: setup rtl $(TOP_GDS)
 	@mkdir -p $(BUILD)
 	(status=0; \
-	 for name in therm_core therm_analog therm_supply; do \
+	 for name in $(OTHERS); do \
 	   signoff run signoff/$$name.toml > $(BUILD)/$${name}_signoff.log 2>&1 || status=1; \
 	 done; exit $$status) & others=$$!; \
 	signoff run $(CONFIG); status=$$?; \
 	wait $$others || status=1; \
-	for name in therm_core therm_analog therm_supply; do \
+	for name in $(OTHERS); do \
 	  echo "---- signoff run signoff/$$name.toml ----"; cat $(BUILD)/$${name}_signoff.log; \
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
