@@ -169,7 +169,7 @@ Run the tests, then the whole sign-off and the list of open items:
 make test
 ```
 
-`make convert` takes about 13 minutes on the extracted top (12 minutes 52 s on a fresh clone of commit 9e7f4eb in a folder with capitals, with an empty HOME, and nothing else running) and prints, every few seconds, which deck is simulating and the simulated time it has reached. `make test` takes about an hour and a half on eight cores (83 minutes in the run above). `make layout` draws therm_core, the comparator, the reset switch and the analog top into build/layout/, and every target that simulates builds them first. `make layout-png` renders the pictures of the core and the top in doc/. `make flow` places and routes the conversion control and times it, as the flow bench does, in build/flow. `make plots` draws the datasheet's curves from the last whole sign-off in build/signoff/therm. `make crossings` runs each block's shortest bench at the crossing corners (Crossing corners, in doc/), `make step-check` reruns the trim temperatures at half the time step (Frequency accuracy, in doc/), and `make mismatch-split` splits the untrimmed spread by device (Untrimmed accuracy). None of the last four is part of CI.
+`make convert` takes about 22 minutes on the extracted top (22 minutes 8 s on a fresh clone of commit 9bb0b99 with an empty HOME and nothing else running, count 228 and error 0.27 C at tt) and prints, every few seconds, which deck is simulating and the simulated time it has reached. `make test` takes about an hour and a half on eight cores (83 minutes in the run above). `make layout` draws therm_core, the comparator, the reset switch and the analog top into build/layout/, and every target that simulates builds them first. `make layout-png` renders the pictures of the core and the top in doc/. `make flow` places and routes the conversion control and times it, as the flow bench does, in build/flow. `make plots` draws the datasheet's curves from the last whole sign-off in build/signoff/therm. `make crossings` runs each block's shortest bench at the crossing corners (Crossing corners, in doc/), `make step-check` reruns the trim temperatures at half the time step (Frequency accuracy, in doc/), and `make mismatch-split` splits the untrimmed spread by device (Untrimmed accuracy). None of the last four is part of CI.
 
 ## Trim
 
